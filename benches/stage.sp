@@ -1,0 +1,72 @@
+mdac_stage conversion over 24 cycles at 5 MS/s
+* inputs span full scale, sit within 2 mV of both thresholds and reach the ends; one cycle of warm-up
+
+vdd0 vdd 0 {vdd}
+vthold thold0 0 0
+vfen fen0 0 0
+vfhi fhi0 0 0
+vflo flo0 0 0
+
+* INPUT STAIRCASE
+* each level steps 50 ns before the sampling phase begins
+vvinp vinp0 0 pwl(0n 0.90000 150n 0.90000 151n 0.60000 350n 0.60000 351n 1.20000 550n 1.20000 551n 0.65000 750n
++ 0.65000 751n 1.15000 950n 1.15000 951n 0.75000 1150n 0.75000 1151n 1.05000 1350n 1.05000 1351n
++ 0.82425 1550n 0.82425 1551n 0.82575 1750n 0.82575 1751n 0.97425 1950n 0.97425 1951n 0.97575 2150n
++ 0.97575 2151n 0.90000 2350n 0.90000 2351n 0.60500 2550n 0.60500 2551n 1.19500 2750n 1.19500 2751n
++ 0.77500 2950n 0.77500 2951n 1.02500 3150n 1.02500 3151n 0.87500 3350n 0.87500 3351n 0.92500 3550n
++ 0.92500 3551n 0.70000 3750n 0.70000 3751n 1.10000 3950n 1.10000 3951n 0.82400 4150n 0.82400 4151n
++ 0.97600 4350n 0.97600 4351n 0.82600 4550n 0.82600 4551n 0.97400 4750n 0.97400 4751n 1.00000
++ )
+vvinn vinn0 0 pwl(0n 0.90000 150n 0.90000 151n 1.20000 350n 1.20000 351n 0.60000 550n 0.60000 551n 1.15000 750n
++ 1.15000 751n 0.65000 950n 0.65000 951n 1.05000 1150n 1.05000 1151n 0.75000 1350n 0.75000 1351n
++ 0.97575 1550n 0.97575 1551n 0.97425 1750n 0.97425 1751n 0.82575 1950n 0.82575 1951n 0.82425 2150n
++ 0.82425 2151n 0.90000 2350n 0.90000 2351n 1.19500 2550n 1.19500 2551n 0.60500 2750n 0.60500 2751n
++ 1.02500 2950n 1.02500 2951n 0.77500 3150n 0.77500 3151n 0.92500 3350n 0.92500 3351n 0.87500 3550n
++ 0.87500 3551n 1.10000 3750n 1.10000 3751n 0.70000 3950n 0.70000 3951n 0.97600 4150n 0.97600 4151n
++ 0.82400 4350n 0.82400 4351n 0.97400 4550n 0.97400 4551n 0.82600 4750n 0.82600 4751n 0.80000
++ )
+
+.include benches/stage_fixture.sp
+
+.control
+save v(vinp) v(vinn) v(voutp) v(voutn) v(dhi) v(dlo)
+tran 1n 5000n
+
+* PER-CYCLE SAMPLES
+* every entry starts at 1e9, which the post script refuses, so a failed measure cannot pass as a value
+let cycles = 24
+let vin_at = vector(cycles) * 0 + 1e9
+let hi_at = vector(cycles) * 0 + 1e9
+let lo_at = vector(cycles) * 0 + 1e9
+let res_at = vector(cycles) * 0 + 1e9
+let vind = v(vinp) - v(vinn)
+let resd = v(voutp) - v(voutn)
+let k = 0
+while k < cycles
+  let tsample = (k + 1) * 200e-9 + 97e-9
+  let tdecide = (k + 1) * 200e-9 + 197e-9
+  let tread = (k + 1) * 200e-9 + 198e-9
+  unlet mvin mhi mlo mres
+  meas tran mvin find vind at=$&tsample
+  meas tran mhi find v(dhi) at=$&tdecide
+  meas tran mlo find v(dlo) at=$&tdecide
+  meas tran mres find resd at=$&tread
+  let vin_at[k] = mvin
+  let hi_at[k] = mhi
+  let lo_at[k] = mlo
+  let res_at[k] = mres
+  let k = k + 1
+end
+
+setplot new
+let cycle = vector(24)
+let vin = tran1.vin_at
+let dhi = tran1.hi_at
+let dlo = tran1.lo_at
+let res = tran1.res_at
+set wr_singlescale
+set wr_vecnames
+option numdgt=8
+wrdata stage.dat vin dhi dlo res
+.endc
+.end

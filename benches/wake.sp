@@ -1,0 +1,86 @@
+opamp wake from off in the MDAC at 5 MHz
+* prop_fc and its boosters run from their own supply source; the replica, bias and network from vdd
+* input held at +100 mV with code 0, so each amplify phase ends at a 200 mV residue
+
+* SUPPLIES AND REFERENCES
+vdd0 vdd 0 {vdd}
+vddfc0 vddfc0 0 {vdd}
+rddfc vddfc0 vddfc 1
+vrefp0 vrefp0 0 1.2
+vrefn0 vrefn0 0 0.6
+vcm0 vcm0 0 0.9
+rrefp vrefp0 vrefp 50
+rrefn vrefn0 vrefn 50
+rcm vcm0 vcm 50
+iref vdd iref 10u
+rref vdd iref 10meg
+vpd pd 0 0
+vin_p vinp0 0 0.95
+vin_n vinn0 0 0.85
+rinp vinp0 vinp 50
+rinn vinn0 vinn 50
+
+* CONTROL
+* the stage timing: en = not phi1e, hold = not phi2, rst = en and hold, dz = phi2
+vc1 c10 0 pulse(0 {vdd} 0 0.2n 0.2n 97.2n 200n)
+vc1b c1b0 0 pulse({vdd} 0 0 0.2n 0.2n 97.2n 200n)
+vc1e c1e0 0 pulse(0 {vdd} 0 0.2n 0.2n 96.7n 200n)
+vc1eb c1eb0 0 pulse({vdd} 0 0 0.2n 0.2n 96.7n 200n)
+vc2 c20 0 pulse(0 {vdd} 98.9n 0.2n 0.2n 99.3n 200n)
+vc2b c2b0 0 pulse({vdd} 0 98.9n 0.2n 0.2n 99.3n 200n)
+ven en0 0 pulse(0 {vdd} 96.9n 0.2n 0.2n 102.8n 200n)
+venb enb0 0 pulse({vdd} 0 96.9n 0.2n 0.2n 102.8n 200n)
+vhold hold0 0 pulse({vdd} 0 98.9n 0.2n 0.2n 99.3n 200n)
+vholdb holdb0 0 pulse(0 {vdd} 98.9n 0.2n 0.2n 99.3n 200n)
+vrst rst0 0 pwl(0 {vdd} 0.1n {vdd} 0.3n 0 96.9n 0 97.1n {vdd} 98.9n {vdd} 99.1n 0 198.4n 0 198.6n {vdd} r=0.1n)
+vrstb rstb0 0 pwl(0 0 0.1n 0 0.3n {vdd} 96.9n {vdd} 97.1n 0 98.9n 0 99.1n {vdd} 198.4n {vdd} 198.6n 0 r=0.1n)
+rc1 c10 c1 50
+rc1b c1b0 c1b 50
+rc1e c1e0 c1e 50
+rc1eb c1eb0 c1eb 50
+rc2 c20 c2 50
+rc2b c2b0 c2b 50
+ren en0 en 50
+renb enb0 enb 50
+rhold hold0 hold 50
+rholdb holdb0 holdb 50
+rrst rst0 rst 50
+rrstb rstb0 rstb 50
+vlo lo 0 0
+vhi hi 0 {vdd}
+
+* NETWORK AND BIAS
+xnet vinp vinn sump sumn voutp voutn vrefp vcm vrefn c1 c1b c1e c1eb c2 c2b lo hi c2 c2b lo hi vdd 0 mdac_net
+xcmfb voutp voutn cmc hcm vcm c1 c1b c2 c2b hold holdb vdd 0 cmfb
+xbias iref pd nbias ncas pbias pcas vdd 0 bias_gen
+
+* OPAMP
+xfc sumn sump voutp voutn cmc ngp ngn pgp pgn xnp xnn fp fn nbias pbias vcm en rst rstb vddfc 0 prop_fc
+xbn xnp xnn ngp ngn vbn hgn pbias en enb hold holdb vddfc 0 boost_n
+xbp fp fn pgp pgn vbp hgp nbias en enb hold holdb vddfc 0 boost_p
+xrep vcm nbias ncas pbias pcas vbn vbp hgn hgp hcm vdd 0 replica
+
+* NEXT STAGE INPUT NETWORK
+* samples while phi2 is high, with code 0 in its own amplify phase
+xnnet voutp voutn nsump nsumn vcm vcm vrefp vcm vrefn c2 c2b c2 c2b c1 c1b lo hi c1 c1b lo hi vdd 0 mdac_net
+xnchi voutp voutn vrefp vrefn vcm c2 c2b c2 c2b c1 c1b nqhi vdd 0 cdcomp
+xnclo voutp voutn vrefn vrefp vcm c2 c2b c2 c2b c1 c1b nqlo vdd 0 cdcomp
+rnsump nsump vcm 100meg
+rnsumn nsumn vcm 100meg
+
+.control
+save i(vddfc0) v(en) v(cmc) v(ngp) v(ngn) v(pgp) v(pgn) v(voutp) v(voutn)
+tran 0.02n 1000n
+let idd = -i(vddfc0)
+meas tran off_a avg idd from=230n to=290n
+meas tran on_a avg idd from=300n to=390n
+let fc_off_ua = off_a * 1e6
+let fc_on_ua = on_a * 1e6
+echo "fc_off_ua = $&fc_off_ua"
+echo "fc_on_ua = $&fc_on_ua"
+set wr_singlescale
+set wr_vecnames
+option numdgt=8
+wrdata wake.dat v(en) idd v(cmc) v(ngp) v(ngn) v(pgp) v(pgn)
+.endc
+.end

@@ -1,0 +1,55 @@
+.subckt prop_fc vip vin vop von cmc ngp ngn pgp pgn xnp xnn fp fn nbias pbias vcm en rst rstb vdd vss
+* vop - von = A (vip - vin); ngp/ngn, pgp/pgn are the cascode gates from the boosters,
+* xnp/xnn and fp/fn the nodes the boosters hold, cmc the sink gates from the CMFB
+
+* INPUT PAIR
+* moderate inversion, gm near 1.5 mS at 80 uA for a closed-loop tau under 5 ns
+* every device is drawn in 16 fingers (tail 32) of the finger width that replica uses, so that
+* both fall in the same model bin and the held levels fit
+xin1 fn vip tail vss sky130_fd_pr__nfet_01v8_lvt w=32 l=0.25 nf=16 ad=9.28 as=9.28 pd=64.58 ps=64.58
+xin2 fp vin tail vss sky130_fd_pr__nfet_01v8_lvt w=32 l=0.25 nf=16 ad=9.28 as=9.28 pd=64.58 ps=64.58
+
+* TAIL AND POWER SWITCH
+* 32 bias units for 160 uA
+xtail tail nbias tsw vss sky130_fd_pr__nfet_01v8 w=64 l=1 nf=32 ad=18.56 as=18.56 pd=128.58 ps=128.58
+* drop under 5 mV at 160 uA
+xtsw tsw en vss vss sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=32 ad=6.96 as=6.96 pd=48.58 ps=48.58
+
+* PMOS FOLDING SOURCES
+* 32 P units each, 160 uA, held near 0.25 V below vdd by the boosters
+xsrcp fp pbias vdd vdd sky130_fd_pr__pfet_01v8 w=192 l=1 nf=16 ad=55.68 as=55.68 pd=384.58 ps=384.58
+xsrcn fn pbias vdd vdd sky130_fd_pr__pfet_01v8 w=192 l=1 nf=16 ad=55.68 as=55.68 pd=384.58 ps=384.58
+
+* PMOS CASCODES
+* low threshold so that the gate sits where boost_p can reach it
+xpcp vop pgp fp vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=0.35 nf=32 ad=23.2 as=23.2 pd=160.58 ps=160.58
+xpcn von pgn fn vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=0.35 nf=32 ad=23.2 as=23.2 pd=160.58 ps=160.58
+
+* NMOS CASCODES
+xncp vop ngp xnp vss sky130_fd_pr__nfet_01v8_lvt w=32 l=0.15 nf=16 ad=9.28 as=9.28 pd=64.58 ps=64.58
+xncn von ngn xnn vss sky130_fd_pr__nfet_01v8_lvt w=32 l=0.15 nf=16 ad=9.28 as=9.28 pd=64.58 ps=64.58
+
+* SINKS AND POWER SWITCHES
+* 80 uA each at the CMFB level; short so the CMFB node stays light
+xsnp xnp cmc snp vss sky130_fd_pr__nfet_01v8 w=16 l=0.5 nf=16 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xsnn xnn cmc snn vss sky130_fd_pr__nfet_01v8 w=16 l=0.5 nf=16 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xssp snp en vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=16 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xssn snn en vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=16 ad=3.48 as=3.48 pd=24.58 ps=24.58
+
+* OUTPUT RESET
+* pulls both outputs to vcm between phi1e falling and phi2 rising; while the amplifier is off
+* the outputs float up to vdd, so the PMOS branches carry no current into vcm
+xrpn vop rst vcm vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xrpp vop rstb vcm vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xrnn von rst vcm vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xrnp von rstb vcm vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* WIRE LOADS
+cwop vop vss 20f
+cwon von vss 20f
+cwfp fp vss 15f
+cwfn fn vss 15f
+cwxp xnp vss 10f
+cwxn xnn vss 10f
+cwtl tail vss 10f
+.ends prop_fc

@@ -1,0 +1,65 @@
+.subckt replica vcm nbias ncas pbias pcas vbn vbp hgn hgp hcm vdd vss
+* a 1/16 copy of one prop_fc half, always on; its cascode gates and sink gate are the levels
+* that the opamp is held at while it is off
+
+* BOOSTER REFERENCES
+xrefs nbias ncas pbias pcas vbn vbp vdd vss replica_refs
+
+* HALF CIRCUIT
+xhalf vcm nbias pbias hgn hgp hcm xr fr vdd vss replica_half
+
+* REPLICA BOOSTERS
+xan xr hgn vbn pbias vdd vss replica_amp_n
+xap fr hgp vbp nbias vdd vss replica_amp_p
+
+* HOLD CAPACITORS
+* each about 2 pF, the PMOS level to vdd so that it follows the supply
+xchn hgn vss sky130_fd_pr__cap_mim_m3_1 w=31 l=31
+xchp hgp vdd sky130_fd_pr__cap_mim_m3_1 w=31 l=31
+xchc hcm vss sky130_fd_pr__cap_mim_m3_1 w=31 l=31
+cbhn hgn vss 100f
+cbhp hgp vss 100f
+cbhc hcm vss 100f
+.ends replica
+
+.subckt replica_amp_n sense out ref pbias vdd vss
+xtl tail pbias vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xp1 dref ref tail tail sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xp2 out sense tail tail sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm1 dref dref vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xm2 out dref vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+.ends replica_amp_n
+
+.subckt replica_amp_p sense out ref nbias vdd vss
+xtl tail nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xn1 dref ref tail vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xn2 out sense tail vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xm1 dref dref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xm2 out dref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+.ends replica_amp_p
+
+.subckt replica_half vcm nbias pbias hgn hgp hcm xr fr vdd vss
+* every device is 1/16 of its prop_fc twin, the power switches always on
+xrsrc fr pbias vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xrin fr vcm tr vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrtl tr nbias trs vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrtsw trs vdd vss vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 ad=0.22 as=0.22 pd=2.08 ps=2.08
+xrpc hcm hgp fr vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=0.35 nf=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xrnc hcm hgn xr vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* the sink is diode-connected through its cascode, so hcm is the gate level that sinks
+* exactly the source current less the input current
+xrsk xr hcm srs vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xrssw srs vdd vss vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 ad=0.22 as=0.22 pd=2.08 ps=2.08
+
+.ends replica_half
+
+.subckt replica_refs nbias ncas pbias pcas vbn vbp vdd vss
+* wide-swing cascode stacks put vbn and vbp one saturation voltage plus margin from the rails
+xbn1 vbn nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xbn2 dbn ncas vbn vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xbn3 dbn dbn vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xbp1 vbp pbias vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xbp2 dbp pcas vbp vdd sky130_fd_pr__pfet_01v8 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xbp3 dbp dbp vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+.ends replica_refs

@@ -1,0 +1,33 @@
+bias_gen start-up attempts
+==========================
+
+The wide-swing cascode bias has a zero-current state. With ncas at vss the reference cascodes are off, the P
+reference branch draws nothing, pbias stays at vdd, and the P mirror never feeds the ncas diode stack. The bench
+current then only lifts nbias. Removing the start-up path from the final circuit confirms it: at tt the cascoded
+units carry about 2 pA after both supply ramps.
+
+Diode from nbias to ncas
+------------------------
+
+The first start-up path was an NMOS (0.42/1) with gate and drain on nbias and source on ncas. It is off in
+operation, because ncas sits about 0.3 V above nbias. It failed at tt for two reasons:
+
+- nbias cannot rise above the gate of the standby switch minus a threshold (about 1.1 V), so the device gave
+  ncas only 0.5 V, where the cascodes barely conduct.
+- The pin then rose until the standby park PMOS conducted to vdd, so most of iref bypassed the block.
+
+A second version drove an NMOS from vdd into ncas, with its gate held high by a sense on ncas. The sense
+released at about 0.62 V on ncas, where the P reference branch carried under 1 uA. That current had to pull
+pbias and its 4.5 pF down, so the units reached their current only 6 us after the fast ramp.
+
+We kept the same sense but moved the kick to a pull-down on pbias. The pull-down turns the P reference
+fully on at once, so the P mirror charges ncas with several uA. The units settle within
+1 % in 0.5 to 0.7 us after the fast ramp and after standby is released, at every corner.
+
+Standby switch threshold
+------------------------
+
+The series switch between the iref pin and nbias was first a regular nfet_01v8 (1/0.15). At ss_cold its gate
+overdrive over a 0.78 V nbias is close to its threshold with body effect, so the pin rose and the shunt of the
+bench source took part of the current. The units read 4.48 uA (10.4 % low). An nfet_01v8_lvt of the same size
+fixed it, and the error at ss_cold fell to 2.2 %.

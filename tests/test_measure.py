@@ -1,0 +1,147 @@
+import math
+import os
+import sys
+
+import pytest
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches"))
+import measure  # noqa: E402
+
+LSB = 1.2 / 1024
+
+
+# RESIDUE
+
+def test_ideal_cycles_give_zero_error():
+    cycles = [(0.4, 1, 1, 2 * 0.4 - 0.6), (0.0, 0, 1, 0.0), (-0.4, 0, 0, 2 * -0.4 + 0.6)]
+    for recon, residue in measure.residue_errors(cycles):
+        assert recon == pytest.approx(0, abs=1e-12)
+        assert residue == pytest.approx(0, abs=1e-9)
+
+
+def test_known_residue_error_scales_right():
+    # 2 mV too much residue is 1 mV at the input, 0.853 LSB
+    recon, residue = measure.residue_errors([(0.1, 0, 1, 0.2 + 0.002)])[0]
+    assert residue == pytest.approx(2.0, rel=1e-6)
+    assert recon == pytest.approx(0.001 / LSB, rel=1e-6)
+
+
+def test_code_sign_matters():
+    # the residue of +1 taken as -1 is off by 2 Vref at the output, 0.6 V at the input
+    recon, _ = measure.residue_errors([(0.4, 0, 0, 2 * 0.4 - 0.6)])[0]
+    assert recon == pytest.approx(0.6 / LSB, rel=1e-6)
+
+
+def test_worst_is_found_in_either_order():
+    small = (0.1, 0, 1, 0.2 + 0.0005)
+    large = (0.2, 1, 1, 2 * 0.2 - 0.6 - 0.003)
+    for cycles in ([small, large], [large, small]):
+        assert max(e[1] for e in measure.residue_errors(cycles)) == pytest.approx(3.0, rel=1e-6)
+
+
+def test_illegal_decision_fails():
+    with pytest.raises(measure.MeasureError):
+        measure.residue_errors([(0.1, 2, 1, 0.2)])
+
+
+def test_no_cycles_fail():
+    with pytest.raises(measure.MeasureError):
+        measure.residue_errors([])
+
+
+def test_logic_level_refuses_midrail():
+    assert measure.logic_level(1.7, 1.8) == 1
+    assert measure.logic_level(0.1, 1.8) == 0
+    with pytest.raises(measure.MeasureError):
+        measure.logic_level(0.9, 1.8)
+
+
+# DATA FILES
+
+def write(tmp_path, text):
+    path = tmp_path / "run.dat"
+    path.write_text(text)
+    return str(path)
+
+
+def test_table_reads_columns(tmp_path):
+    table = measure.read_table(write(tmp_path, " cycle vin res\n 0 0.1 0.2\n 1 -0.1 -0.2\n"))
+    assert table["vin"] == [0.1, -0.1]
+    assert table["res"] == [0.2, -0.2]
+
+
+@pytest.mark.parametrize("text", [
+    "",
+    " cycle vin\n",
+    " cycle vin\n 0 0.1 0.3\n",
+    " cycle vin\n 0 abc\n",
+    " cycle vin\n 0 1e9\n",
+    " cycle vin vin\n 0 0.1 0.1\n",
+])
+def test_garbled_tables_fail(tmp_path, text):
+    with pytest.raises(measure.MeasureError):
+        measure.read_table(write(tmp_path, text))
+
+
+def test_missing_file_fails(tmp_path):
+    with pytest.raises(measure.MeasureError):
+        measure.read_table(str(tmp_path / "absent.dat"))
+
+
+def test_stage_cycles_need_every_column():
+    with pytest.raises(measure.MeasureError):
+        measure.stage_cycles({"vin": [0.1], "dhi": [0.0], "dlo": [1.8]}, 1.8)
+
+
+# WAKE
+
+def wake_table(delay_current, delay_line, line_offset=0.05):
+    """Two on-phases of 100 ns from 100 ns and 300 ns; current and one line settle exponentially
+    with the given delays to a 1 mV and 0.1% residual."""
+    time, enable, current, line = [], [], [], []
+    step = 0.1e-9
+    for i in range(int(400e-9 / step) + 1):
+        t = i * step
+        on = (100e-9 <= t < 200e-9) or (300e-9 <= t < 400e-9 - 1e-9)
+        start = 100e-9 if t < 300e-9 else 300e-9
+        time.append(t)
+        enable.append(1.8 if on else 0.0)
+        if on:
+            settled_i = t - start >= delay_current
+            settled_l = t - start >= delay_line
+            current.append(400e-6 * (1.0 if settled_i else 0.5))
+            line.append(0.9 + (0.0 if settled_l else line_offset))
+        else:
+            current.append(50e-6)
+            line.append(0.9 + line_offset)
+    return {"time": time, "v(en)": enable, "idd": current, "v(cmc)": line}
+
+
+def test_wake_takes_the_later_of_current_and_line():
+    for current_delay, line_delay in ((3e-9, 6e-9), (6e-9, 3e-9)):
+        times = measure.wake_times(wake_table(current_delay, line_delay), 1.8, ["v(cmc)"])
+        assert max(times) == pytest.approx(6e-9, abs=0.15e-9)
+
+
+def test_wake_ignores_a_line_within_its_band():
+    times = measure.wake_times(wake_table(2e-9, 8e-9, line_offset=0.004), 1.8, ["v(cmc)"])
+    assert max(times) == pytest.approx(2e-9, abs=0.15e-9)
+
+
+def test_wake_without_an_on_phase_fails():
+    table = wake_table(2e-9, 2e-9)
+    table["v(en)"] = [0.0] * len(table["time"])
+    with pytest.raises(measure.MeasureError):
+        measure.wake_times(table, 1.8, ["v(cmc)"])
+
+
+def test_wake_with_a_missing_line_fails():
+    with pytest.raises(measure.MeasureError):
+        measure.wake_times(wake_table(2e-9, 2e-9), 1.8, ["v(absent)"])
+
+
+def test_crossings_keep_direction():
+    time = [0, 1, 2, 3]
+    values = [0, 2, 0, 2]
+    assert measure.crossings(time, values, 1, rising=True) == [0.5, 2.5]
+    assert measure.crossings(time, values, 1, rising=False) == [1.5]
