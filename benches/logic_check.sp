@@ -20,10 +20,10 @@ rphi2 phi2src phi2 50
 
 * DECISIONS
 * Codes (hi, lo) after 101 ns in cycles 0 to 4: (1,1), (0,0), (0,1), (1,1), (0,0). Each cycle
-* starts with the previous decision, as the comparators hold it. In cycle 4 qhi trails qlo by
+* starts with the previous decision, as the comparators hold it. In cycle 4 qlo leads qhi by
 * 0.1 ns, which passes the mixed code (1,0) on the way.
-vqhi qhisrc 0 pwl(0 0 100.9n 0 101.1n {vdd} 300.9n {vdd} 301.1n 0 700.9n 0 701.1n {vdd} 901n {vdd} 901.2n 0)
-vqlo qlosrc 0 pwl(0 0 100.9n 0 101.1n {vdd} 300.9n {vdd} 301.1n 0 500.9n 0 501.1n {vdd} 900.9n {vdd} 901.1n 0)
+vqhi qhisrc 0 pwl(0 0 100.9n 0 101.1n {vdd} 300.9n {vdd} 301.1n 0 700.9n 0 701.1n {vdd} 900.9n {vdd} 901.1n 0)
+vqlo qlosrc 0 pwl(0 0 100.9n 0 101.1n {vdd} 300.9n {vdd} 301.1n 0 500.9n 0 501.1n {vdd} 900.8n {vdd} 901n 0)
 rqhi qhisrc qhi 50
 rqlo qlosrc qlo 50
 
@@ -160,7 +160,7 @@ let settle2 = max(z2_set, zb2_set) - 400n
 let settle3 = max(p3_set, pb3_set) - 600n
 let settle4 = max(m4_set, mb4_set) - 800n
 let dac_settled_ns = max(max(settle1, settle2), max(settle3, settle4)) * 1e9
-let dac_follow_ns = max(max(m1_up - 301n, z2_up - 501n), max(p3_up - 701n, m4_up - 901.1n)) * 1e9
+let dac_follow_ns = max(max(m1_up - 301n, z2_up - 501n), max(p3_up - 701n, m4_up - 901n)) * 1e9
 let dac_break_ns = min(min(m1_up - p1_down, z2_up - m2_down), min(p3_up - z3_down, m4_up - p4_down)) * 1e9
 let skew_dac_ps = abs(m1_up - mb1_down) * 1e12
 echo "dac_follow_ns = $&dac_follow_ns"

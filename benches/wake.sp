@@ -32,8 +32,11 @@ ven en0 0 pulse(0 {vdd} 96.9n 0.2n 0.2n 102.8n 200n)
 venb enb0 0 pulse({vdd} 0 96.9n 0.2n 0.2n 102.8n 200n)
 vhold hold0 0 pulse({vdd} 0 98.9n 0.2n 0.2n 99.3n 200n)
 vholdb holdb0 0 pulse(0 {vdd} 98.9n 0.2n 0.2n 99.3n 200n)
-vrst rst0 0 pwl(0 {vdd} 0.1n {vdd} 0.3n 0 96.9n 0 97.1n {vdd} 98.9n {vdd} 99.1n 0 198.4n 0 198.6n {vdd} r=0.1n)
-vrstb rstb0 0 pwl(0 0 0.1n 0 0.3n {vdd} 96.9n {vdd} 97.1n 0 98.9n 0 99.1n {vdd} 198.4n {vdd} 198.6n 0 r=0.1n)
+* rst is high from 97.0 to 99.0 ns and from 198.5 to 200.0 ns, made of two pulses in series
+vrst1 rst0 rstm pulse(0 {vdd} 96.9n 0.2n 0.2n 1.8n 200n)
+vrst2 rstm 0 pulse(0 {vdd} 198.4n 0.2n 0.2n 1.3n 200n)
+vrstb1 rstb0 rstbm pulse({vdd} 0 96.9n 0.2n 0.2n 1.8n 200n)
+vrstb2 rstbm 0 pulse(0 {-vdd} 198.4n 0.2n 0.2n 1.3n 200n)
 rc1 c10 c1 50
 rc1b c1b0 c1b 50
 rc1e c1e0 c1e 50

@@ -10,15 +10,15 @@ xin1 fn vip tail vss sky130_fd_pr__nfet_01v8_lvt w=32 l=0.25 nf=16 ad=9.28 as=9.
 xin2 fp vin tail vss sky130_fd_pr__nfet_01v8_lvt w=32 l=0.25 nf=16 ad=9.28 as=9.28 pd=64.58 ps=64.58
 
 * TAIL AND POWER SWITCH
-* 32 bias units for 160 uA
-xtail tail nbias tsw vss sky130_fd_pr__nfet_01v8 w=64 l=1 nf=32 ad=18.56 as=18.56 pd=128.58 ps=128.58
+* 160 uA; half-length units keep the gate charge that wake takes from nbias small
+xtail tail nbias tsw vss sky130_fd_pr__nfet_01v8 w=32 l=0.5 nf=32 ad=9.28 as=9.28 pd=64.58 ps=64.58
 * drop under 5 mV at 160 uA
 xtsw tsw en vss vss sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=32 ad=6.96 as=6.96 pd=48.58 ps=48.58
 
 * PMOS FOLDING SOURCES
-* 32 P units each, 160 uA, held near 0.25 V below vdd by the boosters
-xsrcp fp pbias vdd vdd sky130_fd_pr__pfet_01v8 w=192 l=1 nf=16 ad=55.68 as=55.68 pd=384.58 ps=384.58
-xsrcn fn pbias vdd vdd sky130_fd_pr__pfet_01v8 w=192 l=1 nf=16 ad=55.68 as=55.68 pd=384.58 ps=384.58
+* 160 uA each, held near 0.25 V below vdd by the boosters; half length for the same reason
+xsrcp fp pbias vdd vdd sky130_fd_pr__pfet_01v8 w=64 l=0.5 nf=16 ad=18.56 as=18.56 pd=128.58 ps=128.58
+xsrcn fn pbias vdd vdd sky130_fd_pr__pfet_01v8 w=64 l=0.5 nf=16 ad=18.56 as=18.56 pd=128.58 ps=128.58
 
 * PMOS CASCODES
 * low threshold so that the gate sits where boost_p can reach it
@@ -39,10 +39,11 @@ xssn snn en vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=16 ad=3.48 as=3.48 pd
 * OUTPUT RESET
 * pulls both outputs to vcm between phi1e falling and phi2 rising; while the amplifier is off
 * the outputs float up to vdd, so the PMOS branches carry no current into vcm
-xrpn vop rst vcm vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xrpp vop rstb vcm vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xrnn von rst vcm vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xrnp von rstb vcm vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* wide enough to hold the outputs at vcm against the branch currents as the opamp turns on
+xrpn vop rst vcm vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xrpp vop rstb vcm vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xrnn von rst vcm vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xrnp von rstb vcm vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
 * WIRE LOADS
 cwop vop vss 20f

@@ -23,15 +23,17 @@ xpa out a vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2
 xpb out b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 .ends
 
-.subckt stage_logic_nand4 a b c d out vdd vss
-xna out a mid1 vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ four in series, on the decision path
-xnb mid1 b mid2 vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-xnc mid2 c mid3 vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-xnd mid3 d vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+.subckt stage_logic_nand5 a b c d e out vdd vss
+xna out a mid1 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ five in series, on the decision path
+xnb mid1 b mid2 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xnc mid2 c mid3 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xnd mid3 d mid4 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xne mid4 e vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xpa out a vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xpb out b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xpc out c vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xpd out d vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xpe out e vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 .ends
 
 .subckt stage_logic_nor2 a b out vdd vss
@@ -54,9 +56,9 @@ xpc out c mid2 vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=
 * Two tapered chains from one input: four inverters give the same polarity, and a pass gate
 * followed by three inverters gives the opposite one. Cross-coupled inverters between the
 * chains pull their edges together. The final stages are sized for their own loads.
-.subckt stage_logic_driver x same opposite early vdd vss wb=1.2 wc=3.5 wsame=10 wopposite=10
-xsame1 x early vdd vss stage_logic_inv wn=0.42
-xsame2 early sameb vdd vss stage_logic_inv wn={wb}
+.subckt stage_logic_driver x same opposite vdd vss wb=1.2 wc=3.5 wsame=10 wopposite=10
+xsame1 x samea vdd vss stage_logic_inv wn=0.42
+xsame2 samea sameb vdd vss stage_logic_inv wn={wb}
 xsame3 sameb samec vdd vss stage_logic_inv wn={wc}
 xsame4 samec same vdd vss stage_logic_inv wn={wsame}
 
@@ -73,20 +75,17 @@ xcrossc2 oppositec samec vdd vss stage_logic_inv wn={wc/3}
 .ends
 
 * SELECT DRIVER
-* Three levels in place of four, to follow a late decision. The first inverter also tells the
-* other selects that this one is on.
-.subckt stage_logic_select x select selectb early vdd vss
-xselect1 x early vdd vss stage_logic_inv wn=1
-xselect2 early selectmid vdd vss stage_logic_inv wn=2
+* Three levels in place of four, to follow a late decision.
+.subckt stage_logic_select x select selectb vdd vss
+xselect1 x selectfirst vdd vss stage_logic_inv wn=1
+xselect2 selectfirst selectmid vdd vss stage_logic_inv wn=2
 xselect3 selectmid select vdd vss stage_logic_inv wn=3 $ nfet gates of two DAC switches and wire, about 60 fF
 
 xpass x complement1 vdd vss stage_logic_pass wn=1
 xcomplement2 complement1 complement2 vdd vss stage_logic_inv wn=2
 xcomplement3 complement2 selectb vdd vss stage_logic_inv wn=5 $ pfet gates of two DAC switches and wire, about 100 fF
 
-* skew correction
-xcross1 early complement1 vdd vss stage_logic_inv wn=0.42
-xcross2 complement1 early vdd vss stage_logic_inv wn=0.42
+* skew correction, kept off the pass gate, which the decode gate could not overpower
 xcross3 selectmid complement2 vdd vss stage_logic_inv wn=0.67
 xcross4 complement2 selectmid vdd vss stage_logic_inv wn=0.67
 .ends
@@ -102,20 +101,20 @@ xpowerdown pd pdb vdd vss stage_logic_inv wn=0.42
 xforce force_en force_enb vdd vss stage_logic_inv wn=0.42
 
 * clocks
-xc1 phi1 c1 c1b c1early vdd vss stage_logic_driver wb=1.2 wc=3.5 wsame=8 wopposite=14 $ c1b carries the wide pfet gates of four input switches
-xc1e phi1e c1e c1eb c1eearly vdd vss stage_logic_driver wb=1.2 wc=3.5 wsame=4 wopposite=7 $ two top-plate switches, matched to c1 in delay so c1e always falls first
-xc2 phi2 c2 c2b c2early vdd vss stage_logic_driver wb=1.2 wc=3.5 wsame=6 wopposite=9 $ two flip switches and the comparator redistribution switches
+xc1 phi1 c1 c1b vdd vss stage_logic_driver wb=1.2 wc=3.5 wsame=8 wopposite=14 $ c1b carries the wide pfet gates of four input switches
+xc1e phi1e c1e c1eb vdd vss stage_logic_driver wb=1.2 wc=3.5 wsame=4 wopposite=7 $ two top-plate switches, matched to c1 in delay so c1e always falls first
+xc2 phi2 c2 c2b vdd vss stage_logic_driver wb=1.2 wc=3.5 wsame=6 wopposite=9 $ two flip switches and the comparator redistribution switches
 
 * opamp enable
 xennand phi1e test_holdb enphase vdd vss stage_logic_nand2
 xenpd enphase pdb enx vdd vss stage_logic_nand2
-xen enx enb en enearly vdd vss stage_logic_driver wb=1.6 wc=6 wsame=24 wopposite=24 $ about 1 pF of power switch gates on each line
+xen enx enb en vdd vss stage_logic_driver wb=1.6 wc=6 wsame=24 wopposite=24 $ about 1 pF of power switch gates on each line
 
 * held lines and output reset
 xholdnor phi2 test_hold holdx vdd vss stage_logic_nor2
-xhold holdx hold holdb holdearly vdd vss stage_logic_driver wb=1.2 wc=3.5 wsame=10 wopposite=10 $ a few hundred fF each
+xhold holdx hold holdb vdd vss stage_logic_driver wb=1.2 wc=3.5 wsame=10 wopposite=10 $ a few hundred fF each
 xrstnor enx phi2 test_hold rstx vdd vss stage_logic_nor3
-xrst rstx rst rstb rstearly vdd vss stage_logic_driver wb=1.2 wc=3.5 wsame=10 wopposite=10 $ a few hundred fF each
+xrst rstx rst rstb vdd vss stage_logic_driver wb=1.2 wc=3.5 wsame=10 wopposite=10 $ a few hundred fF each
 
 * code select
 * force_en is static, so the pass gates only add their RC to the decision path.
@@ -123,24 +122,20 @@ xhiq qhi hi force_enb force_en vdd vss stage_logic_mux
 xhiforce force_hi hi force_en force_enb vdd vss stage_logic_mux
 xloq qlo lo force_enb force_en vdd vss stage_logic_mux
 xloforce force_lo lo force_en force_enb vdd vss stage_logic_mux
-xhiinv hi hib vdd vss stage_logic_inv wn=0.42
-xloinv lo lob vdd vss stage_logic_inv wn=0.42
+xhiinv hi hib vdd vss stage_logic_inv wn=1
+xloinv lo lob vdd vss stage_logic_inv wn=1
 xboth hi lo bothhigh vdd vss stage_logic_nand2
 xneither hib lob neitherhigh vdd vss stage_logic_nand2
 
 * DAC decode
-* Each select may rise only while the other two are low, read at the first inverter of their
-* drivers, so a change of code breaks before it makes and a short mixed code between the two
-* decisions does not reach the switches.
-xplusok zearly mearly plusok vdd vss stage_logic_nor2
-xzerook pearly mearly zerook vdd vss stage_logic_nor2
-xminusok pearly zearly minusok vdd vss stage_logic_nor2
-xplus phi2 hi lo plusok plusx vdd vss stage_logic_nand4
-xzero phi2 bothhigh neitherhigh zerook zerox vdd vss stage_logic_nand4
-xminus phi2 hib lob minusok minusx vdd vss stage_logic_nand4
-xdp plusx dp dpb pearly vdd vss stage_logic_select
-xdz zerox dz dzb zearly vdd vss stage_logic_select
-xdm minusx dm dmb mearly vdd vss stage_logic_select
+* Each select gate also waits for the other two to be off, so a change of code breaks before
+* it makes and a short mixed code between the two decisions hardly reaches the switches.
+xplus phi2 hi lo zerox minusx plusx vdd vss stage_logic_nand5
+xzero phi2 bothhigh neitherhigh plusx minusx zerox vdd vss stage_logic_nand5
+xminus phi2 hib lob plusx zerox minusx vdd vss stage_logic_nand5
+xdp plusx dp dpb vdd vss stage_logic_select
+xdz zerox dz dzb vdd vss stage_logic_select
+xdm minusx dm dmb vdd vss stage_logic_select
 
 * decisions
 xdhi1 qhi dhib vdd vss stage_logic_inv wn=0.42

@@ -1,0 +1,28 @@
+CONFIG := signoff/nyapipe.toml
+CORNER ?= tt
+PYTHON ?= python3
+
+.PHONY: sim test unit signoff bench clean
+
+# Stage bench at one corner, printing its figures
+sim:
+	signoff sim $(CONFIG) stage --corner $(CORNER)
+
+# One bench at one corner: make bench BENCH=loop CORNER=ss_cold
+bench:
+	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+unit:
+	$(PYTHON) -m pytest -q tests
+
+signoff:
+	@for config in signoff/*.toml; do \
+	  case $$config in *.limits.toml) continue ;; esac; \
+	  echo "== signoff run $$config"; \
+	  signoff run $$config || exit 1; \
+	done
+
+test: unit signoff
+
+clean:
+	rm -rf build
