@@ -136,8 +136,10 @@ echo "skew_rst_ps = $&skew_rst_ps"
 
 * DAC SELECTS AFTER A NEW DECISION
 * Cycle 1 goes from dp to dm, cycle 2 from dm to dz, cycle 3 from dz to dp, and cycle 4 from
-* dp to dm through the mixed code. Settled is the new select above 90% and its complement below 10%.
+* dp to dm through the mixed code, where dz must stay low. Settled is the new select above 90%
+* and its complement below 10%.
 meas tran p1_down when v(dp)=$&half fall=1 td=300n
+meas tran pb1_up when v(dpb)=$&half rise=1 td=300n
 meas tran m1_up when v(dm)=$&half rise=1 td=300n
 meas tran m1_set when v(dm)=$&high rise=1 td=300n
 meas tran mb1_set when v(dmb)=$&low fall=1 td=300n
@@ -162,11 +164,14 @@ let settle4 = max(m4_set, mb4_set) - 800n
 let dac_settled_ns = max(max(settle1, settle2), max(settle3, settle4)) * 1e9
 let dac_follow_ns = max(max(m1_up - 301n, z2_up - 501n), max(p3_up - 701n, m4_up - 901n)) * 1e9
 let dac_break_ns = min(min(m1_up - p1_down, z2_up - m2_down), min(p3_up - z3_down, m4_up - p4_down)) * 1e9
-let skew_dac_ps = abs(m1_up - mb1_down) * 1e12
+let skew_dac_ps = max(abs(m1_up - mb1_down), abs(p1_down - pb1_up)) * 1e12
+meas tran mixed_peak max v(dz) from=900n to=910n
+let mixed_dz_v = mixed_peak
 echo "dac_follow_ns = $&dac_follow_ns"
 echo "dac_settled_ns = $&dac_settled_ns"
 echo "dac_break_ns = $&dac_break_ns"
 echo "skew_dac_ps = $&skew_dac_ps"
+echo "mixed_dz_v = $&mixed_dz_v"
 
 * DECODE OF EVERY CYCLE
 * Rising edges of each select in each cycle, against the codes held and decided, forced or

@@ -23,17 +23,19 @@ xpa out a vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2
 xpb out b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 .ends
 
+* Input a sits next to the output and e next to ground. Late inputs go on top, where they
+* neither wait for the inner nodes to discharge nor have to charge them.
 .subckt stage_logic_nand5 a b c d e out vdd vss
 xna out a mid1 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ five in series, on the decision path
 xnb mid1 b mid2 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xnc mid2 c mid3 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xnd mid3 d mid4 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xne mid4 e vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xpa out a vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xpb out b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xpc out c vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xpd out d vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xpe out e vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xpa out a vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ one of five pulls the heavy select input up
+xpb out b vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xpc out c vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xpd out d vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xpe out e vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 .ends
 
 .subckt stage_logic_nor2 a b out vdd vss
@@ -130,9 +132,9 @@ xneither hib lob neitherhigh vdd vss stage_logic_nand2
 * DAC decode
 * Each select gate also waits for the other two to be off, so a change of code breaks before
 * it makes and a short mixed code between the two decisions hardly reaches the switches.
-xplus phi2 hi lo zerox minusx plusx vdd vss stage_logic_nand5
-xzero phi2 bothhigh neitherhigh plusx minusx zerox vdd vss stage_logic_nand5
-xminus phi2 hib lob plusx zerox minusx vdd vss stage_logic_nand5
+xplus hi lo zerox minusx phi2 plusx vdd vss stage_logic_nand5
+xzero bothhigh neitherhigh plusx minusx phi2 zerox vdd vss stage_logic_nand5
+xminus hib lob plusx zerox phi2 minusx vdd vss stage_logic_nand5
 xdp plusx dp dpb vdd vss stage_logic_select
 xdz zerox dz dzb vdd vss stage_logic_select
 xdm minusx dm dmb vdd vss stage_logic_select
