@@ -11,14 +11,14 @@ xin2 fp vin tail vss sky130_fd_pr__nfet_01v8_lvt w=32 l=0.25 nf=16 ad=9.28 as=9.
 
 * TAIL AND POWER SWITCH
 * 160 uA; half-length units keep the gate charge that wake takes from nbias small
-xtail tail nbias tsw vss sky130_fd_pr__nfet_01v8 w=32 l=0.5 nf=32 ad=9.28 as=9.28 pd=64.58 ps=64.58
+xtail tail nbias tsw vss sky130_fd_pr__nfet_01v8 w=48 l=0.5 nf=32 ad=13.92 as=13.92 pd=96.58 ps=96.58
 * drop under 5 mV at 160 uA
 xtsw tsw en vss vss sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=32 ad=6.96 as=6.96 pd=48.58 ps=48.58
 
 * PMOS FOLDING SOURCES
 * 160 uA each, held near 0.25 V below vdd by the boosters; half length for the same reason
-xsrcp fp pbias vdd vdd sky130_fd_pr__pfet_01v8 w=64 l=0.5 nf=16 ad=18.56 as=18.56 pd=128.58 ps=128.58
-xsrcn fn pbias vdd vdd sky130_fd_pr__pfet_01v8 w=64 l=0.5 nf=16 ad=18.56 as=18.56 pd=128.58 ps=128.58
+xsrcp fp pbias vdd vdd sky130_fd_pr__pfet_01v8 w=72 l=0.5 nf=16 ad=20.88 as=20.88 pd=144.58 ps=144.58
+xsrcn fn pbias vdd vdd sky130_fd_pr__pfet_01v8 w=72 l=0.5 nf=16 ad=20.88 as=20.88 pd=144.58 ps=144.58
 
 * PMOS CASCODES
 * low threshold so that the gate sits where boost_p can reach it
