@@ -1,6 +1,8 @@
 opamp wake from off in the MDAC at 5 MHz
 * prop_fc and its boosters run from their own supply source; the replica, bias and network from vdd
-* input held at +100 mV with code 0, so each amplify phase ends at a 200 mV residue
+* The input is held at zero with code 0, so the residue does not move and the figure shows the wake
+* alone. With a residue step the booster outputs carry the charging current of the load and follow the
+* signal settling, which the stage bench measures.
 
 * SUPPLIES AND REFERENCES
 vdd0 vdd 0 {vdd}
@@ -15,8 +17,8 @@ rcm vcm0 vcm 50
 iref vdd iref 10u
 rref vdd iref 10meg
 vpd pd 0 0
-vin_p vinp0 0 0.95
-vin_n vinn0 0 0.85
+vin_p vinp0 0 0.9
+vin_n vinn0 0 0.9
 rinp vinp0 vinp 50
 rinn vinn0 vinn 50
 
@@ -58,7 +60,7 @@ xcmfb voutp voutn cmc hcm vcm c1 c1b c2 c2b hold holdb vdd 0 cmfb
 xbias iref pd nbias ncas pbias pcas vdd 0 bias_gen
 
 * OPAMP
-xfc sumn sump voutp voutn cmc ngp ngn pgp pgn xnp xnn fp fn nbias pbias vcm en rst rstb vddfc 0 prop_fc
+xfc sumn sump voutp voutn cmc ngp ngn pgp pgn xnp xnn fp fn nbias pbias vcm en enb rst rstb vddfc 0 prop_fc
 xbn xnp xnn ngp ngn vbn hgn pbias en enb hold holdb vddfc 0 boost_n
 xbp fp fn pgp pgn vbp hgp nbias en enb hold holdb vddfc 0 boost_p
 xrep vcm nbias ncas pbias pcas vbn vbp hgn hgp hcm vdd 0 replica

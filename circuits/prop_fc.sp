@@ -1,4 +1,4 @@
-.subckt prop_fc vip vin vop von cmc ngp ngn pgp pgn xnp xnn fp fn nbias pbias vcm en rst rstb vdd vss
+.subckt prop_fc vip vin vop von cmc ngp ngn pgp pgn xnp xnn fp fn nbias pbias vcm en enb rst rstb vdd vss
 * vop - von = A (vip - vin); ngp/ngn, pgp/pgn are the cascode gates from the boosters,
 * xnp/xnn and fp/fn the nodes the boosters hold, cmc the sink gates from the CMFB
 
@@ -15,19 +15,23 @@ xtail tail nbias tsw vss sky130_fd_pr__nfet_01v8 w=48 l=0.5 nf=32 ad=13.92 as=13
 * drop under 5 mV at 160 uA
 xtsw tsw en vss vss sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=32 ad=6.96 as=6.96 pd=48.58 ps=48.58
 
-* PMOS FOLDING SOURCES
-* 160 uA each, held near 0.25 V below vdd by the boosters; half length for the same reason
-xsrcp fp pbias vdd vdd sky130_fd_pr__pfet_01v8 w=72 l=0.5 nf=16 ad=20.88 as=20.88 pd=144.58 ps=144.58
-xsrcn fn pbias vdd vdd sky130_fd_pr__pfet_01v8 w=72 l=0.5 nf=16 ad=20.88 as=20.88 pd=144.58 ps=144.58
+* PMOS FOLDING SOURCES AND POWER SWITCHES
+* 170 uA each, held near 0.28 V below vdd by the boosters; half length for the same reason
+xsrcp fp pbias svp vdd sky130_fd_pr__pfet_01v8 w=72 l=0.5 nf=16 ad=20.88 as=20.88 pd=144.58 ps=144.58
+xsrcn fn pbias svn vdd sky130_fd_pr__pfet_01v8 w=72 l=0.5 nf=16 ad=20.88 as=20.88 pd=144.58 ps=144.58
+* Cutting the sources at the top as well leaves every inner node floating near its operating level
+* while off, so the cascode gates and bias lines see little charge at wake. The drop is about 15 mV.
+xpswp svp enb vdd vdd sky130_fd_pr__pfet_01v8 w=48 l=0.15 nf=16 ad=13.92 as=13.92 pd=96.58 ps=96.58
+xpswn svn enb vdd vdd sky130_fd_pr__pfet_01v8 w=48 l=0.15 nf=16 ad=13.92 as=13.92 pd=96.58 ps=96.58
 
 * PMOS CASCODES
 * low threshold so that the gate sits where boost_p can reach it
-xpcp vop pgp fp vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=0.35 nf=32 ad=23.2 as=23.2 pd=160.58 ps=160.58
-xpcn von pgn fn vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=0.35 nf=32 ad=23.2 as=23.2 pd=160.58 ps=160.58
+xpcp vop pgp fp vdd sky130_fd_pr__pfet_01v8_lvt w=120 l=0.5 nf=32 ad=34.8 as=34.8 pd=240.58 ps=240.58
+xpcn von pgn fn vdd sky130_fd_pr__pfet_01v8_lvt w=120 l=0.5 nf=32 ad=34.8 as=34.8 pd=240.58 ps=240.58
 
 * NMOS CASCODES
-xncp vop ngp xnp vss sky130_fd_pr__nfet_01v8_lvt w=32 l=0.15 nf=16 ad=9.28 as=9.28 pd=64.58 ps=64.58
-xncn von ngn xnn vss sky130_fd_pr__nfet_01v8_lvt w=32 l=0.15 nf=16 ad=9.28 as=9.28 pd=64.58 ps=64.58
+xncp vop ngp xnp vss sky130_fd_pr__nfet_01v8_lvt w=64 l=0.3 nf=16 ad=18.56 as=18.56 pd=128.58 ps=128.58
+xncn von ngn xnn vss sky130_fd_pr__nfet_01v8_lvt w=64 l=0.3 nf=16 ad=18.56 as=18.56 pd=128.58 ps=128.58
 
 * SINKS AND POWER SWITCHES
 * 80 uA each at the CMFB level; short so the CMFB node stays light
@@ -37,8 +41,7 @@ xssp snp en vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=16 ad=3.48 as=3.48 pd
 xssn snn en vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=16 ad=3.48 as=3.48 pd=24.58 ps=24.58
 
 * OUTPUT RESET
-* pulls both outputs to vcm between phi1e falling and phi2 rising; while the amplifier is off
-* the outputs float up to vdd, so the PMOS branches carry no current into vcm
+* pulls both outputs to vcm between phi1e falling and phi2 rising, once the amplifier is on
 * wide enough to hold the outputs at vcm against the branch currents as the opamp turns on
 xrpn vop rst vcm vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xrpp vop rstb vcm vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58

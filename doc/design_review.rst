@@ -73,9 +73,9 @@ the last column come from the schematic runs named in ``README.md``.
      - With the outputs reset to vcm while off, the PMOS folding sources keep about 320 uA flowing into vcm,
        so the opamp is not off.
      - high
-     - The outputs are not reset while the opamp is off. With the tail and sinks cut they float up to vdd
-       and the PMOS branches carry no current. They are reset to vcm only between phi1e falling and phi2
-       rising, when the opamp is already on.
+     - The folding sources are cut at the top as well as the tail and sinks at the foot, so no branch
+       conducts while off and the inner nodes float near their levels. The outputs are reset to vcm only
+       between phi1e falling and phi2 rising, when the opamp is already on.
      - ``wake`` bench prints ``fc_off_ua``, the current of prop_fc and its boosters while off.
    * - S2
      - No transistor bench drives the forced codes, so swapped force pins pass every row.
