@@ -20,23 +20,24 @@ xtsw tsw en vss vss sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=32 ad=6.96 as=6.96 pd
 xsrcp fp pbias svp vdd sky130_fd_pr__pfet_01v8 w=72 l=0.5 nf=16 ad=20.88 as=20.88 pd=144.58 ps=144.58
 xsrcn fn pbias svn vdd sky130_fd_pr__pfet_01v8 w=72 l=0.5 nf=16 ad=20.88 as=20.88 pd=144.58 ps=144.58
 * Cutting the sources at the top as well leaves every inner node floating near its operating level
-* while off, so the cascode gates and bias lines see little charge at wake. The drop is about 15 mV.
-xpswp svp enb vdd vdd sky130_fd_pr__pfet_01v8 w=48 l=0.15 nf=16 ad=13.92 as=13.92 pd=96.58 ps=96.58
-xpswn svn enb vdd vdd sky130_fd_pr__pfet_01v8 w=48 l=0.15 nf=16 ad=13.92 as=13.92 pd=96.58 ps=96.58
+* while off, so the cascode gates and bias lines see little charge at wake. The drop is about 8 mV.
+xpswp svp enb vdd vdd sky130_fd_pr__pfet_01v8 w=96 l=0.15 nf=32 ad=27.84 as=27.84 pd=192.58 ps=192.58
+xpswn svn enb vdd vdd sky130_fd_pr__pfet_01v8 w=96 l=0.15 nf=32 ad=27.84 as=27.84 pd=192.58 ps=192.58
 
 * PMOS CASCODES
-* low threshold so that the gate sits where boost_p can reach it
-xpcp vop pgp fp vdd sky130_fd_pr__pfet_01v8_lvt w=120 l=0.5 nf=32 ad=34.8 as=34.8 pd=240.58 ps=240.58
-xpcn von pgn fn vdd sky130_fd_pr__pfet_01v8_lvt w=120 l=0.5 nf=32 ad=34.8 as=34.8 pd=240.58 ps=240.58
+* low threshold and wide, so that the gate sits where boost_p can reach it and the cascode
+* keeps 0.2 V of drain swing to a 1.2 V output at 1.71 V
+xpcp vop pgp fp vdd sky130_fd_pr__pfet_01v8_lvt w=240 l=0.5 nf=64 ad=69.6 as=69.6 pd=480.58 ps=480.58
+xpcn von pgn fn vdd sky130_fd_pr__pfet_01v8_lvt w=240 l=0.5 nf=64 ad=69.6 as=69.6 pd=480.58 ps=480.58
 
 * NMOS CASCODES
 xncp vop ngp xnp vss sky130_fd_pr__nfet_01v8_lvt w=64 l=0.3 nf=16 ad=18.56 as=18.56 pd=128.58 ps=128.58
 xncn von ngn xnn vss sky130_fd_pr__nfet_01v8_lvt w=64 l=0.3 nf=16 ad=18.56 as=18.56 pd=128.58 ps=128.58
 
 * SINKS AND POWER SWITCHES
-* 80 uA each at the CMFB level; short so the CMFB node stays light
-xsnp xnp cmc snp vss sky130_fd_pr__nfet_01v8 w=16 l=0.5 nf=16 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xsnn xnn cmc snn vss sky130_fd_pr__nfet_01v8 w=16 l=0.5 nf=16 ad=4.64 as=4.64 pd=32.58 ps=32.58
+* about 90 uA each at the CMFB level; wide enough to stay saturated at 0.3 V at ss_hot
+xsnp xnp cmc snp vss sky130_fd_pr__nfet_01v8 w=64 l=0.5 nf=16 ad=18.56 as=18.56 pd=128.58 ps=128.58
+xsnn xnn cmc snn vss sky130_fd_pr__nfet_01v8 w=64 l=0.5 nf=16 ad=18.56 as=18.56 pd=128.58 ps=128.58
 xssp snp en vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=16 ad=3.48 as=3.48 pd=24.58 ps=24.58
 xssn snn en vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=16 ad=3.48 as=3.48 pd=24.58 ps=24.58
 

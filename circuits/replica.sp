@@ -49,15 +49,15 @@ xm2 out dref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58
 .subckt replica_half vcm nbias pbias hgn hgp hcm xr fr vdd vss
 * every device is 1/16 of its prop_fc twin, the power switches always on
 xrsrc fr pbias rsv vdd sky130_fd_pr__pfet_01v8 w=4.5 l=0.5 ad=1.31 as=1.31 pd=9.58 ps=9.58
-xrpsw rsv vss vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xrpsw rsv vss vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xrin fr vcm tr vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xrtl tr nbias trs vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.5 ad=0.44 as=0.44 pd=3.58 ps=3.58
 xrtsw trs vdd vss vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 ad=0.22 as=0.22 pd=2.08 ps=2.08
-xrpc hcm hgp fr vdd sky130_fd_pr__pfet_01v8_lvt w=7.5 l=0.5 nf=2 ad=2.18 as=2.18 pd=15.58 ps=15.58
+xrpc hcm hgp fr vdd sky130_fd_pr__pfet_01v8_lvt w=15 l=0.5 nf=4 ad=4.35 as=4.35 pd=30.58 ps=30.58
 xrnc hcm hgn xr vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.3 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * the sink is diode-connected through its cascode, so hcm is the gate level that sinks
 * exactly the source current less the input current
-xrsk xr hcm srs vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xrsk xr hcm srs vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xrssw srs vdd vss vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 ad=0.22 as=0.22 pd=2.08 ps=2.08
 
 .ends replica_half
