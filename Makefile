@@ -2,7 +2,7 @@ CONFIG := signoff/nyapipe.toml
 CORNER ?= tt
 PYTHON ?= python3
 
-.PHONY: sim test unit signoff bench clean
+.PHONY: sim test unit signoff bench switch logic-check clean
 
 # Stage bench at one corner, printing its figures
 sim:
@@ -26,3 +26,10 @@ test: unit signoff
 
 clean:
 	rm -rf build
+
+# Benches that no row uses, at every corner
+switch:
+	signoff sim $(CONFIG) switch --corner tt,ss_hot,ss_cold,ff_cold
+
+logic-check:
+	signoff sim $(CONFIG) logic_check --corner tt,ss_hot,ss_cold,ff_cold

@@ -44,7 +44,37 @@ corner. The opamp is not drawn yet, so every figure below is from the schematic.
 
 ## Results
 
-RESULTS_TABLE
+All figures come from one run of `signoff run signoff/nyapipe.toml` on commit 5782697, on the schematic
+with estimated wire loads (no layout is extracted yet). Corners: tt (1.8 V, 27 C), ss_hot (1.71 V,
+105 C), ss_cold (1.71 V, -40 C) and ff_cold (1.89 V, -40 C); the noise row runs every corner at 105 C.
+
+| row | limit | tt | worst corner | status |
+|---|---|---|---|---|
+| function_typical: input rebuilt from code and residue | at most 1 LSB | 0.107 LSB | (tt only) | met |
+| function | at most 1 LSB | 0.107 LSB | 0.533 LSB at ss_hot | met |
+| residue_error | at most 1.2 mV | 0.250 mV | 1.249 mV at ss_hot | missed at ss_hot, pending |
+| supply_step (50 mV steps on vdd) | at most 2.4 mV | 0.604 mV | 2.252 mV at ss_hot | met |
+| comparator_threshold (30 mismatch samples) | at most 60 mV | 24.5 mV | (tt only) | met |
+| amp_phase_margin | at least 60 deg | 90.8 deg | 90.3 deg at ff_cold | met |
+| cm_phase_margin | at least 45 deg | 145 deg | 130 deg at ss_hot | met |
+| boost_phase_margin | at least 45 deg | 63 deg | 61.4 deg at ss_cold | met |
+| replica_phase_margin | at least 45 deg | 92 deg | 92.0 deg at ss_cold | met |
+| bias_startup | at most 5 % | 1.15 % | 3.28 % at ff_cold | met |
+| wake | at most 5 ns | 36 ns | 42.1 ns at ff_cold | missed, pending |
+| noise (105 C, .noise plus kT/C estimate) | at most 200 uV rms | 136 uV | 145 uV at ff_cold | met |
+| power at 5 MS/s | at most 1.1 mW | 0.506 mW | (tt only) | met |
+| power_saving (stretch) | at least 20 % | 37.4 % | (tt only) | met |
+| model_agreement, pipeline_sndr, sequencer and flow rows | | | | not built, pending |
+
+Other figures of the same run, from the bench logs:
+
+- The supply current of prop_fc and its boosters while off is under 2.2 uA at every corner (about
+  330 uA when on at tt), from the wake bench.
+- With test_hold high the stage takes 0.81 mW at tt, the output common mode settles within 4 mV of
+  vcm, and the forced codes -1, 0 and +1 give residues within 0.4 mV of -D*0.6 V (power bench).
+- Switch on-resistance between 0.6 and 1.2 V is at most 296 ohm for the input switches and 359 ohm for
+  the DAC switches at ss_cold, so each sampling time constant is under 0.81 ns. These come from
+  `make switch`, run separately at each corner, because no row uses the switch bench.
 
 ## Set-up and tests
 
@@ -66,4 +96,12 @@ clean clone. CI_TIME
 
 `signoff/pending` lists what is not met or not built yet, each with its reason. In short:
 
-PENDING_SUMMARY
+- residue_error is 49 uV over its limit at ss_hot, where the loop gain falls at the ends of the swing.
+- wake is 36 to 42 ns. The supply current and the CMFB control settle within 2 to 6 ns, but the booster
+  outputs, held to a 5 mV band, take longer.
+- The real-number model, the pipeline model, the sequencer RTL and its flow, the layout of prop_amp
+  and the four planted faults are not built yet.
+- The startup bench checks the bias currents after the supply ramps but does not yet run a conversion.
+
+Design failures met on the way are written up in `doc/`, and the review of the plan is in
+`doc/design_review.rst`.
