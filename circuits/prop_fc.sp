@@ -1,6 +1,4 @@
 .subckt prop_fc vip vin vop von cmc ngp ngn pgp pgn xnp xnn fp fn nbias pbias vcm en enb rst rstb vdd vss
-* vop - von = A (vip - vin); ngp/ngn, pgp/pgn are the cascode gates from the boosters,
-* xnp/xnn and fp/fn the nodes the boosters hold, cmc the sink gates from the CMFB
 
 * INPUT PAIR
 * moderate inversion, gm near 1.5 mS at 80 uA for a closed-loop tau under 5 ns
