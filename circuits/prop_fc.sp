@@ -1,24 +1,24 @@
 .subckt prop_fc vip vin vop von cmc ngp ngn pgp pgn xnp xnn fp fn nbias pbias vcm en enb rst rstb vdd vss
 
 * INPUT PAIR
-* moderate inversion, gm near 1.5 mS at 80 uA for a closed-loop tau under 5 ns
+* moderate inversion, gm 1.44 mS at 74 uA; the amplify loop crosses unity near 21 MHz at tt
 * every device is drawn in 16 fingers (tail 32) of the finger width that replica uses, so that
 * both fall in the same model bin and the held levels fit
 xin1 fn vip tail vss sky130_fd_pr__nfet_01v8_lvt w=32 l=0.25 nf=16 ad=9.28 as=9.28 pd=64.58 ps=64.58
 xin2 fp vin tail vss sky130_fd_pr__nfet_01v8_lvt w=32 l=0.25 nf=16 ad=9.28 as=9.28 pd=64.58 ps=64.58
 
 * TAIL AND POWER SWITCH
-* 160 uA; half-length units keep the gate charge that wake takes from nbias small
+* 148 uA; half-length units keep the gate charge that wake takes from nbias small
 xtail tail nbias tsw vss sky130_fd_pr__nfet_01v8 w=48 l=0.5 nf=32 ad=13.92 as=13.92 pd=96.58 ps=96.58
-* drop under 5 mV at 160 uA
+* drop under 5 mV at 150 uA
 xtsw tsw en vss vss sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=32 ad=6.96 as=6.96 pd=48.58 ps=48.58
 
 * PMOS FOLDING SOURCES AND POWER SWITCHES
-* 170 uA each, held near 0.28 V below vdd by the boosters; half length for the same reason
+* 160 uA each, held near 0.28 V below vdd by the boosters; half length for the same reason
 xsrcp fp pbias svp vdd sky130_fd_pr__pfet_01v8 w=72 l=0.5 nf=16 ad=20.88 as=20.88 pd=144.58 ps=144.58
 xsrcn fn pbias svn vdd sky130_fd_pr__pfet_01v8 w=72 l=0.5 nf=16 ad=20.88 as=20.88 pd=144.58 ps=144.58
 * Cutting the sources at the top as well leaves every inner node floating near its operating level
-* while off, so the cascode gates and bias lines see little charge at wake. The drop is about 8 mV.
+* while off, so the cascode gates and bias lines see little charge at wake. The drop is about 5 mV.
 xpswp svp enb vdd vdd sky130_fd_pr__pfet_01v8 w=96 l=0.15 nf=32 ad=27.84 as=27.84 pd=192.58 ps=192.58
 xpswn svn enb vdd vdd sky130_fd_pr__pfet_01v8 w=96 l=0.15 nf=32 ad=27.84 as=27.84 pd=192.58 ps=192.58
 
@@ -33,7 +33,7 @@ xncp vop ngp xnp vss sky130_fd_pr__nfet_01v8_lvt w=64 l=0.3 nf=16 ad=18.56 as=18
 xncn von ngn xnn vss sky130_fd_pr__nfet_01v8_lvt w=64 l=0.3 nf=16 ad=18.56 as=18.56 pd=128.58 ps=128.58
 
 * SINKS AND POWER SWITCHES
-* about 90 uA each at the CMFB level; wide enough to stay saturated at 0.3 V at ss_hot
+* about 86 uA each at the CMFB level; wide enough to stay saturated at 0.3 V at ss_hot
 xsnp xnp cmc snp vss sky130_fd_pr__nfet_01v8 w=64 l=0.5 nf=16 ad=18.56 as=18.56 pd=128.58 ps=128.58
 xsnn xnn cmc snn vss sky130_fd_pr__nfet_01v8 w=64 l=0.5 nf=16 ad=18.56 as=18.56 pd=128.58 ps=128.58
 xssp snp en vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=16 ad=3.48 as=3.48 pd=24.58 ps=24.58

@@ -1,8 +1,8 @@
 Residue error at ss_hot
 =======================
 
-The residue error row is met at tt, ss_cold and ff_cold and missed at ss_hot (1.71 V, 105 C). Each
-attempt below was measured with the stage bench at all four corners.
+The residue error row was met at tt, ss_cold and ff_cold and missed at ss_hot (1.71 V, 105 C) for four
+attempts. The fifth met it. Each attempt was measured with the stage bench at all four corners.
 
 Attempt 1: first full run
 -------------------------
@@ -35,10 +35,15 @@ Larger CMFB sense capacitors (400 fF) were also tried. They brought the output c
 from 937 to 918 mV, but the heavier load slowed the settling and the error rose to 1.3 mV, so they
 were taken out again.
 
-Where the error comes from
---------------------------
+Two further tries did not move the error. A 240 um PMOS cascode with a 96 um top switch gave the high
+output more room and was kept. A folding node raised by 20 mV through the reference stack cost loop
+gain and was taken out.
 
-For a -0.6 V residue at ss_hot the summing nodes end the phase 1.5 mV apart, which is a loop gain near
-52 dB at the ends of the swing against 73 dB at mid swing. The high output sits at 1.22 to 1.24 V with
-the folding node at 1.39 V, so the PMOS cascode has 0.15 to 0.19 V across it. A lower output common
-mode at ss_hot or more room above the folding node is the next thing to try.
+Attempt 5: booster gain
+-----------------------
+
+The booster pairs and mirrors were doubled in length again (boost_p pair 2/2, mirror 8/2; boost_n
+pair 16/2), with the replica boosters following. The loop gain at mid swing rose by about 5 dB at every
+corner (78 dB at ss_hot). The boost_n loops then had 40 deg of phase margin, so the compensation
+capacitor on each booster output went from 30 fF to 80 fF, which gives 52 deg at ss_cold. The residue
+error is now 1.06 mV at ss_hot and the row is met at every corner.

@@ -3,7 +3,7 @@ Wake time
 
 The wake figure is the later of the prop_fc supply current within 5 % of its on value and every held
 line (the CMFB control and the four booster outputs) within 5 mV of its final level. It is still
-missed. Three attempts are recorded here, each measured by the wake bench at tt.
+missed. Four attempts are recorded here, each measured by the wake bench.
 
 Attempt 1: outputs floating to vdd while off
 --------------------------------------------
@@ -31,6 +31,14 @@ tt. The NMOS booster outputs now swing by about 120 mV 3 to 5 ns after phi2 rise
 switches and the next stage's sampling capacitors load the outputs, and then creep by 5 to 7 mV for
 another 25 ns with the output common mode. The supply current meets its 5 % band in 2.2 ns and the
 CMFB control in 3 to 6 ns.
+
+Attempt 4: slower, higher-gain boosters
+---------------------------------------
+
+Doubling the booster device lengths and raising their output compensation to 80 fF met the residue
+error row at ss_hot (see the note on that row), but the PMOS boosters now cross unity near 19 MHz at
+tt instead of 65 MHz. Their outputs settle later and the wake figure rose to 52 to 60 ns over the
+corners. We kept this trade, because the residue error is the figure that the converter sees.
 
 A booster output moves about 30 times as much as the node it regulates, so a 5 mV band on it asks
 for the cascode source to be within about 0.2 mV. We have not found a way to meet that within 5 ns,

@@ -44,37 +44,43 @@ corner. The opamp is not drawn yet, so every figure below is from the schematic.
 
 ## Results
 
-All figures come from one run of `signoff run signoff/nyapipe.toml` on commit 5782697, on the schematic
+All figures come from one run of `signoff run signoff/nyapipe.toml` on commit 6237e12, on the schematic
 with estimated wire loads (no layout is extracted yet). Corners: tt (1.8 V, 27 C), ss_hot (1.71 V,
 105 C), ss_cold (1.71 V, -40 C) and ff_cold (1.89 V, -40 C); the noise row runs every corner at 105 C.
 
 | row | limit | tt | worst corner | status |
 |---|---|---|---|---|
-| function_typical: input rebuilt from code and residue | at most 1 LSB | 0.107 LSB | (tt only) | met |
-| function | at most 1 LSB | 0.107 LSB | 0.533 LSB at ss_hot | met |
-| residue_error | at most 1.2 mV | 0.250 mV | 1.249 mV at ss_hot | missed at ss_hot, pending |
-| supply_step (50 mV steps on vdd) | at most 2.4 mV | 0.604 mV | 2.252 mV at ss_hot | met |
+| function_typical: input rebuilt from code and residue | at most 1 LSB | 0.222 LSB | (tt only) | met |
+| function | at most 1 LSB | 0.222 LSB | 0.452 LSB at ss_hot | met |
+| residue_error | at most 1.2 mV | 0.519 mV | 1.060 mV at ss_hot | met |
+| supply_step (50 mV steps on vdd) | at most 2.4 mV | 0.723 mV | 2.153 mV at ss_hot | met |
 | comparator_threshold (30 mismatch samples) | at most 60 mV | 24.5 mV | (tt only) | met |
-| amp_phase_margin | at least 60 deg | 90.8 deg | 90.3 deg at ff_cold | met |
-| cm_phase_margin | at least 45 deg | 145 deg | 130 deg at ss_hot | met |
-| boost_phase_margin | at least 45 deg | 63 deg | 61.4 deg at ss_cold | met |
-| replica_phase_margin | at least 45 deg | 92 deg | 92.0 deg at ss_cold | met |
-| bias_startup | at most 5 % | 1.15 % | 3.28 % at ff_cold | met |
-| wake | at most 5 ns | 36 ns | 42.1 ns at ff_cold | missed, pending |
-| noise (105 C, .noise plus kT/C estimate) | at most 200 uV rms | 136 uV | 145 uV at ff_cold | met |
+| amp_phase_margin | at least 60 deg | 90.7 deg | 89.9 deg at ff_cold | met |
+| cm_phase_margin | at least 45 deg | 137 deg | 130 deg at ss_hot | met |
+| boost_phase_margin | at least 45 deg | 53.8 deg | 51.7 deg at ss_cold | met |
+| replica_phase_margin | at least 45 deg | 90.2 deg | 89.8 deg at ss_cold | met |
+| bias_startup | at most 5 % | 1.30 % | 3.28 % at ff_cold | met |
+| wake | at most 5 ns | 58.4 ns | 60.0 ns at ss_hot | missed, pending |
+| noise (105 C, .noise plus kT/C estimate) | at most 200 uV rms | 138 uV | 144 uV at ff_cold | met |
 | power at 5 MS/s | at most 1.1 mW | 0.506 mW | (tt only) | met |
-| power_saving (stretch) | at least 20 % | 37.4 % | (tt only) | met |
+| power_saving (stretch) | at least 20 % | 37.3 % | (tt only) | met |
 | model_agreement, pipeline_sndr, sequencer and flow rows | | | | not built, pending |
 
 Other figures of the same run, from the bench logs:
 
-- The supply current of prop_fc and its boosters while off is under 2.2 uA at every corner (about
-  330 uA when on at tt), from the wake bench.
-- With test_hold high the stage takes 0.81 mW at tt, the output common mode settles within 4 mV of
-  vcm, and the forced codes -1, 0 and +1 give residues within 0.4 mV of -D*0.6 V (power bench).
-- Switch on-resistance between 0.6 and 1.2 V is at most 296 ohm for the input switches and 359 ohm for
-  the DAC switches at ss_cold, so each sampling time constant is under 0.81 ns. These come from
-  `make switch`, run separately at each corner, because no row uses the switch bench.
+- The amplify loop crosses unity at 20.6 MHz at tt (16.3 MHz at ss_hot) with a loop gain of 80 dB at
+  mid swing (74 dB at ss_cold), from the loop bench.
+- The supply current of prop_fc and its boosters is 0.76 uA while off and 347 uA while on at tt, and
+  at most 0.87 uA while off at any corner, from the wake bench.
+- With test_hold high the stage takes 0.81 mW at tt, the output common mode ends the phase 2.6 mV
+  above vcm, and the forced codes -1, 0 and +1 give residues within 0.31 mV of -D*0.6 V, from the
+  power bench.
+- The sampled noise is 66 uV and the amplify-phase output noise 243 uV at tt and 105 C, from the noise
+  bench.
+
+The switch bench has no row, so `signoff run` does not run it. Run at each corner with `signoff sim`
+on the same network, it gives at most 296 ohm for the input switches and 359 ohm for the DAC switches
+at ss_cold, so each sampling time constant is under 0.81 ns.
 
 ## Set-up and tests
 
@@ -96,8 +102,7 @@ clean clone. CI_TIME
 
 `signoff/pending` lists what is not met or not built yet, each with its reason. In short:
 
-- residue_error is 49 uV over its limit at ss_hot, where the loop gain falls at the ends of the swing.
-- wake is 36 to 42 ns. The supply current and the CMFB control settle within 2 to 6 ns, but the booster
+- wake is 52 to 60 ns. The supply current and the CMFB control settle within 2 to 6 ns, but the booster
   outputs, held to a 5 mV band, take longer.
 - The real-number model, the pipeline model, the sequencer RTL and its flow, the layout of prop_amp
   and the four planted faults are not built yet.
