@@ -38,7 +38,8 @@ Attempt 4: slower, higher-gain boosters
 Doubling the booster device lengths and raising their output compensation to 80 fF met the residue
 error row at ss_hot (see the note on that row), but the PMOS boosters now cross unity near 19 MHz at
 tt instead of 65 MHz. Their outputs settle later and the wake figure rose to 52 to 60 ns over the
-corners. We kept this trade, because the residue error is the figure that the converter sees.
+corners. At tt the supply current meets its band in 2.3 ns, the CMFB control in 12 ns and the booster
+outputs in 28 to 44 ns. We kept this trade, because the residue error is the figure that the converter sees.
 
 A booster output moves about 30 times as much as the node it regulates, so a 5 mV band on it asks
 for the cascode source to be within about 0.2 mV. We have not found a way to meet that within 5 ns,

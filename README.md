@@ -102,8 +102,8 @@ clean clone. CI_TIME
 
 `signoff/pending` lists what is not met or not built yet, each with its reason. In short:
 
-- wake is 52 to 60 ns. The supply current and the CMFB control settle within 2 to 6 ns, but the booster
-  outputs, held to a 5 mV band, take longer.
+- wake is 52 to 60 ns. At tt the supply current settles in 2.3 ns and the CMFB control in 12 ns, but
+  the booster outputs, held to a 5 mV band, take 28 to 44 ns.
 - The real-number model, the pipeline model, the sequencer RTL and its flow, the layout of prop_amp
   and the four planted faults are not built yet.
 - The startup bench checks the bias currents after the supply ramps but does not yet run a conversion.
