@@ -54,9 +54,5 @@ if error_plus > forced_error_mv
   let forced_error_mv = error_plus
 end
 echo "forced_error_mv = $&forced_error_mv"
-if forced_error_mv > 5
-  echo "forced codes: a residue is more than 5 mV from -D * Vref"
-  quit 1
-end
 .endc
 .end

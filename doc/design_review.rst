@@ -25,8 +25,9 @@ the last column come from the schematic runs named in ``README.md``.
    * - R2
      - Switching bias lines at wake takes charge from held lines, which then recover in microseconds.
      - high
-     - No bias line is switched. The tail and sinks of prop_fc and the booster tails are cut by series
-       switches. Each held line has a hold capacitor of about 2 pF in the replica.
+     - No bias line is switched. The tail and sinks of prop_fc are cut at their feet, its folding sources
+       at the top, and the booster tails by series switches. Each held line has a hold capacitor of about
+       2 pF in the replica, and nbias and pbias carry 8 pF each.
      - ``wake`` bench, whose figure includes the held lines.
    * - R3
      - The CMFB control node parked at a rail shifts the output common mode at wake.
@@ -76,13 +77,14 @@ the last column come from the schematic runs named in ``README.md``.
      - The folding sources are cut at the top as well as the tail and sinks at the foot, so no branch
        conducts while off and the inner nodes float near their levels. The outputs are reset to vcm only
        between phi1e falling and phi2 rising, when the opamp is already on.
-     - ``wake`` bench prints ``fc_off_ua``, the current of prop_fc and its boosters while off.
+     - Own row ``off_current`` on the ``wake`` bench: prop_fc and its boosters draw at most 5 uA while
+       off, at every corner.
    * - S2
      - No transistor bench drives the forced codes, so swapped force pins pass every row.
      - medium
      - The decode maps the illegal (hi, lo) = (1, 0) to code 0, so a swap cannot short the references. The
        held-on run forces -1, 0 and +1 with a zero input.
-     - ``power`` bench, which stops when a forced residue is more than 5 mV from -D Vref.
+     - Own row ``forced_codes`` on the ``power`` bench: each forced residue within 5 mV of -D Vref.
    * - S3
      - Each supply landing meets one input only, so the worst residue (near +-0.6 V) may never meet the
        latest landing.

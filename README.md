@@ -65,6 +65,11 @@ with estimated wire loads (no layout is extracted yet). Corners: tt (1.8 V, 27 C
 | power at 5 MS/s | at most 1.1 mW | 0.506 mW | (tt only) | met |
 | power_saving (stretch) | at least 20 % | 37.3 % | (tt only) | met |
 | model_agreement, pipeline_sndr, sequencer and flow rows | | | | not built, pending |
+| off_current (own row): prop_fc and boosters while off | at most 5 uA | 0.76 uA | 0.87 uA at ss_hot | met |
+| forced_codes (own row): forced residues under test_hold | at most 5 mV | 0.31 mV | (tt only) | met |
+
+The two own rows come from the second review of the plan and live in `signoff/nyapipe.toml`; their
+figures are the wake and power bench figures of the same run.
 
 Other figures of the same run, from the bench logs:
 
