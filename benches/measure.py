@@ -139,8 +139,8 @@ def wake_times(table, vdd, lines, current="idd", enable="v(en)", settle_window=2
 
 
 def main(argv):
-    if len(argv) < 2 or argv[1] not in ("stage", "supply", "wake"):
-        raise MeasureError("usage: measure.py stage|supply|wake")
+    if len(argv) < 2 or argv[1] not in ("stage", "supply", "startup_stage", "wake"):
+        raise MeasureError("usage: measure.py stage|supply|startup_stage|wake")
     folder = os.environ.get("SIGNOFF_DIR")
     if not folder:
         raise MeasureError("SIGNOFF_DIR is not set")
@@ -148,7 +148,7 @@ def main(argv):
         vdd = float(os.environ["SIGNOFF_VDD"])
     except (KeyError, ValueError) as error:
         raise MeasureError(f"SIGNOFF_VDD is missing or garbled: {error}") from error
-    if argv[1] in ("stage", "supply"):
+    if argv[1] in ("stage", "supply", "startup_stage"):
         errors = residue_errors(stage_cycles(read_table(os.path.join(folder, argv[1] + ".dat")), vdd))
         print(f"recon_error_lsb = {max(e[0] for e in errors):.4f}")
         print(f"error_mv = {max(e[1] for e in errors):.4f}")

@@ -145,3 +145,32 @@ def test_crossings_keep_direction():
     values = [0, 2, 0, 2]
     assert measure.crossings(time, values, 1, rising=True) == [0.5, 2.5]
     assert measure.crossings(time, values, 1, rising=False) == [1.5]
+
+
+# COMMAND LINE
+
+def test_main_needs_a_known_bench(monkeypatch, tmp_path):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    with pytest.raises(measure.MeasureError):
+        measure.main(["measure.py", "nokit"])
+
+
+def test_main_needs_its_run_folder(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    with pytest.raises(measure.MeasureError):
+        measure.main(["measure.py", "stage"])
+
+
+def test_main_prints_the_worst_cycle(monkeypatch, tmp_path, capsys):
+    (tmp_path / "startup_stage.dat").write_text(
+        " cycle vin dhi dlo res\n"
+        " 0 0.45 1.8 1.8 0.3012\n"
+        " 1 -0.25 0.0 1.8 -0.5\n")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    assert measure.main(["measure.py", "startup_stage"]) == 0
+    printed = capsys.readouterr().out
+    assert "error_mv = 1.2000" in printed
+    assert "cycles = 2" in printed

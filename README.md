@@ -67,9 +67,11 @@ with estimated wire loads (no layout is extracted yet). Corners: tt (1.8 V, 27 C
 | model_agreement, pipeline_sndr, sequencer and flow rows | | | | not built, pending |
 | off_current (own row): prop_fc and boosters while off | at most 5 uA | 0.76 uA | 0.87 uA at ss_hot | met |
 | forced_codes (own row): forced residues under test_hold | at most 5 mV | 0.31 mV | (tt only) | met |
+| startup_function (own row): conversion after a 100 ns supply ramp | at most 1 LSB | 0.115 LSB | 0.303 LSB at ss_cold | met |
 
-The two own rows come from the second review of the plan and live in `signoff/nyapipe.toml`; their
-figures are the wake and power bench figures of the same run.
+The own rows live in `signoff/nyapipe.toml`. off_current and forced_codes come from the second review
+of the plan and are figures of the wake and power benches of the same run. startup_function was added
+later, from `signoff sim signoff/nyapipe.toml startup_stage` at the four corners on the same circuits.
 
 Other figures of the same run, from the bench logs:
 
@@ -101,7 +103,7 @@ export PATH=$PWD/build/venv/bin:$PATH
 The test command is `make test`. It runs the unit tests of the measurement code and `signoff run` on
 each configuration in `signoff/`. `make sim` runs the stage bench at tt and prints its figures, and
 `make bench BENCH=loop CORNER=ss_cold` runs any bench at one corner. `.ci/run` does all of this from a
-clean clone. CI_TIME
+clean clone. On this 8-core machine a clean-clone run of `.ci/run` took 399 s (commit 0aa4681).
 
 ## Open items
 
@@ -111,7 +113,7 @@ clean clone. CI_TIME
   the booster outputs, held to a 5 mV band, take 28 to 44 ns.
 - The real-number model, the pipeline model, the sequencer RTL and its flow, the layout of prop_amp
   and the four planted faults are not built yet.
-- The startup bench checks the bias currents after the supply ramps but does not yet run a conversion.
+- A conversion is checked after the 100 ns supply ramp but not yet after the 10 us ramp.
 
 Design failures met on the way are written up in `doc/`, and the review of the plan is in
 `doc/design_review.rst`.
