@@ -44,8 +44,8 @@ corner. The opamp is not drawn yet, so every figure below is from the schematic.
 
 ## Results
 
-All figures come from one run of `signoff run signoff/nyapipe.toml` on commit 6237e12, on the schematic
-with estimated wire loads (no layout is extracted yet). Corners: tt (1.8 V, 27 C), ss_hot (1.71 V,
+All figures come from the clean-clone run of `.ci/run` (that is, `signoff run signoff/nyapipe.toml`) on
+commit 789a550, on the schematic with estimated wire loads (no layout is extracted yet). Corners: tt (1.8 V, 27 C), ss_hot (1.71 V,
 105 C), ss_cold (1.71 V, -40 C) and ff_cold (1.89 V, -40 C); the noise row runs every corner at 105 C.
 
 | row | limit | tt | worst corner | status |
@@ -70,8 +70,7 @@ with estimated wire loads (no layout is extracted yet). Corners: tt (1.8 V, 27 C
 | startup_function (own row): conversion after a 100 ns supply ramp | at most 1 LSB | 0.115 LSB | 0.303 LSB at ss_cold | met |
 
 The own rows live in `signoff/nyapipe.toml`. off_current and forced_codes come from the second review
-of the plan and are figures of the wake and power benches of the same run. startup_function was added
-later, from `signoff sim signoff/nyapipe.toml startup_stage` at the four corners on the same circuits.
+of the plan and read the wake and power benches; startup_function reads the startup_stage bench.
 
 Other figures of the same run, from the bench logs:
 
@@ -91,7 +90,7 @@ at ss_cold, so each sampling time constant is under 0.81 ns.
 
 ## Set-up and tests
 
-The project needs `signoff`, the sign-off command of this workplace, together with ngspice and the
+The project needs `signoff`, its sign-off command, together with ngspice and the
 SKY130 kit under `$PDK_ROOT`. Only a run whose last line is `SIGNOFF PASS` is signed off; `SIGNOFF OPEN`
 means that every failing item is listed in `signoff/pending`. Set-up takes two commands:
 
@@ -103,7 +102,7 @@ export PATH=$PWD/build/venv/bin:$PATH
 The test command is `make test`. It runs the unit tests of the measurement code and `signoff run` on
 each configuration in `signoff/`. `make sim` runs the stage bench at tt and prints its figures, and
 `make bench BENCH=loop CORNER=ss_cold` runs any bench at one corner. `.ci/run` does all of this from a
-clean clone. On this 8-core machine a clean-clone run of `.ci/run` took 399 s (commit 0aa4681).
+clean clone. On this 8-core machine that run took 548 s (commit 789a550).
 
 ## Open items
 
