@@ -44,9 +44,10 @@ corner. The opamp is not drawn yet, so every figure below is from the schematic.
 
 ## Results
 
-All figures come from the clean-clone run of `.ci/run` (that is, `signoff run signoff/nyapipe.toml`) on
-commit 789a550, on the schematic with estimated wire loads (no layout is extracted yet). Corners: tt (1.8 V, 27 C), ss_hot (1.71 V,
-105 C), ss_cold (1.71 V, -40 C) and ff_cold (1.89 V, -40 C); the noise row runs every corner at 105 C.
+All figures come from the clean-clone run of `.ci/run` (that is, `signoff run signoff/nyapipe.toml`)
+on commit 789a550, on the schematic with estimated wire loads (no layout is extracted yet). Corners:
+tt (1.8 V, 27 C), ss_hot (1.71 V, 105 C), ss_cold (1.71 V, -40 C) and ff_cold (1.89 V, -40 C); the
+noise row runs every corner at 105 C.
 
 | row | limit | tt | worst corner | status |
 |---|---|---|---|---|
