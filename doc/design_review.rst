@@ -1,7 +1,7 @@
 Design review
 =============
 
-The stage plan was reviewed before any circuit was drawn, by reviewers who had no part in it and saw only
+The stage plan went through a review before any circuit was drawn, by reviewers who had no part in it and saw only
 the requirements and the plan. A second reading of the plan later added three cases (S1 to S3). Each row
 gives the failing case, its severity, the fix in this project and the run that covers it. Figures quoted in
 the last column come from the schematic runs named in ``README.md``.
@@ -14,7 +14,7 @@ the last column come from the schematic runs named in ``README.md``.
      - Failing case
      - Severity
      - Fix
-     - Covered by
+     - Test or run
    * - R1
      - Regular 1.8 V switches passing 0.9 V are nearly off at ss_cold (67 kOhm for a 4/0.15 NMOS), so the
        top plates never recover after a full-scale step.
