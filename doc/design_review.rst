@@ -1,10 +1,10 @@
 Design review
 =============
 
-The stage plan went through a review before any circuit was drawn, by reviewers who had no part in it and saw only
-the requirements and the plan. A second reading of the plan later added three cases (S1 to S3). Each row
-gives the failing case, its severity, the fix in this project and the run that covers it. Figures quoted in
-the last column come from the schematic runs named in ``README.md``.
+The stage plan went through a review before any circuit was drawn, by reviewers who had no part in
+it and saw only the requirements and the plan. A second reading of the plan later added three cases
+(S1 to S3). Each row gives the failing case, its severity, the fix in this project and the test or run
+that checks it. Figures quoted come from the schematic runs named in ``README.md``.
 
 .. list-table::
    :header-rows: 1
