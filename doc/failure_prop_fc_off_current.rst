@@ -14,7 +14,8 @@ We now cut the folding sources at the top as well, with a PMOS switch of 48 um u
 every path open, the inner nodes float near their operating levels while off, and the drop across the
 switch is about 15 mV. The reset to vcm is kept only for the 2 ns between phi1e falling and phi2
 rising, when the opamp is already on. The wake bench reads the current of prop_fc and its boosters
-during the off phase: 0.36 uA at tt, against about 330 uA when on.
+during the off phase (schematic): 0.76 uA at tt, against about 350 uA when on, in the run that the
+README names.
 
 Reset switch too narrow
 -----------------------

@@ -2,7 +2,7 @@ Residue error at ss_hot
 =======================
 
 The residue error row was met at tt, ss_cold and ff_cold and missed at ss_hot (1.71 V, 105 C) for four
-attempts. The fifth met it. Each attempt was measured with the stage bench at all four corners.
+attempts. The fifth met it. Each attempt was measured on the schematic with the stage bench at all four corners.
 
 Attempt 1: first full run
 -------------------------

@@ -3,7 +3,7 @@ Wake time
 
 The wake figure is the later of the prop_fc supply current within 5 % of its on value and every held
 line (the CMFB control and the four booster outputs) within 5 mV of its final level. It is still
-missed. Four attempts are recorded here, each measured by the wake bench.
+missed. Four attempts are recorded here, each measured on the schematic by the wake bench.
 
 Attempt 1: outputs floating to vdd while off
 --------------------------------------------

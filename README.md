@@ -4,7 +4,9 @@ nyapipe is the first stage of a 10-bit pipeline ADC on the SKY130 kit, designed 
 sensor-hub chips on a shared 1.8 V rail. It is a fully differential 1.5-bit MDAC at 5 MS/s. Its opamp is
 a power-resettable folded cascode with switched gain-boost amplifiers: it is cut off in every sampling
 phase and wakes at the start of every amplify phase at the operating point that always-on replicas hold
-for it. A passive switched-capacitor CMFB settles the output common mode within the same phase.
+for it. A passive switched-capacitor CMFB settles the output common mode within the same phase. The
+project needs the `signoff` command, which judges every row of the specification; only a run that
+ends in `SIGNOFF PASS` is signed off.
 
 The stage takes a differential input of 1.2 V peak-to-peak around 0.9 V, resolves it into a code
 D in {-1, 0, +1} with two charge-distribution comparators at +-150 mV, and hands the next stage the
