@@ -1,12 +1,30 @@
 """Figures that the stage benches compute from ngspice data files."""
 
+import bisect
 import math
 import os
 import sys
 
 LSB_V = 1.2 / 1024
 VREF_V = 0.6
-UNMEASURED = 1e8  # the decks fill a vector with 1e9 before measuring into it
+VCM_V = 0.9
+UNMEASURED = 1e8  # no waveform of these benches comes near it
+
+# CYCLE TIMING
+PERIOD_S = 200e-9
+SAMPLE_S = 97e-9  # phi1e falls
+DECIDE_S = 197e-9
+READ_S = 198e-9  # phi2e falls
+
+# First converted cycle and number of cycles, as each deck lays out its input
+WINDOWS = {
+    "stage": (1, 24),
+    "supply": (1, 24),
+    "startup_stage": (11, 3),
+    "startup_stage_slow": (55, 3),
+}
+
+STAGE_COLUMNS = ("time", "v(vinp)", "v(vinn)", "v(voutp)", "v(voutn)", "v(dhi)", "v(dlo)")
 
 
 class MeasureError(Exception):
@@ -72,13 +90,82 @@ def logic_level(value, vdd):
     raise MeasureError(f"decision at {value:.3f} V is no logic level")
 
 
-def stage_cycles(table, vdd):
-    """Cycles from the stage data file: one row a cycle with vin, dhi, dlo and the residue."""
-    for name in ("vin", "dhi", "dlo", "res"):
+def value_at(time, values, moment):
+    """values at moment, interpolated linearly between the two points around it."""
+    if not time or moment < time[0] or moment > time[-1]:
+        raise MeasureError(f"{moment * 1e9:.1f} ns is outside the simulated time")
+    index = bisect.bisect_left(time, moment)
+    if time[index] == moment:
+        return values[index]
+    before, after = time[index - 1], time[index]
+    return values[index - 1] + (values[index] - values[index - 1]) * (moment - before) / (after - before)
+
+
+def check_time(time):
+    for earlier, later in zip(time, time[1:]):
+        if later <= earlier:
+            raise MeasureError(f"time does not increase after {earlier * 1e9:.3f} ns")
+
+
+def sample_cycles(table, vdd, first, count):
+    """Per converted cycle: (vin, dhi, dlo, residue, output common mode) from the stage waveforms.
+
+    vin is taken as phi1e falls, the decisions 1 ns before and the residue as phi2e falls."""
+    for name in STAGE_COLUMNS:
         if name not in table:
             raise MeasureError(f"column {name} missing")
-    return [(vin, logic_level(hi, vdd), logic_level(lo, vdd), res)
-            for vin, hi, lo, res in zip(table["vin"], table["dhi"], table["dlo"], table["res"])]
+    if count < 1:
+        raise MeasureError("no cycles")
+    time = table["time"]
+    check_time(time)
+
+    def at(name, moment):
+        return value_at(time, table[name], moment)
+
+    cycles = []
+    for cycle in range(first, first + count):
+        start = cycle * PERIOD_S
+        sample, decide, read = start + SAMPLE_S, start + DECIDE_S, start + READ_S
+        vin = at("v(vinp)", sample) - at("v(vinn)", sample)
+        dhi = logic_level(at("v(dhi)", decide), vdd)
+        dlo = logic_level(at("v(dlo)", decide), vdd)
+        outp, outn = at("v(voutp)", read), at("v(voutn)", read)
+        cycles.append((vin, dhi, dlo, outp - outn, (outp + outn) / 2))
+    return cycles
+
+
+def common_mode_error_mv(cycles):
+    """Worst distance of the output common mode from vcm, in mV."""
+    if not cycles:
+        raise MeasureError("no cycles")
+    return max(abs(cycle[4] - VCM_V) for cycle in cycles) * 1e3
+
+
+# HELD LINES
+
+def line_name(column):
+    """Figure name of a saved node: v(xdut.xamp.hgn) gives hgn_v."""
+    if not (column.startswith("v(") and column.endswith(")")) or len(column) < 4:
+        raise MeasureError(f"column {column} is no node voltage")
+    return column[2:-1].split(".")[-1] + "_v"
+
+
+def line_levels(table, first, count):
+    """Every column beyond the stage waveforms, as (figure name, value at each sampling moment)."""
+    time = table.get("time")
+    if time is None:
+        raise MeasureError("time column missing")
+    check_time(time)
+    moments = [cycle * PERIOD_S + SAMPLE_S for cycle in range(first, first + count)]
+    levels = []
+    for column in table:
+        if column in STAGE_COLUMNS:
+            continue
+        levels.append((line_name(column), [value_at(time, table[column], moment) for moment in moments]))
+    names = [name for name, _ in levels]
+    if len(set(names)) != len(names):
+        raise MeasureError("two saved lines give the same figure name")
+    return levels
 
 
 # WAKE
@@ -139,8 +226,9 @@ def wake_times(table, vdd, lines, current="idd", enable="v(en)", settle_window=2
 
 
 def main(argv):
-    if len(argv) < 2 or argv[1] not in ("stage", "supply", "startup_stage", "wake"):
-        raise MeasureError("usage: measure.py stage|supply|startup_stage|wake")
+    known = list(WINDOWS) + ["wake"]
+    if len(argv) < 2 or argv[1] not in known:
+        raise MeasureError("usage: measure.py " + "|".join(known))
     folder = os.environ.get("SIGNOFF_DIR")
     if not folder:
         raise MeasureError("SIGNOFF_DIR is not set")
@@ -148,16 +236,26 @@ def main(argv):
         vdd = float(os.environ["SIGNOFF_VDD"])
     except (KeyError, ValueError) as error:
         raise MeasureError(f"SIGNOFF_VDD is missing or garbled: {error}") from error
-    if argv[1] in ("stage", "supply", "startup_stage"):
-        errors = residue_errors(stage_cycles(read_table(os.path.join(folder, argv[1] + ".dat")), vdd))
-        print(f"recon_error_lsb = {max(e[0] for e in errors):.4f}")
-        print(f"error_mv = {max(e[1] for e in errors):.4f}")
-        print(f"cycles = {len(errors)}")
-    else:
+
+    if argv[1] == "wake":
         table = read_table(os.path.join(folder, "wake.dat"))
         lines = [name for name in table if name not in ("time", "idd", "v(en)")]
         times = wake_times(table, vdd, lines)
         print(f"time_ns = {max(times) * 1e9:.3f}")
+        return 0
+
+    first, count = WINDOWS[argv[1]]
+    table = read_table(os.path.join(folder, argv[1] + ".dat"))
+    cycles = sample_cycles(table, vdd, first, count)
+    levels = line_levels(table, first, count)
+    errors = residue_errors([cycle[:4] for cycle in cycles])
+    print(f"recon_error_lsb = {max(e[0] for e in errors):.4f}")
+    print(f"error_mv = {max(e[1] for e in errors):.4f}")
+    print(f"out_cm_mv = {common_mode_error_mv(cycles):.3f}")
+    print(f"cycles = {len(errors)}")
+    for name, values in levels:
+        for value in values:
+            print(f"{name} = {value:.5f}")
     return 0
 
 

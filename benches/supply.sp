@@ -47,41 +47,11 @@ vvinn vinn0 0 pwl(0n 0.9000 150n 0.9000 151n 0.6050 350n 0.6050 351n 1.1950 550n
 save v(vinp) v(vinn) v(voutp) v(voutn) v(dhi) v(dlo)
 tran 1n 5000n
 
-* PER-CYCLE SAMPLES
-* every entry starts at 1e9, which the post script refuses, so a failed measure cannot pass as a value
-let cycles = 24
-let vin_at = vector(cycles) * 0 + 1e9
-let hi_at = vector(cycles) * 0 + 1e9
-let lo_at = vector(cycles) * 0 + 1e9
-let res_at = vector(cycles) * 0 + 1e9
-let vind = v(vinp) - v(vinn)
-let resd = v(voutp) - v(voutn)
-let k = 0
-while k < cycles
-  let tsample = (k + 1) * 200e-9 + 97e-9
-  let tdecide = (k + 1) * 200e-9 + 197e-9
-  let tread = (k + 1) * 200e-9 + 198e-9
-  unlet mvin mhi mlo mres
-  meas tran mvin find vind at=$&tsample
-  meas tran mhi find v(dhi) at=$&tdecide
-  meas tran mlo find v(dlo) at=$&tdecide
-  meas tran mres find resd at=$&tread
-  let vin_at[k] = mvin
-  let hi_at[k] = mhi
-  let lo_at[k] = mlo
-  let res_at[k] = mres
-  let k = k + 1
-end
-
-setplot new
-let cycle = vector(24)
-let vin = tran1.vin_at
-let dhi = tran1.hi_at
-let dlo = tran1.lo_at
-let res = tran1.res_at
+* WAVEFORMS
+* measure.py samples each cycle from these
 set wr_singlescale
 set wr_vecnames
-option numdgt=8
-wrdata supply.dat vin dhi dlo res
+set numdgt=12
+wrdata supply.dat v(vinp) v(vinn) v(voutp) v(voutn) v(dhi) v(dlo)
 .endc
 .end

@@ -88,9 +88,129 @@ def test_missing_file_fails(tmp_path):
         measure.read_table(str(tmp_path / "absent.dat"))
 
 
-def test_stage_cycles_need_every_column():
+# SAMPLING
+
+def test_value_at_interpolates_between_points():
+    time = [0.0, 1.0, 3.0]
+    values = [1.0, 3.0, -1.0]
+    assert measure.value_at(time, values, 0.25) == pytest.approx(1.5)
+    assert measure.value_at(time, values, 2.0) == pytest.approx(1.0)
+    assert measure.value_at(time, values, 1.0) == 3.0
+    assert measure.value_at(time, values, 3.0) == -1.0
+
+
+@pytest.mark.parametrize("moment", [-0.1, 3.1])
+def test_value_outside_the_run_fails(moment):
     with pytest.raises(measure.MeasureError):
-        measure.stage_cycles({"vin": [0.1], "dhi": [0.0], "dlo": [1.8]}, 1.8)
+        measure.value_at([0.0, 1.0, 3.0], [1.0, 3.0, -1.0], moment)
+
+
+def stage_waveforms(cycles, first=1, lines=None):
+    """Waveforms of a stage run, each cycle given as (vin, dhi, dlo, residue, common mode).
+
+    Each quantity holds its value only in a window of 1 ns around the moment at which it must be
+    read, and something else outside it: the decisions sit at mid rail, which no sample accepts."""
+    period = measure.PERIOD_S
+    time = [0.0]
+    for cycle in range(first, first + len(cycles)):
+        start = cycle * period
+        for offset in (90e-9, 96.6e-9, 97.4e-9, 196.6e-9, 197.4e-9, 197.6e-9, 198.4e-9, 199e-9):
+            time.append(start + offset)
+    time.append((first + len(cycles)) * period + 50e-9)
+    table = {name: [] for name in measure.STAGE_COLUMNS}
+    for name in lines or {}:
+        table[name] = []
+    for t in time:
+        cycle = min(max(int(t // period), first), first + len(cycles) - 1)
+        vin, dhi, dlo, residue, common = cycles[cycle - first]
+        phase = t - cycle * period
+        sampling = 96e-9 <= phase <= 98e-9
+        deciding = 196e-9 <= phase <= 197.5e-9
+        reading = 197.5e-9 <= phase <= 198.5e-9
+        table["time"].append(t)
+        table["v(vinp)"].append(0.9 + (vin / 2 if sampling else 0.3))
+        table["v(vinn)"].append(0.9 - (vin / 2 if sampling else 0.3))
+        table["v(dhi)"].append(1.8 * dhi if deciding else 0.9)
+        table["v(dlo)"].append(1.8 * dlo if deciding else 0.9)
+        table["v(voutp)"].append((common + residue / 2) if reading else 1.5)
+        table["v(voutn)"].append((common - residue / 2) if reading else 0.2)
+        for name, levels in (lines or {}).items():
+            table[name].append(levels[cycle - first] if sampling else 0.0)
+    return table
+
+
+def test_sampling_reads_each_quantity_at_its_moment():
+    cycles = [(0.45, 1, 1, 0.3003, 0.902), (-0.25, 0, 1, 0.1, 0.897)]
+    sampled = measure.sample_cycles(stage_waveforms(cycles, first=11), 1.8, 11, 2)
+    assert len(sampled) == 2
+    for (vin, dhi, dlo, residue, common), got in zip(cycles, sampled):
+        assert got[0] == pytest.approx(vin, abs=1e-9)
+        assert got[1:3] == (dhi, dlo)
+        assert got[3] == pytest.approx(residue, abs=1e-9)
+        assert got[4] == pytest.approx(common, abs=1e-9)
+
+
+def test_sampling_a_cycle_early_fails():
+    table = stage_waveforms([(0.1, 0, 1, 0.2, 0.9)], first=5)
+    with pytest.raises(measure.MeasureError):
+        measure.sample_cycles(table, 1.8, 4, 1)
+
+
+def test_sampling_past_the_run_fails():
+    table = stage_waveforms([(0.1, 0, 1, 0.2, 0.9)] * 2, first=1)
+    with pytest.raises(measure.MeasureError):
+        measure.sample_cycles(table, 1.8, 1, 3)
+
+
+@pytest.mark.parametrize("column", measure.STAGE_COLUMNS)
+def test_sampling_needs_every_column(column):
+    table = stage_waveforms([(0.1, 0, 1, 0.2, 0.9)])
+    del table[column]
+    with pytest.raises(measure.MeasureError):
+        measure.sample_cycles(table, 1.8, 1, 1)
+
+
+def test_sampling_needs_increasing_time():
+    table = stage_waveforms([(0.1, 0, 1, 0.2, 0.9)])
+    table["time"][3] = table["time"][2]
+    with pytest.raises(measure.MeasureError):
+        measure.sample_cycles(table, 1.8, 1, 1)
+
+
+def test_common_mode_error_takes_the_worst_of_either_sign():
+    high = (0.1, 0, 1, 0.2, 0.903)
+    low = (0.1, 0, 1, 0.2, 0.895)
+    for cycles in ([high, low], [low, high]):
+        assert measure.common_mode_error_mv(cycles) == pytest.approx(5.0, rel=1e-6)
+    assert measure.common_mode_error_mv([high]) == pytest.approx(3.0, rel=1e-6)
+
+
+def test_common_mode_without_cycles_fails():
+    with pytest.raises(measure.MeasureError):
+        measure.common_mode_error_mv([])
+
+
+# HELD LINES
+
+def test_lines_are_read_at_the_sampling_moments():
+    table = stage_waveforms([(0.1, 0, 1, 0.2, 0.9)] * 2, first=3,
+                            lines={"v(xdut.hcm)": [0.61, 0.62], "v(xdut.xamp.hgn)": [1.1, 1.2]})
+    levels = dict(measure.line_levels(table, 3, 2))
+    assert levels["hcm_v"] == pytest.approx([0.61, 0.62], abs=1e-9)
+    assert levels["hgn_v"] == pytest.approx([1.1, 1.2], abs=1e-9)
+
+
+def test_lines_with_one_name_fail():
+    table = stage_waveforms([(0.1, 0, 1, 0.2, 0.9)],
+                            lines={"v(xdut.hcm)": [0.6], "v(xdut.xamp.hcm)": [0.6]})
+    with pytest.raises(measure.MeasureError):
+        measure.line_levels(table, 1, 1)
+
+
+@pytest.mark.parametrize("column", ["i(vdd0)", "v()", "xdut.hcm"])
+def test_line_that_is_no_node_voltage_fails(column):
+    with pytest.raises(measure.MeasureError):
+        measure.line_name(column)
 
 
 # WAKE
@@ -163,14 +283,39 @@ def test_main_needs_its_run_folder(monkeypatch):
         measure.main(["measure.py", "stage"])
 
 
+def write_waveforms(folder, name, table):
+    columns = list(table)
+    rows = [" ".join(columns)]
+    for index in range(len(table["time"])):
+        rows.append(" ".join(f"{table[column][index]:.12e}" for column in columns))
+    (folder / name).write_text("\n".join(rows) + "\n")
+
+
 def test_main_prints_the_worst_cycle(monkeypatch, tmp_path, capsys):
-    (tmp_path / "startup_stage.dat").write_text(
-        " cycle vin dhi dlo res\n"
-        " 0 0.45 1.8 1.8 0.3012\n"
-        " 1 -0.25 0.0 1.8 -0.5\n")
+    cycles = [(0.45, 1, 1, 0.3012, 0.9004), (-0.25, 0, 1, -0.5, 0.8979), (0.05, 0, 1, 0.1, 0.9)]
+    write_waveforms(tmp_path, "startup_stage.dat",
+                    stage_waveforms(cycles, first=11, lines={"v(xdut.nbias)": [0.71, 0.72, 0.73]}))
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.setenv("SIGNOFF_VDD", "1.8")
     assert measure.main(["measure.py", "startup_stage"]) == 0
     printed = capsys.readouterr().out
     assert "error_mv = 1.2000" in printed
-    assert "cycles = 2" in printed
+    assert "out_cm_mv = 2.100" in printed
+    assert "cycles = 3" in printed
+    assert printed.count("nbias_v = ") == 3
+    assert "nbias_v = 0.72000" in printed
+
+
+def test_main_fails_on_a_short_run(monkeypatch, tmp_path):
+    write_waveforms(tmp_path, "startup_stage.dat", stage_waveforms([(0.1, 0, 1, 0.2, 0.9)] * 2, first=11))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    with pytest.raises(measure.MeasureError):
+        measure.main(["measure.py", "startup_stage"])
+
+
+def test_main_fails_without_its_data_file(monkeypatch, tmp_path):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    with pytest.raises(measure.MeasureError):
+        measure.main(["measure.py", "startup_stage_slow"])
