@@ -71,9 +71,12 @@ noise row runs every corner at 105 C.
 | off_current (own row): prop_fc and boosters while off | at most 5 uA | 0.76 uA | 0.87 uA at ss_hot | met |
 | forced_codes (own row): forced residues under test_hold | at most 5 mV | 0.31 mV | (tt only) | met |
 | startup_function (own row): conversion after a 100 ns supply ramp | at most 1 LSB | 0.115 LSB | 0.303 LSB at ss_cold | met |
+| startup_function_slow (own row): conversion after a 10 us supply ramp | at most 1 LSB | 0.115 LSB | 0.279 LSB at ss_cold | met |
 
 The own rows live in `signoff/nyapipe.toml`. off_current and forced_codes come from the second review
-of the plan and read the wake and power benches; startup_function reads the startup_stage bench.
+of the plan and read the wake and power benches. startup_function reads the startup_stage bench and
+startup_function_slow the startup_stage_slow bench. The latter row is newer than the clean-clone run,
+and its figures come from one `signoff sim` run at each corner on commit bb2b25d, on the schematic.
 
 Other figures of the same run, from the bench logs:
 
@@ -86,6 +89,15 @@ Other figures of the same run, from the bench logs:
   power bench.
 - The sampled noise is 66 uV and the amplify-phase output noise 243 uV at tt and 105 C, from the noise
   bench.
+
+Figures of later `signoff sim` runs on commit bb2b25d, on the schematic:
+
+- At the residue read time the output common mode is up to 34.6 mV from vcm at tt, 37.4 mV at
+  ss_hot, 18.9 mV at ss_cold and 35.1 mV at ff_cold, always above it, from the stage bench.
+- The startup_stage_slow bench converts in cycles 55 to 57, 1 us after the 10 us ramp ends. There the
+  bias lines and the held lines (nbias, ncas, pbias, pcas, hcm, hgn, hgp, vbn, vbp) are within 0.08 mV
+  of their levels in the last six cycles of the stage bench at every corner. The run takes
+  about 400 s of CPU at each corner.
 
 The switch bench has no row, so `signoff run` does not run it. Run at each corner with `signoff sim`
 on the same network, it gives at most 296 ohm for the input switches and 359 ohm for the DAC switches
@@ -115,7 +127,6 @@ clean clone. On this 8-core machine that run took 548 s (commit 789a550).
   the booster outputs, held to a 5 mV band, take 28 to 44 ns.
 - The real-number model, the pipeline model, the sequencer RTL and its flow, the layout of prop_amp
   and the four planted faults are not built yet.
-- A conversion is checked after the 100 ns supply ramp but not yet after the 10 us ramp.
 
 Design failures met on the way are written up in `doc/`, and the review of the plan is in
 `doc/design_review.rst`.
