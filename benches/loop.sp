@@ -3,15 +3,16 @@ amplify-phase loop gains of the stage, differential and common mode
 
 .include benches/amp_fixture.sp
 
-xamp ain_n ain_p voutp voutn cmc_a hcm vcm nbias ncas pbias pcas hi lo lo hi lo hi vdd 0 prop_amp
+xamp ain_n ain_p voutp voutn cmc_a hcm vcm nbias ncas pbias pcas hi lo lo hi lo hi vdd vdd 0 prop_amp
 
 * LOOP BREAKS
 vtp ain_p sump dc 0 ac 0
 vtn ain_n sumn dc 0 ac 0
 vtc cmc_a cmc_f dc 0 ac 0
+itc 0 cmc_a dc 0 ac 0
 
 .control
-save v(voutp) v(voutn) v(sump) v(sumn) v(ain_p) v(ain_n) v(cmc_a) v(cmc_f)
+save v(voutp) v(voutn) v(sump) v(sumn) v(ain_p) v(ain_n) v(cmc_a) v(cmc_f) i(vtc)
 op
 let outp_mv = (v(voutp) - 0.9) * 1000
 let outn_mv = (v(voutn) - 0.9) * 1000
@@ -40,11 +41,19 @@ echo "ugf_mhz = $&ugf_mhz"
 echo "loop_gain_db = $&dc_gain_db"
 
 * COMMON MODE
+* Both sides of this break are capacitive (sink gates against the sense capacitors), so a voltage
+* injection alone reads their ratio at high frequency. Voltage and current injections are combined
+* into the return ratio, T = (Tv Ti - 1) / (Tv + Ti + 2).
 alter @vtp[acmag] = 0
 alter @vtn[acmag] = 0
 alter @vtc[acmag] = 1
 ac dec 40 1k 10g
-let cmgain = -v(cmc_f) / v(cmc_a)
+let tv = -v(cmc_f) / v(cmc_a)
+alter @vtc[acmag] = 0
+alter @itc[acmag] = 1
+ac dec 40 1k 10g
+let ti = i(vtc) / (1 - i(vtc))
+let cmgain = (ac2.tv * ti - 1) / (ac2.tv + ti + 2)
 let cmmag = db(cmgain)
 let cmphase = cph(cmgain) * 180 / pi
 meas ac cm_ugf when cmmag=0 fall=1

@@ -112,17 +112,8 @@ def wake_times(table, vdd, lines, current="idd", enable="v(en)", settle_window=2
     for name in lines:
         if name not in table:
             raise MeasureError(f"column {name} missing")
-    rises = crossings(time, table[enable], vdd / 2, rising=True)
-    falls = crossings(time, table[enable], vdd / 2, rising=False)
-    phases = []
-    for rise in rises:
-        after = [fall for fall in falls if fall > rise]
-        if after:
-            phases.append((rise, after[0]))
-    if not phases:
-        raise MeasureError("no complete on-phase")
     results = []
-    for rise, fall in phases:
+    for rise, fall in on_phases(time, table[enable], vdd):
         # the outputs are reset 1.5 ns before the enable falls, so each phase is judged up to
         # end_margin before that edge
         stop = fall - end_margin
@@ -136,6 +127,47 @@ def wake_times(table, vdd, lines, current="idd", enable="v(en)", settle_window=2
             worst = max(worst, settle_time(time, table[name], rise, stop, final, line_band))
         results.append(worst)
     return results
+
+
+def on_phases(time, enable, vdd):
+    rises = crossings(time, enable, vdd / 2, rising=True)
+    falls = crossings(time, enable, vdd / 2, rising=False)
+    phases = []
+    for rise in rises:
+        after = [fall for fall in falls if fall > rise]
+        if after:
+            phases.append((rise, after[0]))
+    if not phases:
+        raise MeasureError("no complete on-phase")
+    return phases
+
+
+def value_at(time, values, moment):
+    for i in range(1, len(time)):
+        if time[i] >= moment:
+            share = (moment - time[i - 1]) / (time[i] - time[i - 1])
+            return values[i - 1] + share * (values[i] - values[i - 1])
+    raise MeasureError("moment past the end of the run")
+
+
+def release_errors(table, vdd, lines, enable="v(en)", hold="v(hold)", end_margin=2.5e-9):
+    """Worst error of each held line at its release against its level at the end of the phase."""
+    time = table.get("time")
+    if time is None or enable not in table or hold not in table:
+        raise MeasureError("time, enable or hold column missing")
+    releases = crossings(time, table[hold], vdd / 2, rising=False)
+    worst = {}
+    for rise, fall in on_phases(time, table[enable], vdd):
+        inside = [moment for moment in releases if rise < moment < fall]
+        if not inside:
+            raise MeasureError("no hold release inside an on-phase")
+        for name in lines:
+            if name not in table:
+                raise MeasureError(f"column {name} missing")
+            error = abs(value_at(time, table[name], inside[0])
+                        - value_at(time, table[name], fall - end_margin))
+            worst[name] = max(worst.get(name, 0.0), error)
+    return worst
 
 
 def main(argv):
@@ -155,9 +187,13 @@ def main(argv):
         print(f"cycles = {len(errors)}")
     else:
         table = read_table(os.path.join(folder, "wake.dat"))
-        lines = [name for name in table if name not in ("time", "idd", "v(en)")]
+        lines = [name for name in table if name not in ("time", "idd", "v(en)", "v(hold)")]
         times = wake_times(table, vdd, lines)
         print(f"time_ns = {max(times) * 1e9:.3f}")
+        errors = release_errors(table, vdd, lines)
+        for name, error in errors.items():
+            label = name.replace("v(", "").replace(")", "").split(".")[-1]
+            print(f"release_{label}_mv = {error * 1e3:.3f}")
     return 0
 
 

@@ -3,7 +3,7 @@ input-referred noise of the stage, estimated from .noise in both phases
 
 .include benches/amp_fixture.sp
 
-xamp sumn sump voutp voutn cmc_f hcm vcm nbias ncas pbias pcas hi lo lo hi lo hi vdd 0 prop_amp
+xamp sumn sump voutp voutn cmc_f hcm vcm nbias ncas pbias pcas hi lo lo hi lo hi vdd vdd 0 prop_amp
 
 * SAMPLING PHASE
 * the network of a second copy tracks the input; the figure is the charge left on each summing node

@@ -4,6 +4,8 @@ opamp wake from off in the MDAC at 5 MHz
 * alone. With a residue step the booster outputs carry the charging current of the load and follow the
 * signal settling, which the stage bench measures.
 
+.include circuits/prop_amp.sp
+
 * SUPPLIES AND REFERENCES
 vdd0 vdd 0 {vdd}
 vddfc0 vddfc0 0 {vdd}
@@ -60,10 +62,7 @@ xcmfb voutp voutn cmc hcm vcm c1 c1b c2 c2b hold holdb vdd 0 cmfb
 xbias iref pd nbias ncas pbias pcas vdd 0 bias_gen
 
 * OPAMP
-xfc sumn sump voutp voutn cmc ngp ngn pgp pgn xnp xnn fp fn nbias pbias vcm en enb rst rstb vddfc 0 prop_fc
-xbn xnp xnn ngp ngn vbn hgn pbias en enb hold holdb vddfc 0 boost_n
-xbp fp fn pgp pgn vbp hgp nbias en enb hold holdb vddfc 0 boost_p
-xrep vcm nbias ncas pbias pcas vbn vbp hgn hgp hcm vdd 0 replica
+xamp sumn sump voutp voutn cmc hcm vcm nbias ncas pbias pcas en enb hold holdb rst rstb vddfc vdd 0 prop_amp
 
 * NEXT STAGE INPUT NETWORK
 * samples while phi2 is high, with code 0 in its own amplify phase
@@ -74,8 +73,8 @@ rnsump nsump vcm 100meg
 rnsumn nsumn vcm 100meg
 
 .control
-save i(vddfc0) v(en) v(cmc) v(ngp) v(ngn) v(pgp) v(pgn) v(voutp) v(voutn)
-tran 0.02n 1000n
+save i(vddfc0) v(en) v(hold) v(cmc) v(xamp.ngp) v(xamp.ngn) v(xamp.pgp) v(xamp.pgn) v(xamp.vbn) v(xamp.vbp) v(hcm)
+tran 0.05n 1000n
 let idd = -i(vddfc0)
 meas tran off_a avg idd from=230n to=290n
 meas tran on_a avg idd from=300n to=390n
@@ -86,6 +85,6 @@ echo "fc_on_ua = $&fc_on_ua"
 set wr_singlescale
 set wr_vecnames
 option numdgt=8
-wrdata wake.dat v(en) idd v(cmc) v(ngp) v(ngn) v(pgp) v(pgn)
+wrdata wake.dat v(en) v(hold) idd v(cmc) v(xamp.ngp) v(xamp.ngn) v(xamp.pgp) v(xamp.pgn)
 .endc
 .end

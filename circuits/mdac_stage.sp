@@ -14,7 +14,7 @@ xclo vinp vinn vrefn vrefp vcm c1 c1b c1e c1eb c2 c2b qlo vdd vss cdcomp
 * MDAC
 * the p half's summing node goes to the inverting input of its own output
 xnet vinp vinn sump sumn voutp voutn vrefp vcm vrefn c1 c1b c1e c1eb c2 c2b dp dpb dz dzb dm dmb vdd vss mdac_net
-xamp sumn sump voutp voutn cmc hcm vcm nbias ncas pbias pcas en enb hold holdb rst rstb vdd vss prop_amp
+xamp sumn sump voutp voutn cmc hcm vcm nbias ncas pbias pcas en enb hold holdb rst rstb vdd vdd vss prop_amp
 xcmfb voutp voutn cmc hcm vcm c1 c1b c2 c2b hold holdb vdd vss cmfb
 
 * BIAS

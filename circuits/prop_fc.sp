@@ -4,48 +4,58 @@
 * moderate inversion, gm 1.44 mS at 74 uA; the amplify loop crosses unity near 21 MHz at tt
 * every device is drawn in 16 fingers (tail 32) of the finger width that replica uses, so that
 * both fall in the same model bin and the held levels fit
-xin1 fn vip tail vss sky130_fd_pr__nfet_01v8_lvt w=32 l=0.25 nf=16 ad=9.28 as=9.28 pd=64.58 ps=64.58
-xin2 fp vin tail vss sky130_fd_pr__nfet_01v8_lvt w=32 l=0.25 nf=16 ad=9.28 as=9.28 pd=64.58 ps=64.58
+xin1 fn vip tail vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=26
+xin2 fp vin tail vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=26
 
 * TAIL AND POWER SWITCH
 * 148 uA; half-length units keep the gate charge that wake takes from nbias small
-xtail tail nbias tsw vss sky130_fd_pr__nfet_01v8 w=48 l=0.5 nf=32 ad=13.92 as=13.92 pd=96.58 ps=96.58
+* The switch sits at the drain, so the tail's source never moves and its gate charge stays put at wake.
+xtail tsw nbias vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.5 ad=0.435 as=0.435 pd=3.58 ps=3.58 m=52
 * drop under 5 mV at 150 uA
-xtsw tsw en vss vss sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=32 ad=6.96 as=6.96 pd=48.58 ps=48.58
+xtsw tail en tsw vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 m=52
 
 * PMOS FOLDING SOURCES AND POWER SWITCHES
-* 160 uA each, held near 0.28 V below vdd by the boosters; half length for the same reason
-xsrcp fp pbias svp vdd sky130_fd_pr__pfet_01v8 w=72 l=0.5 nf=16 ad=20.88 as=20.88 pd=144.58 ps=144.58
-xsrcn fn pbias svn vdd sky130_fd_pr__pfet_01v8 w=72 l=0.5 nf=16 ad=20.88 as=20.88 pd=144.58 ps=144.58
-* Cutting the sources at the top as well leaves every inner node floating near its operating level
-* while off, so the cascode gates and bias lines see little charge at wake. The drop is about 5 mV.
-xpswp svp enb vdd vdd sky130_fd_pr__pfet_01v8 w=96 l=0.15 nf=32 ad=27.84 as=27.84 pd=192.58 ps=192.58
-xpswn svn enb vdd vdd sky130_fd_pr__pfet_01v8 w=96 l=0.15 nf=32 ad=27.84 as=27.84 pd=192.58 ps=192.58
+* 265 uA each, held near 0.28 V below vdd by the boosters; half length for the same reason
+* The switches sit at the drains. Switched at the top, the sources kick pbias up by 17 mV at every wake
+* and the bias generator takes about 200 ns to bring it back; at the drain the kick is under 1 mV.
+xsrcp svp pbias vdd vdd sky130_fd_pr__pfet_01v8 w=4.5 l=0.5 ad=1.305 as=1.305 pd=9.58 ps=9.58 m=26
+xsrcn svn pbias vdd vdd sky130_fd_pr__pfet_01v8 w=4.5 l=0.5 ad=1.305 as=1.305 pd=9.58 ps=9.58 m=26
+* drop about 5 mV
+xpswp fp enb svp vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 m=52
+xpswn fn enb svn vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 m=52
 
 * PMOS CASCODES
 * low threshold and wide, so that the gate sits where boost_p can reach it and the cascode
 * keeps 0.2 V of drain swing to a 1.2 V output at 1.71 V
-xpcp vop pgp fp vdd sky130_fd_pr__pfet_01v8_lvt w=240 l=0.5 nf=64 ad=69.6 as=69.6 pd=480.58 ps=480.58
-xpcn von pgn fn vdd sky130_fd_pr__pfet_01v8_lvt w=240 l=0.5 nf=64 ad=69.6 as=69.6 pd=480.58 ps=480.58
+xpcp vop pgp fp vdd sky130_fd_pr__pfet_01v8_lvt w=3.75 l=0.5 ad=1.0875 as=1.0875 pd=8.08 ps=8.08 m=104
+xpcn von pgn fn vdd sky130_fd_pr__pfet_01v8_lvt w=3.75 l=0.5 ad=1.0875 as=1.0875 pd=8.08 ps=8.08 m=104
 
 * NMOS CASCODES
-xncp vop ngp xnp vss sky130_fd_pr__nfet_01v8_lvt w=64 l=0.3 nf=16 ad=18.56 as=18.56 pd=128.58 ps=128.58
-xncn von ngn xnn vss sky130_fd_pr__nfet_01v8_lvt w=64 l=0.3 nf=16 ad=18.56 as=18.56 pd=128.58 ps=128.58
+xncp vop ngp xnp vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.3 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=26
+xncn von ngn xnn vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.3 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=26
 
 * SINKS AND POWER SWITCHES
-* about 86 uA each at the CMFB level; wide enough to stay saturated at 0.3 V at ss_hot
-xsnp xnp cmc snp vss sky130_fd_pr__nfet_01v8 w=64 l=0.5 nf=16 ad=18.56 as=18.56 pd=128.58 ps=128.58
-xsnn xnn cmc snn vss sky130_fd_pr__nfet_01v8 w=64 l=0.5 nf=16 ad=18.56 as=18.56 pd=128.58 ps=128.58
-xssp snp en vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=16 ad=3.48 as=3.48 pd=24.58 ps=24.58
-xssn snn en vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=16 ad=3.48 as=3.48 pd=24.58 ps=24.58
+* about 150 uA each at the CMFB level; wide enough to stay saturated at 0.3 V at ss_hot
+* The sink gates are the held CMFB line. A drain switch lifts the sink out of triode at wake and kicks
+* that line up, and a foot switch pulls the source down and kicks it down by about twice as much, so
+* two thirds of the units are switched at the drain and one third at the foot and the kicks cancel.
+* The foot switches are wide, so that their drop takes little from the gate drive.
+xsnp snp cmc vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=17
+xsnn snn cmc vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=17
+xssp xnp en snp vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 m=17
+xssn xnn en snn vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 m=17
+xsfp xnp cmc sfp vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=9
+xsfn xnn cmc sfn vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=9
+xsffp sfp en vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=9
+xsffn sfn en vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=9
 
 * OUTPUT RESET
 * pulls both outputs to vcm between phi1e falling and phi2 rising, once the amplifier is on
 * wide enough to hold the outputs at vcm against the branch currents as the opamp turns on
-xrpn vop rst vcm vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xrpp vop rstb vcm vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xrnn von rst vcm vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xrnp von rstb vcm vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xrpn vop rst vcm vss sky130_fd_pr__nfet_01v8_lvt w=26 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xrpp vop rstb vcm vdd sky130_fd_pr__pfet_01v8_lvt w=26 l=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xrnn von rst vcm vss sky130_fd_pr__nfet_01v8_lvt w=26 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xrnp von rstb vcm vdd sky130_fd_pr__pfet_01v8_lvt w=26 l=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
 * WIRE LOADS
 cwop vop vss 20f

@@ -6,20 +6,18 @@
 xrefs nbias ncas pbias pcas vbn vbp vdd vss replica_refs
 
 * HALF CIRCUIT
-xhalf vcm nbias pbias hgn hgp hcm xr fr vdd vss replica_half
+xhalf vcm nbias pbias hgn hgp hcm xr fr ro vdd vss replica_half
 
-* REPLICA BOOSTERS
+* REPLICA LOOPS
 xan xr hgn vbn pbias vdd vss replica_amp_n
 xap fr hgp vbp nbias vdd vss replica_amp_p
+xacm ro hcm vcm nbias vdd vss replica_amp_cm
 
 * HOLD CAPACITORS
 * each about 2 pF, the PMOS level to vdd so that it follows the supply
 xchn hgn vss sky130_fd_pr__cap_mim_m3_1 w=31 l=31
 xchp hgp vdd sky130_fd_pr__cap_mim_m3_1 w=31 l=31
 xchc hcm vss sky130_fd_pr__cap_mim_m3_1 w=31 l=31
-cbhn hgn vss 100f
-cbhp hgp vss 100f
-cbhc hcm vss 100f
 
 * BIAS DECOUPLING
 * the tail and folding sources of prop_fc take gate charge from nbias and pbias at every wake;
@@ -29,46 +27,59 @@ xdpb pbias vdd sky130_fd_pr__cap_mim_m3_1 w=63 l=63
 .ends replica
 
 .subckt replica_amp_n sense out ref pbias vdd vss
-* a copy of one boost_n half at the same current, so that both have the same systematic offset
+* a third of one boost_n half at the same current density, so that both have the same systematic offset
 xtl tail pbias vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
-xp1 dref ref tail tail sky130_fd_pr__pfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xp2 out sense tail tail sky130_fd_pr__pfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xm1 dref dref vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xm2 out dref vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xp1 dref ref tail tail sky130_fd_pr__pfet_01v8 w=2.67 l=1 ad=0.77 as=0.77 pd=5.92 ps=5.92
+xp2 out sense tail tail sky130_fd_pr__pfet_01v8 w=2.67 l=1 ad=0.77 as=0.77 pd=5.92 ps=5.92
+xm1 dref dref vss vss sky130_fd_pr__nfet_01v8 w=0.67 l=2 ad=0.19 as=0.19 pd=1.92 ps=1.92
+xm2 out dref vss vss sky130_fd_pr__nfet_01v8 w=0.67 l=2 ad=0.19 as=0.19 pd=1.92 ps=1.92
 .ends replica_amp_n
 
 .subckt replica_amp_p sense out ref nbias vdd vss
-* a copy of one boost_p half at the same current
-xtl tail nbias vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xn1 dref ref tail vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xn2 out sense tail vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xm1 dref dref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xm2 out dref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* a third of one boost_p half at the same current density
+xtl tail nbias vss vss sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xn1 dref ref tail vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xn2 out sense tail vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xm1 dref dref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm2 out dref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 .ends replica_amp_p
 
-.subckt replica_half vcm nbias pbias hgn hgp hcm xr fr vdd vss
-* every device is 1/16 of its prop_fc twin, the power switches always on
-xrsrc fr pbias rsv vdd sky130_fd_pr__pfet_01v8 w=4.5 l=0.5 ad=1.31 as=1.31 pd=9.58 ps=9.58
-xrpsw rsv vss vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xrin fr vcm tr vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xrtl tr nbias trs vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.5 ad=0.44 as=0.44 pd=3.58 ps=3.58
-xrtsw trs vdd vss vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 ad=0.22 as=0.22 pd=2.08 ps=2.08
-xrpc hcm hgp fr vdd sky130_fd_pr__pfet_01v8_lvt w=15 l=0.5 nf=4 ad=4.35 as=4.35 pd=30.58 ps=30.58
-xrnc hcm hgn xr vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.3 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* the sink is diode-connected through its cascode, so hcm is the gate level that sinks
-* exactly the source current less the input current
-xrsk xr hcm srs vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xrssw srs vdd vss vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 ad=0.22 as=0.22 pd=2.08 ps=2.08
+.subckt replica_amp_cm out sink vcm nbias vdd vss
+* drives the replica's sink gate so that its output sits at vcm, where the opamp's outputs are;
+* the cascodes then see the opamp's drain levels and the held gate levels fit
+xtl tail nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xn1 dref out tail vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xn2 sink vcm tail vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xm1 dref dref vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xm2 sink dref vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* A triode device ties the output to vcm, about 30 kOhm. It carries no current once the
+* loop has settled, and it keeps the output pole well above the loop's crossover.
+xtie out vdd vcm vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
+.ends replica_amp_cm
 
+.subckt replica_half vcm nbias pbias hgn hgp hcm xr fr ro vdd vss
+* every device is 1/16 of its prop_fc twin, the power switches always on
+xrsrc rsv pbias vdd vdd sky130_fd_pr__pfet_01v8 w=4.5 l=0.5 ad=1.31 as=1.31 pd=9.58 ps=9.58
+xrpsw fr vss rsv vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 m=2
+xrin fr vcm tr vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrtl trs nbias vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.5 ad=0.44 as=0.44 pd=3.58 ps=3.58
+xrtsw tr vdd trs vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 ad=0.22 as=0.22 pd=2.08 ps=2.08
+xrpc ro hgp fr vdd sky130_fd_pr__pfet_01v8_lvt w=3.75 l=0.5 ad=1.0875 as=1.0875 pd=8.08 ps=8.08 m=4
+xrnc ro hgn xr vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.3 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xrsk srs hcm vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xrssw xr vdd srs vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 ad=0.22 as=0.22 pd=2.08 ps=2.08
 .ends replica_half
 
 .subckt replica_refs nbias ncas pbias pcas vbn vbp vdd vss
-* wide-swing cascode stacks put vbn and vbp one saturation voltage plus margin from the rails
+* Wide-swing cascode stacks put vbn and vbp one saturation voltage plus margin from the rails.
+* The booster pairs take their inversion charge from these lines at every wake, so each carries
+* 8 pF and moves by a few mV.
 xbn1 vbn nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xbn2 dbn ncas vbn vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xbn3 dbn dbn vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xbncap vbn vss sky130_fd_pr__cap_mim_m3_1 w=63 l=63
 xbp1 vbp pbias vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xbp2 dbp pcas vbp vdd sky130_fd_pr__pfet_01v8 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xbp3 dbp dbp vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-
+xbpcap vbp vdd sky130_fd_pr__cap_mim_m3_1 w=63 l=63
 .ends replica_refs

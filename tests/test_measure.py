@@ -140,6 +140,45 @@ def test_wake_with_a_missing_line_fails():
         measure.wake_times(wake_table(2e-9, 2e-9), 1.8, ["v(absent)"])
 
 
+def release_table(first_error, second_error):
+    """Two on-phases with the hold released 2 ns after the enable; the line sits off its final
+    level by the given error until 10 ns after the release."""
+    time, enable, hold, line = [], [], [], []
+    step = 0.1e-9
+    for i in range(int(400e-9 / step) + 1):
+        t = i * step
+        start = 100e-9 if t < 300e-9 else 300e-9
+        error = first_error if t < 300e-9 else second_error
+        on = (100e-9 <= t < 200e-9) or (300e-9 <= t < 399e-9)
+        time.append(t)
+        enable.append(1.8 if on else 0.0)
+        hold.append(0.0 if on and t >= start + 2e-9 else 1.8)
+        line.append(0.8 + (error if t < start + 12e-9 else 0.0))
+    return {"time": time, "v(en)": enable, "v(hold)": hold, "v(ngp)": line}
+
+
+def test_release_error_is_the_worst_phase_in_either_order():
+    for first, second in ((0.003, -0.007), (-0.007, 0.003)):
+        errors = measure.release_errors(release_table(first, second), 1.8, ["v(ngp)"])
+        assert errors["v(ngp)"] == pytest.approx(0.007, abs=1e-5)
+
+
+def test_release_error_reads_the_release_edge():
+    table = release_table(0.004, 0.004)
+    table["v(hold)"] = [1.8 - level for level in table["v(hold)"]]
+    with pytest.raises(measure.MeasureError):
+        measure.release_errors(table, 1.8, ["v(ngp)"])
+
+
+def test_release_error_needs_its_columns():
+    table = release_table(0.004, 0.004)
+    with pytest.raises(measure.MeasureError):
+        measure.release_errors(table, 1.8, ["v(absent)"])
+    del table["v(hold)"]
+    with pytest.raises(measure.MeasureError):
+        measure.release_errors(table, 1.8, ["v(ngp)"])
+
+
 def test_crossings_keep_direction():
     time = [0, 1, 2, 3]
     values = [0, 2, 0, 2]
