@@ -1,0 +1,474 @@
+"""Draw prop_amp (prop_fc, boost_n, boost_p and replica) on SKY130 with klayout.db.
+
+Usage: $PYTHON_EXE layout/prop_amp.py OUT.gds [CIRCUITS_FOLDER]
+
+Every device's size, finger count and nets come from the subcircuit files at run time; only the
+placement below is written by hand. Devices sit in rows, each followed by a routing channel of
+horizontal met2 tracks, one per net of the row. Every terminal rises on met1 (met3 for the MIM
+capacitors) to its track, and a net in more than one channel, or a port, gets a vertical met3 trunk
+on the right that joins its tracks. A device named in no row lands in an extra row at the top.
+
+The array is centred on x = 0, the axis about which the two halves of the opamp mirror each other.
+"""
+
+import math
+import re
+import sys
+from collections import defaultdict
+from pathlib import Path
+
+import klayout.db as db
+
+TOP = "prop_amp"
+FILES = ["prop_amp.sp", "prop_fc.sp", "boost_n.sp", "boost_p.sp", "replica.sp"]
+
+# PLACEMENT
+# Rows from the bottom up. An entry is a device name (one unit of all its fingers), or
+#   ("cc", A, B, n, [centre]): A and B split into n units each, in the order A B B A A B ..., the
+#       right half mirrored, the centre devices on the axis and a dummy finger at each end, so that
+#       A and B share one centroid on the axis; B may be None to split A alone about the axis;
+#   ("mirror", [(A, B), ...], [centre]): each A to the left and its twin B mirrored to the right,
+#       with the centre devices on the axis between them.
+# A row that starts with "caps" holds MIM capacitors only. Each replica device sits on the axis
+# of its twin's row.
+ROWS = [
+    ["caps", "xrep.xdnb", "xrep.xdpb"],
+    ["caps", "xrep.xchn", "xrep.xchc", "xrep.xchp"],
+    # prop_fc, NMOS
+    [("cc", "xfc.xssp", "xfc.xssn", 2, ["xrep.xhalf.xrssw"])],
+    [("cc", "xfc.xtsw", None, 2, ["xrep.xhalf.xrtsw"])],
+    [("cc", "xfc.xtail", None, 4, ["xrep.xhalf.xrtl"])],
+    [("cc", "xfc.xin1", "xfc.xin2", 4, ["xrep.xhalf.xrin"])],
+    [("cc", "xfc.xsnp", "xfc.xsnn", 4, ["xrep.xhalf.xrsk"])],
+    [("cc", "xfc.xncp", "xfc.xncn", 4, ["xrep.xhalf.xrnc"])],
+    [("mirror", [("xfc.xrpn", "xfc.xrnn")], [])],
+    # boosters and replica amplifiers, NMOS
+    [("mirror", [("xbn.xap.xm1", "xbn.xan.xm1"), ("xbn.xap.xm2", "xbn.xan.xm2"),
+                 ("xbn.xap.xhn", "xbn.xan.xhn")], ["xrep.xan.xm1", "xrep.xan.xm2"])],
+    [("mirror", [("xbp.xap.xtl", "xbp.xan.xtl"), ("xbp.xap.xsw", "xbp.xan.xsw"),
+                 ("xbp.xap.xn1", "xbp.xan.xn1"), ("xbp.xap.xn2", "xbp.xan.xn2"),
+                 ("xbp.xap.xhn", "xbp.xan.xhn")],
+                ["xrep.xap.xtl", "xrep.xap.xn1", "xrep.xap.xn2"])],
+    ["xrep.xrefs.xbn1", "xrep.xrefs.xbn2", "xrep.xrefs.xbp3"],
+    # PMOS
+    [("mirror", [("xfc.xrpp", "xfc.xrnp"), ("xbn.xap.xhp", "xbn.xan.xhp"),
+                 ("xbp.xap.xhp", "xbp.xan.xhp")], [])],
+    [("cc", "xfc.xpcp", "xfc.xpcn", 4, ["xrep.xhalf.xrpc"])],
+    [("cc", "xfc.xsrcp", "xfc.xsrcn", 4, ["xrep.xhalf.xrsrc"])],
+    [("cc", "xfc.xpswp", "xfc.xpswn", 4, ["xrep.xhalf.xrpsw"])],
+    [("mirror", [("xbn.xap.xsw", "xbn.xan.xsw"), ("xbn.xap.xtl", "xbn.xan.xtl")],
+                ["xrep.xan.xtl"])],
+    [("mirror", [("xbn.xap.xp1", "xbn.xan.xp1"), ("xbn.xap.xp2", "xbn.xan.xp2")],
+                ["xrep.xan.xp1", "xrep.xan.xp2"])],
+    [("mirror", [("xbp.xap.xm1", "xbp.xan.xm1"), ("xbp.xap.xm2", "xbp.xan.xm2")],
+                ["xrep.xap.xm1", "xrep.xap.xm2"])],
+    ["xrep.xrefs.xbn3", "xrep.xrefs.xbp1", "xrep.xrefs.xbp2"],
+]
+
+# Tracks from the bottom of each channel up: nets named here come first, in this order.
+TRACK_ORDER = ["vss", "vdd", "vddr", "en", "enb", "hold", "holdb", "rst", "rstb"]
+
+# LAYERS (GDS number, datatype)
+NWELL, DIFF, TAP, POLY, LICON = (64, 20), (65, 20), (65, 44), (66, 20), (66, 44)
+LI, MCON, MET1, VIA1, MET2 = (67, 20), (67, 44), (68, 20), (68, 44), (69, 20)
+VIA2, MET3, VIA3, MET4, CAPM = (69, 44), (70, 20), (70, 44), (71, 20), (89, 44)
+NSDM, PSDM, NPC, LVTN, HVTP = (93, 44), (94, 20), (95, 20), (125, 44), (78, 44)
+LABEL = {MET1: (68, 5), MET2: (69, 5), MET3: (70, 5), MET4: (71, 5)}
+
+# RULES AND PITCHES (um)
+GAP = 0.33      # poly to poly across a contacted source or drain
+ENDCAP = 0.15   # poly past diffusion
+IMPLANT = 0.2   # implant and lvtn past diffusion
+WELL = 0.18     # n-well past diffusion
+TAPW = 0.41     # tap width
+TAPGAP = 0.4    # tap to diffusion
+STRAP = 0.26    # met1 strap width
+TRACKW, TRACKP = 0.3, 0.5  # met2 track width and pitch
+TRUNKW, TRUNKP = 0.4, 0.8  # met3 trunk width and pitch
+UNITGAP = 0.5   # between units of one body
+WELLGAP = 1.6   # between units of different bodies or types
+CAPM_M3 = 0.2   # met3 past capm
+CAPGAP = 2.0    # between capacitors
+CAPSTRAP = 1.0  # met3 strap width of a capacitor terminal
+
+
+def nm(um):
+    """um to nm on the 5 nm grid."""
+    return int(round(um * 200)) * 5
+
+
+# NETLIST
+
+def read_subcircuits(folder):
+    """{name: (ports, [(instance, nodes, model, params)])} from the circuit files, capacitors skipped."""
+    subs, current = {}, None
+    for name in FILES:
+        lines = []
+        for raw in (folder / name).read_text().splitlines():
+            raw = raw.split("$")[0].rstrip()
+            if raw.startswith("+") and lines:
+                lines[-1] += " " + raw[1:]
+            elif raw.strip() and not raw.lstrip().startswith("*"):
+                lines.append(raw.strip())
+        for line in lines:
+            words = line.lower().split()
+            if words[0] == ".subckt":
+                current = words[1]
+                subs[current] = ([w for w in words[2:] if "=" not in w], [])
+            elif words[0] == ".ends":
+                current = None
+            elif current and words[0][0] == "x":
+                params = dict(w.split("=", 1) for w in words[1:] if "=" in w)
+                rest = [w for w in words[1:] if "=" not in w]
+                subs[current][1].append((words[0], rest[:-1], rest[-1], params))
+            elif current and words[0][0] not in "c":
+                raise SystemExit(f"prop_amp.py: cannot draw element {words[0]} of {current}")
+    return subs
+
+
+def value(text):
+    scale = {"u": 1, "n": 1e-3, "p": 1e-6, "m": 1e3}
+    match = re.fullmatch(r"([-+0-9.e]+)([a-z]*)", text)
+    number, unit = float(match.group(1)), match.group(2)
+    return number * scale.get(unit[:1], 1) if unit else number
+
+
+def flatten(subs, name, prefix="", nets=None):
+    """Kit devices of the subcircuit with flat names (xfc.xin1) and flat nets (xfc.tail or a port)."""
+    ports, elements = subs[name]
+    nets = nets or {p: p for p in ports}
+    devices = []
+    for instance, nodes, model, params in elements:
+        mapped = [nets.get(n, prefix + n) for n in nodes]
+        if model in subs:
+            inner = dict(zip(subs[model][0], mapped))
+            devices += flatten(subs, model, prefix + instance + ".", inner)
+        elif model.startswith("sky130_fd_pr__"):
+            kind = model.removeprefix("sky130_fd_pr__")
+            device = {"name": prefix + instance, "kind": kind, "w": value(params["w"]), "l": value(params["l"])}
+            if kind.startswith("cap_mim"):
+                device |= {"top": mapped[0], "bottom": mapped[1]}
+            else:
+                device |= dict(zip("dgsb", mapped), nf=int(params.get("nf", 1)))
+            devices.append(device)
+        else:
+            raise SystemExit(f"prop_amp.py: {prefix + instance} uses {model}, which no file defines")
+    return devices
+
+
+# DRAWING
+
+class Shapes:
+    """Rectangles in um on layers, and the pins that rise to the channel above."""
+
+    def __init__(self):
+        self.boxes = []  # (layer, x0, y0, x1, y1)
+        self.pins = []   # (x, y0, net, kind) kind: "m1" strap or "m3" capacitor strap
+
+    def box(self, layer, x0, y0, x1, y1):
+        self.boxes.append((layer, min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1)))
+
+    def moved(self, dx, flip=False):
+        out = Shapes()
+        f, dx = -1 if flip else 1, round(dx * 200) / 200  # keep every edge on the 5 nm grid
+        out.boxes = [(la, f * x0 + dx, y0, f * x1 + dx, y1) for la, x0, y0, x1, y1 in self.boxes]
+        out.boxes = [(la, min(a, c), b, max(a, c), d) for la, a, b, c, d in out.boxes]
+        out.pins = [(f * x + dx, y, net, kind) for x, y, net, kind in self.pins]
+        return out
+
+    def span(self):
+        return min(b[1] for b in self.boxes), max(b[3] for b in self.boxes)
+
+
+def column(shapes, layer, x, y0, y1, size, pitch):
+    """A column of square cuts of the given size centred on x between y0 and y1."""
+    n = max(1, int((y1 - y0 - size) / pitch + 1e-9) + 1)
+    start = (y0 + y1) / 2 - ((n - 1) * pitch + size) / 2
+    for i in range(n):
+        shapes.box(layer, x - size / 2, start + i * pitch, x + size / 2, start + i * pitch + size)
+
+
+def contact_stack(shapes, x, y0, y1, net, tap=False):
+    """licon, li, mcon and a met1 strap rising from a source, drain or tap column."""
+    margin = 0.12 if tap else 0.06
+    column(shapes, LICON, x, y0 + margin, y1 - margin, 0.17, 0.34)
+    lo, hi = y0 + margin - 0.08, y1 - margin + 0.08
+    if hi - lo < 0.45:
+        lo, hi = (lo + hi) / 2 - 0.225, (lo + hi) / 2 + 0.225
+    shapes.box(LI, x - 0.085, lo, x + 0.085, hi)
+    column(shapes, MCON, x, lo + 0.06, hi, 0.17, 0.36)
+    shapes.pins.append((x, lo, net, "m1"))
+
+
+def mos_unit(device, fingers, dummy=False):
+    """One unit of a MOS: a tap column, the fingers on one diffusion and the gate strap.
+
+    Local x starts at the tap's left edge; y = 0 is the diffusion's bottom. A dummy puts every
+    terminal on the body net."""
+    s = Shapes()
+    p = device["kind"].startswith("pfet")
+    w, l = device["w"] / device["nf"], device["l"]
+    w = round(w * 200) / 200
+    body = device["b"]
+    d, g, src = (body, body, body) if dummy else (device["d"], device["g"], device["s"])
+    tap_h = max(w, 0.6)
+    # tap
+    s.box(TAP, 0, 0, TAPW, tap_h)
+    s.box(NSDM if p else PSDM, -IMPLANT, -IMPLANT, TAPW + TAPGAP / 2, tap_h + IMPLANT)
+    contact_stack(s, TAPW / 2, 0, tap_h, body, tap=True)
+    # diffusion and fingers
+    x0 = TAPW + TAPGAP
+    length = fingers * (l + GAP) + GAP
+    x1 = x0 + length
+    s.box(DIFF, x0, 0, x1, w)
+    s.box(PSDM if p else NSDM, x0 - TAPGAP / 2, -IMPLANT, x1 + IMPLANT, w + IMPLANT)
+    if device["kind"].endswith("lvt"):
+        s.box(LVTN, x0 - IMPLANT, -IMPLANT, x1 + IMPLANT, w + IMPLANT)
+    if p:
+        s.box(NWELL, -WELL, -WELL, x1 + WELL, max(w, tap_h) + WELL)
+    centres = []
+    for i in range(fingers + 1):
+        xc = x0 + GAP / 2 + i * (l + GAP)
+        contact_stack(s, xc, 0, w, src if i % 2 == 0 else d)
+        if i < fingers:
+            gx = xc + GAP / 2
+            s.box(POLY, gx, -ENDCAP, gx + l, w + 0.15)
+            centres.append(gx + l / 2)
+    # gate bar: poly over the finger tops, licons, li to the strap past the diffusion's end
+    by = w + 0.15
+    gs = x1 + 0.3
+    s.box(POLY, centres[0] - 0.165, by, centres[-1] + 0.165, by + 0.37)
+    for xc in centres:
+        s.box(LICON, xc - 0.085, by + 0.1, xc + 0.085, by + 0.27)
+    s.box(NPC, centres[0] - 0.185, by, centres[-1] + 0.185, by + 0.37)
+    s.box(LI, centres[0] - 0.165, by + 0.1, gs + 0.165, by + 0.27)
+    s.box(MCON, gs - 0.085, by + 0.1, gs + 0.085, by + 0.27)
+    s.pins.append((gs, by + 0.04, g, "m1"))
+    return s
+
+
+def cap_unit(device):
+    """A MIM capacitor: capm of w x l on its met3 plate, via3 to a met4 top plate; the plate's tab
+    rises on the left and the top plate comes down to met3 on the right, clear of the plate."""
+    s = Shapes()
+    w, l = device["w"], device["l"]
+    s.box(CAPM, 0, 0, w, l)
+    s.box(MET3, -CAPM_M3, -CAPM_M3, w + CAPM_M3, l + CAPM_M3)
+    s.box(MET3, -CAPM_M3, l, -CAPM_M3 + CAPSTRAP, l + 1.0)
+    s.pins.append((-CAPM_M3 + CAPSTRAP / 2, l, device["bottom"], "m3"))
+    s.box(MET4, 0, 0, w, l)
+    pitch = 2.0
+    n = max(1, int((w - 0.6) / pitch) + 1), max(1, int((l - 0.6) / pitch) + 1)
+    for i in range(n[0]):
+        for j in range(n[1]):
+            x = w / 2 + (i - (n[0] - 1) / 2) * pitch
+            y = l / 2 + (j - (n[1] - 1) / 2) * pitch
+            s.box(VIA3, x - 0.1, y - 0.1, x + 0.1, y + 0.1)
+    xs = w - CAPSTRAP / 2
+    land = l + 1.7
+    s.box(MET4, xs - CAPSTRAP / 2, l - 1.0, xs + CAPSTRAP / 2, land + CAPSTRAP)
+    s.box(VIA3, xs - 0.1, land + CAPSTRAP / 2 - 0.1, xs + 0.1, land + CAPSTRAP / 2 + 0.1)
+    s.box(MET3, xs - CAPSTRAP / 2, land, xs + CAPSTRAP / 2, land + CAPSTRAP)
+    s.pins.append((xs, land, device["top"], "m3"))
+    return s
+
+
+def split(n, parts):
+    """n fingers in parts units, as even as possible, larger units outside."""
+    parts = max(1, min(parts, n))
+    sizes = [n // parts + (1 if i < n % parts else 0) for i in range(parts)]
+    return sizes
+
+
+def row_units(entry, devices, used):
+    """[(device, fingers, dummy, flip)] of one row entry."""
+    def take(name):
+        if name not in devices:
+            return None
+        used.add(name)
+        return devices[name]
+
+    if isinstance(entry, str):
+        device = take(entry)
+        return [(device, device["nf"], False, False)] if device else []
+    if entry[0] == "cc":
+        a, b, n = take(entry[1]), entry[2] and take(entry[2]), entry[3]
+        centre = [take(name) for name in (entry[4] if len(entry) > 4 else [])]
+        centre = [(d, d["nf"], False, False) for d in centre if d]
+        if not a:
+            return centre
+        sa, sb = split(a["nf"], n), split(b["nf"], n) if b else []
+        units = []
+        for i in range(max(len(sa), len(sb))):
+            pair = [(a, sa[i] if i < len(sa) else 0), (b, sb[i] if i < len(sb) else 0)]
+            for device, fingers in (pair if i % 2 == 0 else pair[::-1]):
+                if fingers:
+                    units.append((device, fingers))
+        half = (len(units) + 1) // 2
+        left = [(a, 1, True, False)] + [(d, f, False, False) for d, f in units[:half]]
+        right = [(d, f, False, True) for d, f in units[half:]] + [(units[-1][0], 1, True, True)]
+        return left + centre + right
+    if entry[0] == "mirror":
+        left, right, centre = [], [], []
+        for a, b in entry[1]:
+            for name, side, flip in ((a, left, False), (b, right, True)):
+                device = take(name)
+                if device:
+                    side.append((device, device["nf"], False, flip))
+        for name in entry[2]:
+            device = take(name)
+            if device:
+                centre.append((device, device["nf"], False, False))
+        return left + centre + right[::-1]
+    raise SystemExit(f"prop_amp.py: unknown row entry {entry!r}")
+
+
+def body_key(device):
+    return ("p" if device["kind"].startswith("pfet") else "n", device["b"] if device["kind"].startswith("pfet") else "")
+
+
+def draw(circuits, out):
+    subs = read_subcircuits(circuits)
+    if TOP not in subs:
+        raise SystemExit(f"prop_amp.py: no .subckt {TOP} in {circuits}")
+    ports = subs[TOP][0]
+    flat = flatten(subs, TOP)
+    devices = {d["name"]: d for d in flat}
+    for d in flat:
+        if d["kind"].startswith("nfet") and d["b"] != "vss":
+            raise SystemExit(f"prop_amp.py: {d['name']} has its body on {d['b']}; only vss taps the substrate")
+
+    used, rows = set(), []
+    for spec in ROWS:
+        if spec[0] == "caps":
+            rows.append(("caps", [devices[n] for n in spec[1:] if n in devices]))
+            used.update(n for n in spec[1:] if n in devices)
+        else:
+            units = []
+            for entry in spec:
+                units += row_units(entry, devices, used)
+            rows.append(("mos", units))
+    extra = [d for d in flat if d["name"] not in used]
+    if [d for d in extra if d["kind"].startswith("cap")]:
+        rows.append(("caps", [d for d in extra if d["kind"].startswith("cap")]))
+    if [d for d in extra if not d["kind"].startswith("cap")]:
+        units = [(d, d["nf"], False, False) for d in extra if not d["kind"].startswith("cap")]
+        rows.append(("mos", sorted(units, key=lambda u: body_key(u[0]))))
+    if extra:
+        print("prop_amp.py: placed in extra rows:", " ".join(d["name"] for d in extra))
+
+    # place the units of each row, centred on x = 0
+    placed = []  # (Shapes, row index)
+    y = 0.0
+    channels = []  # per row: (y of the first track, {net: [pins]})
+    for index, (kind, items) in enumerate(rows):
+        drawn = []
+        x, previous = 0.0, None
+        for item in items:
+            if kind == "caps":
+                shapes, key = cap_unit(item), ("cap",)
+            else:
+                device, fingers, dummy, flip = item
+                shapes, key = mos_unit(device, fingers, dummy), body_key(device)
+            lo, hi = shapes.span()
+            if previous is not None:
+                x += CAPGAP if kind == "caps" else (UNITGAP if key == previous else WELLGAP)
+            if kind != "caps" and item[3]:
+                shapes = shapes.moved(x + hi, flip=True)
+            else:
+                shapes = shapes.moved(x - lo)
+            drawn.append(shapes)
+            x += hi - lo
+            previous = key
+        # fill n-well gaps between neighbours of one body
+        if kind == "mos":
+            for (a, ua), (b, ub) in zip(zip(drawn, items), zip(drawn[1:], items[1:])):
+                if body_key(ua[0])[0] == "p" and body_key(ua[0]) == body_key(ub[0]):
+                    wa = [bx for bx in a.boxes if bx[0] == NWELL][0]
+                    wb = [bx for bx in b.boxes if bx[0] == NWELL][0]
+                    a.boxes.append((NWELL, wa[3] - 0.1, max(wa[2], wb[2]), wb[1] + 0.1, min(wa[4], wb[4])))
+        width = x
+        top = 0.0
+        shifted = []
+        for shapes in drawn:
+            s = shapes.moved(-width / 2)
+            s.boxes = [(la, x0, y0 + y, x1, y1 + y) for la, x0, y0, x1, y1 in s.boxes]
+            s.pins = [(px, py + y, net, k) for px, py, net, k in s.pins]
+            shifted.append(s)
+            top = max(top, max(b[4] for b in s.boxes if b[0] not in (NWELL, NSDM, PSDM, LVTN)))
+        placed += shifted
+        nets = defaultdict(list)
+        for s in shifted:
+            for pin in s.pins:
+                nets[pin[2]].append(pin)
+        order = [n for n in TRACK_ORDER if n in nets] + sorted(n for n in nets if n not in TRACK_ORDER)
+        first = top + (0.6 if kind == "mos" else 0.8)
+        channels.append((first, {net: (first + i * TRACKP, nets[net]) for i, net in enumerate(order)}))
+        y = first + len(order) * TRACKP + 1.3
+        if index + 1 < len(rows) and rows[index + 1][0] == "caps":
+            y += 1.5  # met3 straps of the channel stay clear of the plates above
+
+    # trunks: every net in more than one channel, and every port
+    where = defaultdict(list)
+    for i, (_, tracks) in enumerate(channels):
+        for net in tracks:
+            where[net].append(i)
+    right = max(b[3] for s in placed for b in s.boxes) + 2.0
+    trunked = [n for n in ports if n in where] + sorted(n for n in where if n not in ports and len(where[n]) > 1)
+    trunk_x = {net: right + i * TRUNKP for i, net in enumerate(trunked)}
+
+    layout = db.Layout()
+    layout.dbu = 0.001
+    cell = layout.create_cell(TOP)
+    layers = {}
+
+    def put(layer, x0, y0, x1, y1):
+        if layer not in layers:
+            layers[layer] = layout.layer(*layer)
+        cell.shapes(layers[layer]).insert(db.Box(nm(x0), nm(y0), nm(x1), nm(y1)))
+
+    for s in placed:
+        for la, x0, y0, x1, y1 in s.boxes:
+            put(la, x0, y0, x1, y1)
+
+    spans = defaultdict(list)
+    for first, tracks in channels:
+        for net, (ty, pins) in tracks.items():
+            xs = [p[0] for p in pins]
+            lo, hi = min(xs) - 0.5, max(xs) + 0.5
+            if net in trunk_x:
+                hi = trunk_x[net] + TRUNKW / 2 + 0.1
+                spans[net].append(ty)
+                put(VIA2, trunk_x[net] - 0.1, ty + TRACKW / 2 - 0.1, trunk_x[net] + 0.1, ty + TRACKW / 2 + 0.1)
+            put(MET2, lo, ty, hi, ty + TRACKW)
+            for px, py, _, k in pins:
+                yc = ty + TRACKW / 2
+                if k == "m1":
+                    put(MET1, px - STRAP / 2, py, px + STRAP / 2, yc + 0.16)
+                    put(VIA1, px - 0.075, yc - 0.075, px + 0.075, yc + 0.075)
+                else:
+                    put(MET3, px - CAPSTRAP / 2, py, px + CAPSTRAP / 2, yc + 0.3)
+                    put(VIA2, px - 0.1, yc - 0.1, px + 0.1, yc + 0.1)
+    for net, x in trunk_x.items():
+        ys = spans[net]
+        lo, hi = min(ys) - 0.2, max(ys) + TRACKW + 0.2
+        if hi - lo < 1.0:
+            hi = lo + 1.0
+        put(MET3, x - TRUNKW / 2, lo, x + TRUNKW / 2, hi)
+        if net in ports:
+            label = layout.layer(*LABEL[MET3])
+            cell.shapes(label).insert(db.Text(net, db.Trans(nm(x), nm((lo + hi) / 2))))
+    missing = [p for p in ports if p not in trunk_x]
+    if missing:
+        raise SystemExit(f"prop_amp.py: ports with no device: {' '.join(missing)}")
+    out.parent.mkdir(parents=True, exist_ok=True)
+    layout.write(str(out))
+    box = cell.dbbox()
+    print(f"prop_amp.py: wrote {out}, {box.width():.1f} x {box.height():.1f} um, {len(flat)} devices")
+
+
+if __name__ == "__main__":
+    if len(sys.argv) not in (2, 3):
+        raise SystemExit("usage: prop_amp.py OUT.gds [CIRCUITS_FOLDER]")
+    root = Path(__file__).resolve().parent.parent
+    draw(Path(sys.argv[2]) if len(sys.argv) == 3 else root / "circuits", Path(sys.argv[1]))
