@@ -2,7 +2,7 @@ CONFIG := signoff/nyapipe.toml
 CORNER ?= tt
 PYTHON ?= python3
 
-.PHONY: sim test unit signoff bench switch logic-check clean
+.PHONY: sim test unit signoff bench switch logic-check clean layout
 
 # Stage bench at one corner, printing its figures
 sim:
@@ -15,7 +15,11 @@ bench:
 unit:
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+# Layout of the opamp, drawn from the circuit files
+layout:
+	$${PYTHON_EXE:-$(PYTHON)} layout/prop_amp.py build/layout/prop_amp.gds
+
+signoff: layout
 	@for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue ;; esac; \
 	  echo "== signoff run $$config"; \
