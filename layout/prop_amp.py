@@ -29,11 +29,8 @@ FILES = ["prop_amp.sp", "prop_fc.sp", "boost_n.sp", "boost_p.sp", "replica.sp"]
 #       A and B share one centroid on the axis; B may be None to split A alone about the axis;
 #   ("mirror", [(A, B), ...], [centre]): each A to the left and its twin B mirrored to the right,
 #       with the centre devices on the axis between them.
-# A row that starts with "caps" holds MIM capacitors only. Each replica device sits on the axis
-# of its twin's row.
+# Each replica device sits on the axis of its twin's row.
 ROWS = [
-    ["caps", "xrep.xdnb", "xrep.xdpb"],
-    ["caps", "xrep.xchn", "xrep.xchc", "xrep.xchp"],
     # prop_fc, NMOS
     [("cc", "xfc.xssp", "xfc.xssn", 2, ["xrep.xhalf.xrssw"])],
     [("cc", "xfc.xtsw", None, 2, ["xrep.xhalf.xrtsw"])],
@@ -65,6 +62,13 @@ ROWS = [
     ["xrep.xrefs.xbn3", "xrep.xrefs.xbp1", "xrep.xrefs.xbp2"],
 ]
 
+# Rows of MIM capacitors from the bottom up, drawn over the transistors. Their plates on met3 are
+# the supply side, so they shield the held lines on the top plates from the wiring underneath.
+CAPS = [
+    ["xrep.xdnb", "xrep.xdpb"],
+    ["xrep.xchn", "xrep.xchc", "xrep.xchp"],
+]
+
 # Tracks from the bottom of each channel up: nets named here come first, in this order.
 TRACK_ORDER = ["vss", "vdd", "vddr", "en", "enb", "hold", "holdb", "rst", "rstb"]
 
@@ -89,7 +93,7 @@ UNITGAP = 0.5   # between units of one body
 WELLGAP = 1.6   # between units of different bodies or types
 CAPM_M3 = 0.2   # met3 past capm
 CAPGAP = 2.0    # between capacitors
-CAPSTRAP = 1.0  # met3 strap width of a capacitor terminal
+LEADW, LEADP = 0.4, 0.8  # met4 lead width and pitch of the capacitors
 
 
 def nm(um):
@@ -248,14 +252,12 @@ def mos_unit(device, fingers, dummy=False):
 
 
 def cap_unit(device):
-    """A MIM capacitor: capm of w x l on its met3 plate, via3 to a met4 top plate; the plate's tab
-    rises on the left and the top plate comes down to met3 on the right, clear of the plate."""
+    """A MIM capacitor with capm's lower left corner at the origin: capm of w x l on its met3 plate,
+    and a met4 top plate over an array of via3."""
     s = Shapes()
     w, l = device["w"], device["l"]
     s.box(CAPM, 0, 0, w, l)
     s.box(MET3, -CAPM_M3, -CAPM_M3, w + CAPM_M3, l + CAPM_M3)
-    s.box(MET3, -CAPM_M3, l, -CAPM_M3 + CAPSTRAP, l + 1.0)
-    s.pins.append((-CAPM_M3 + CAPSTRAP / 2, l, device["bottom"], "m3"))
     s.box(MET4, 0, 0, w, l)
     pitch = 2.0
     n = max(1, int((w - 0.6) / pitch) + 1), max(1, int((l - 0.6) / pitch) + 1)
@@ -264,13 +266,43 @@ def cap_unit(device):
             x = w / 2 + (i - (n[0] - 1) / 2) * pitch
             y = l / 2 + (j - (n[1] - 1) / 2) * pitch
             s.box(VIA3, x - 0.1, y - 0.1, x + 0.1, y + 0.1)
-    xs = w - CAPSTRAP / 2
-    land = l + 1.7
-    s.box(MET4, xs - CAPSTRAP / 2, l - 1.0, xs + CAPSTRAP / 2, land + CAPSTRAP)
-    s.box(VIA3, xs - 0.1, land + CAPSTRAP / 2 - 0.1, xs + 0.1, land + CAPSTRAP / 2 + 0.1)
-    s.box(MET3, xs - CAPSTRAP / 2, land, xs + CAPSTRAP / 2, land + CAPSTRAP)
-    s.pins.append((xs, land, device["top"], "m3"))
     return s
+
+
+def place_caps(rows, y):
+    """Capacitor rows centred on x = 0 from y up. Each capacitor's two plates rise into the gap
+    above its row, the met3 plate by a tab and via3, the top plate on met4, and each turns right on
+    a met4 lead to its net's trunk. Leads of the rightmost capacitor run lowest, the top plate's
+    below the plate's, so that no rising strip crosses a lead.
+
+    Returns the shapes and the leads as (net, x where the lead starts, y of its bottom)."""
+    s, leads = Shapes(), []
+    for row in rows:
+        if not row:
+            continue
+        width = sum(d["w"] + 2 * CAPM_M3 for d in row) + CAPGAP * (len(row) - 1)
+        x = round(-width / 2 * 200) / 200 + CAPM_M3
+        spots = []
+        for d in row:
+            for box in cap_unit(d).moved(x).boxes:
+                s.box(box[0], box[1], box[2] + y, box[3], box[4] + y)
+            spots.append((d, x))
+            x += d["w"] + 2 * CAPM_M3 + CAPGAP
+        top = y + max(d["l"] for d in row) + CAPM_M3
+        lead = top + 0.8
+        for d, cx in reversed(spots):
+            l = y + d["l"]
+            # top plate: a met4 strip up from the capm's right edge
+            s.box(MET4, cx + d["w"] - 0.8, l - 1.0, cx + d["w"], lead + LEADW)
+            leads.append((d["top"], cx + d["w"] - 0.8, lead))
+            lead += LEADP
+            # met3 plate: a tab up from its left edge, via3 to met4
+            s.box(MET3, cx - CAPM_M3, l, cx - CAPM_M3 + 0.8, lead + LEADW)
+            s.box(VIA3, cx + 0.1, lead + LEADW / 2 - 0.1, cx + 0.3, lead + LEADW / 2 + 0.1)
+            leads.append((d["bottom"], cx - CAPM_M3, lead))
+            lead += LEADP
+        y = lead + 1.5
+    return s, leads
 
 
 def split(n, parts):
@@ -340,58 +372,46 @@ def draw(circuits, out):
 
     used, rows = set(), []
     for spec in ROWS:
-        if spec[0] == "caps":
-            rows.append(("caps", [devices[n] for n in spec[1:] if n in devices]))
-            used.update(n for n in spec[1:] if n in devices)
-        else:
-            units = []
-            for entry in spec:
-                units += row_units(entry, devices, used)
-            rows.append(("mos", units))
+        units = []
+        for entry in spec:
+            units += row_units(entry, devices, used)
+        rows.append(units)
+    caps = [[devices[n] for n in row if n in devices] for row in CAPS]
+    used.update(n for row in CAPS for n in row)
     extra = [d for d in flat if d["name"] not in used]
-    if [d for d in extra if d["kind"].startswith("cap")]:
-        rows.append(("caps", [d for d in extra if d["kind"].startswith("cap")]))
+    caps.append([d for d in extra if d["kind"].startswith("cap")])
     if [d for d in extra if not d["kind"].startswith("cap")]:
         units = [(d, d["nf"], False, False) for d in extra if not d["kind"].startswith("cap")]
-        rows.append(("mos", sorted(units, key=lambda u: body_key(u[0]))))
+        rows.append(sorted(units, key=lambda u: body_key(u[0])))
     if extra:
         print("prop_amp.py: placed in extra rows:", " ".join(d["name"] for d in extra))
 
     # place the units of each row, centred on x = 0
-    placed = []  # (Shapes, row index)
+    placed = []
     y = 0.0
-    channels = []  # per row: (y of the first track, {net: [pins]})
-    for index, (kind, items) in enumerate(rows):
+    channels = []  # per row: {net: (y of its track, [pins])}
+    for index, items in enumerate(rows):
         drawn = []
         x, previous = 0.0, None
-        for item in items:
-            if kind == "caps":
-                shapes, key = cap_unit(item), ("cap",)
-            else:
-                device, fingers, dummy, flip = item
-                shapes, key = mos_unit(device, fingers, dummy), body_key(device)
+        for device, fingers, dummy, flip in items:
+            shapes, key = mos_unit(device, fingers, dummy), body_key(device)
             lo, hi = shapes.span()
             if previous is not None:
-                x += CAPGAP if kind == "caps" else (UNITGAP if key == previous else WELLGAP)
-            if kind != "caps" and item[3]:
-                shapes = shapes.moved(x + hi, flip=True)
-            else:
-                shapes = shapes.moved(x - lo)
+                x += UNITGAP if key == previous else WELLGAP
+            shapes = shapes.moved(x + hi, flip=True) if flip else shapes.moved(x - lo)
             drawn.append(shapes)
             x += hi - lo
             previous = key
-        # fill n-well gaps between neighbours of one body
-        if kind == "mos":
-            for (a, ua), (b, ub) in zip(zip(drawn, items), zip(drawn[1:], items[1:])):
-                if body_key(ua[0])[0] == "p" and body_key(ua[0]) == body_key(ub[0]):
-                    wa = [bx for bx in a.boxes if bx[0] == NWELL][0]
-                    wb = [bx for bx in b.boxes if bx[0] == NWELL][0]
-                    a.boxes.append((NWELL, wa[3] - 0.1, max(wa[2], wb[2]), wb[1] + 0.1, min(wa[4], wb[4])))
-        width = x
+        # fill the n-well gaps between neighbours of one body
+        for (a, ua), (b, ub) in zip(zip(drawn, items), zip(drawn[1:], items[1:])):
+            if body_key(ua[0])[0] == "p" and body_key(ua[0]) == body_key(ub[0]):
+                wa = [bx for bx in a.boxes if bx[0] == NWELL][0]
+                wb = [bx for bx in b.boxes if bx[0] == NWELL][0]
+                a.boxes.append((NWELL, wa[3] - 0.1, max(wa[2], wb[2]), wb[1] + 0.1, min(wa[4], wb[4])))
         top = 0.0
         shifted = []
         for shapes in drawn:
-            s = shapes.moved(-width / 2)
+            s = shapes.moved(-x / 2)
             s.boxes = [(la, x0, y0 + y, x1, y1 + y) for la, x0, y0, x1, y1 in s.boxes]
             s.pins = [(px, py + y, net, k) for px, py, net, k in s.pins]
             shifted.append(s)
@@ -402,19 +422,22 @@ def draw(circuits, out):
             for pin in s.pins:
                 nets[pin[2]].append(pin)
         order = [n for n in TRACK_ORDER if n in nets] + sorted(n for n in nets if n not in TRACK_ORDER)
-        first = top + (0.6 if kind == "mos" else 0.8)
-        channels.append((first, {net: (first + i * TRACKP, nets[net]) for i, net in enumerate(order)}))
+        first = top + 0.6
+        channels.append({net: (first + i * TRACKP, nets[net]) for i, net in enumerate(order)})
         y = first + len(order) * TRACKP + 1.3
-        if index + 1 < len(rows) and rows[index + 1][0] == "caps":
-            y += 1.5  # met3 straps of the channel stay clear of the plates above
+    capshapes, leads = place_caps(caps, 0.0)
+    placed.append(capshapes)
 
-    # trunks: every net in more than one channel, and every port
-    where = defaultdict(list)
-    for i, (_, tracks) in enumerate(channels):
+    # trunks: every net in more than one channel or with a capacitor lead, and every port
+    where = defaultdict(set)
+    for i, tracks in enumerate(channels):
         for net in tracks:
-            where[net].append(i)
+            where[net].add(i)
+    for net, _, _ in leads:
+        where[net].add(("lead",))
     right = max(b[3] for s in placed for b in s.boxes) + 2.0
     trunked = [n for n in ports if n in where] + sorted(n for n in where if n not in ports and len(where[n]) > 1)
+    trunked += sorted({n for n, _, _ in leads} - set(trunked))
     trunk_x = {net: right + i * TRUNKP for i, net in enumerate(trunked)}
 
     layout = db.Layout()
@@ -432,26 +455,27 @@ def draw(circuits, out):
             put(la, x0, y0, x1, y1)
 
     spans = defaultdict(list)
-    for first, tracks in channels:
+    for tracks in channels:
         for net, (ty, pins) in tracks.items():
             xs = [p[0] for p in pins]
             lo, hi = min(xs) - 0.5, max(xs) + 0.5
             if net in trunk_x:
                 hi = trunk_x[net] + TRUNKW / 2 + 0.1
-                spans[net].append(ty)
+                spans[net] += [ty, ty + TRACKW]
                 put(VIA2, trunk_x[net] - 0.1, ty + TRACKW / 2 - 0.1, trunk_x[net] + 0.1, ty + TRACKW / 2 + 0.1)
             put(MET2, lo, ty, hi, ty + TRACKW)
-            for px, py, _, k in pins:
+            for px, py, _, _ in pins:
                 yc = ty + TRACKW / 2
-                if k == "m1":
-                    put(MET1, px - STRAP / 2, py, px + STRAP / 2, yc + 0.16)
-                    put(VIA1, px - 0.075, yc - 0.075, px + 0.075, yc + 0.075)
-                else:
-                    put(MET3, px - CAPSTRAP / 2, py, px + CAPSTRAP / 2, yc + 0.3)
-                    put(VIA2, px - 0.1, yc - 0.1, px + 0.1, yc + 0.1)
+                put(MET1, px - STRAP / 2, py, px + STRAP / 2, yc + 0.16)
+                put(VIA1, px - 0.075, yc - 0.075, px + 0.075, yc + 0.075)
+    for net, x0, ly in leads:
+        x = trunk_x[net]
+        put(MET4, x0, ly, x + TRUNKW / 2 + 0.1, ly + LEADW)
+        put(VIA3, x - 0.1, ly + LEADW / 2 - 0.1, x + 0.1, ly + LEADW / 2 + 0.1)
+        spans[net] += [ly, ly + LEADW]
     for net, x in trunk_x.items():
         ys = spans[net]
-        lo, hi = min(ys) - 0.2, max(ys) + TRACKW + 0.2
+        lo, hi = min(ys) - 0.2, max(ys) + 0.2
         if hi - lo < 1.0:
             hi = lo + 1.0
         put(MET3, x - TRUNKW / 2, lo, x + TRUNKW / 2, hi)
