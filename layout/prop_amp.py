@@ -4,11 +4,14 @@ Usage: $PYTHON_EXE layout/prop_amp.py OUT.gds [CIRCUITS_FOLDER]
 
 Every device's size, finger count and nets come from the subcircuit files at run time; only the
 placement below is written by hand. Devices sit in rows, each followed by a routing channel of
-horizontal met2 tracks, one per net of the row. Every terminal rises on met1 (met3 for the MIM
-capacitors) to its track, and a net in more than one channel, or a port, gets a vertical met3 trunk
-on the right that joins its tracks. A device named in no row lands in an extra row at the top.
+horizontal met2 tracks, one per net of the row. Every terminal rises on met1 to its track, and a
+net in more than one channel, a port or a capacitor's net gets a vertical met3 trunk that joins its
+tracks; each port is labelled on its trunk. The MIM capacitors lie over the transistors, their
+supply plates down, and reach their trunks on met4 leads. A device named in no row lands in an
+extra row at the top, a capacitor in an extra capacitor row.
 
-The array is centred on x = 0, the axis about which the two halves of the opamp mirror each other.
+The array is centred on x = 0, the axis about which the two halves of the opamp mirror each other:
+the nets of one half have their trunks on the left, mirrored from their twins' on the right.
 """
 
 import math
@@ -68,6 +71,12 @@ CAPS = [
     ["xrep.xdnb", "xrep.xdpb"],
     ["xrep.xchn", "xrep.xchc", "xrep.xchp"],
 ]
+
+# Nets of the two halves: the first of each pair has its trunk on the left, mirrored about the axis
+# from its twin's on the right. Nets inside the boosters pair up by their instance names.
+PAIRS = [("vin", "vip"), ("vop", "von"), ("fp", "fn"), ("xnp", "xnn"), ("ngp", "ngn"), ("pgp", "pgn"),
+         ("xfc.svp", "xfc.svn"), ("xfc.snp", "xfc.snn")]
+PAIRED_PREFIXES = [("xbn.xap.", "xbn.xan."), ("xbp.xap.", "xbp.xan.")]
 
 # Tracks from the bottom of each channel up: nets named here come first, in this order.
 TRACK_ORDER = ["vss", "vdd", "vddr", "en", "enb", "hold", "holdb", "rst", "rstb"]
@@ -351,6 +360,9 @@ def row_units(entry, devices, used):
             device = take(name)
             if device:
                 centre.append((device, device["nf"], False, False))
+        if left and right:  # a dummy finger at each end
+            left.insert(0, (left[0][0], 1, True, False))
+            right.insert(0, (right[0][0], 1, True, True))
         return left + centre + right[::-1]
     raise SystemExit(f"prop_amp.py: unknown row entry {entry!r}")
 
@@ -435,10 +447,25 @@ def draw(circuits, out):
             where[net].add(i)
     for net, _, _ in leads:
         where[net].add(("lead",))
-    right = max(b[3] for s in placed for b in s.boxes) + 2.0
     trunked = [n for n in ports if n in where] + sorted(n for n in where if n not in ports and len(where[n]) > 1)
     trunked += sorted({n for n, _, _ in leads} - set(trunked))
-    trunk_x = {net: right + i * TRUNKP for i, net in enumerate(trunked)}
+    edge = max(max(b[3], -b[1]) for s in placed for b in s.boxes) + 2.0
+
+    def twin(net):
+        for a, b in PAIRS:
+            if net == a:
+                return b
+        for a, b in PAIRED_PREFIXES:
+            if net.startswith(a):
+                return b + net[len(a):]
+        return None
+
+    pairs = [(n, twin(n)) for n in trunked if twin(n) in where]
+    trunk_x = {}
+    for i, (a, b) in enumerate(pairs):
+        trunk_x[a], trunk_x[b] = -(edge + i * TRUNKP), edge + i * TRUNKP
+    others = [n for n in trunked if n not in trunk_x]
+    trunk_x |= {net: edge + (len(pairs) + i) * TRUNKP for i, net in enumerate(others)}
 
     layout = db.Layout()
     layout.dbu = 0.001
@@ -459,8 +486,10 @@ def draw(circuits, out):
         for net, (ty, pins) in tracks.items():
             xs = [p[0] for p in pins]
             lo, hi = min(xs) - 0.5, max(xs) + 0.5
+            if net in trunk_x and trunk_x[net] < 0:
+                lo = trunk_x[net] - TRUNKW / 2 - 0.1
             if net in trunk_x:
-                hi = trunk_x[net] + TRUNKW / 2 + 0.1
+                hi = max(hi, trunk_x[net] + TRUNKW / 2 + 0.1)
                 spans[net] += [ty, ty + TRACKW]
                 put(VIA2, trunk_x[net] - 0.1, ty + TRACKW / 2 - 0.1, trunk_x[net] + 0.1, ty + TRACKW / 2 + 0.1)
             put(MET2, lo, ty, hi, ty + TRACKW)
@@ -470,6 +499,8 @@ def draw(circuits, out):
                 put(VIA1, px - 0.075, yc - 0.075, px + 0.075, yc + 0.075)
     for net, x0, ly in leads:
         x = trunk_x[net]
+        if x < 0:
+            raise SystemExit(f"prop_amp.py: capacitor net {net} has its trunk on the left; leads run right")
         put(MET4, x0, ly, x + TRUNKW / 2 + 0.1, ly + LEADW)
         put(VIA3, x - 0.1, ly + LEADW / 2 - 0.1, x + 0.1, ly + LEADW / 2 + 0.1)
         spans[net] += [ly, ly + LEADW]
