@@ -41,18 +41,21 @@ ROWS = [
     [("cc", "xfc.xin1", "xfc.xin2", 4, ["xrep.xhalf.xrin"])],
     [("cc", "xfc.xsnp", "xfc.xsnn", 4, ["xrep.xhalf.xrsk"])],
     [("cc", "xfc.xncp", "xfc.xncn", 4, ["xrep.xhalf.xrnc"])],
-    [("mirror", [("xfc.xrpn", "xfc.xrnn")], [])],
+    [("mirror", [("xfc.xrpn", "xfc.xrnn"), ("xfc.xprnp", "xfc.xprnn")], [])],
     # boosters and replica amplifiers, NMOS
     [("mirror", [("xbn.xap.xm1", "xbn.xan.xm1"), ("xbn.xap.xm2", "xbn.xan.xm2"),
-                 ("xbn.xap.xhn", "xbn.xan.xhn")], ["xrep.xan.xm1", "xrep.xan.xm2"])],
+                 ("xbn.xap.xhn", "xbn.xan.xhn"), ("xbn.xap.xdn", "xbn.xan.xdn")],
+                ["xrep.xan.xm1", "xrep.xan.xm2"])],
     [("mirror", [("xbp.xap.xtl", "xbp.xan.xtl"), ("xbp.xap.xsw", "xbp.xan.xsw"),
                  ("xbp.xap.xn1", "xbp.xan.xn1"), ("xbp.xap.xn2", "xbp.xan.xn2"),
-                 ("xbp.xap.xhn", "xbp.xan.xhn")],
+                 ("xbp.xap.xhn", "xbp.xan.xhn"), ("xbp.xap.xdn", "xbp.xan.xdn")],
                 ["xrep.xap.xtl", "xrep.xap.xn1", "xrep.xap.xn2"])],
-    ["xrep.xrefs.xbn1", "xrep.xrefs.xbn2", "xrep.xrefs.xbp3"],
+    ["xrep.xrefs.xbn1", "xrep.xrefs.xbn2", "xrep.xrefs.xbp3", "xrep.xacm.xtl", "xrep.xacm.xn1",
+     "xrep.xacm.xn2", "xrep.xacm.xtie"],
     # PMOS
-    [("mirror", [("xfc.xrpp", "xfc.xrnp"), ("xbn.xap.xhp", "xbn.xan.xhp"),
-                 ("xbp.xap.xhp", "xbp.xan.xhp")], [])],
+    [("mirror", [("xfc.xrpp", "xfc.xrnp"), ("xfc.xprpp", "xfc.xprpn"), ("xbn.xap.xhp", "xbn.xan.xhp"),
+                 ("xbn.xap.xdp", "xbn.xan.xdp"), ("xbp.xap.xhp", "xbp.xan.xhp"),
+                 ("xbp.xap.xdp", "xbp.xan.xdp")], [])],
     [("cc", "xfc.xpcp", "xfc.xpcn", 4, ["xrep.xhalf.xrpc"])],
     [("cc", "xfc.xsrcp", "xfc.xsrcn", 4, ["xrep.xhalf.xrsrc"])],
     [("cc", "xfc.xpswp", "xfc.xpswn", 4, ["xrep.xhalf.xrpsw"])],
@@ -62,14 +65,16 @@ ROWS = [
                 ["xrep.xan.xp1", "xrep.xan.xp2"])],
     [("mirror", [("xbp.xap.xm1", "xbp.xan.xm1"), ("xbp.xap.xm2", "xbp.xan.xm2")],
                 ["xrep.xap.xm1", "xrep.xap.xm2"])],
-    ["xrep.xrefs.xbn3", "xrep.xrefs.xbp1", "xrep.xrefs.xbp2"],
+    ["xrep.xrefs.xbn3", "xrep.xrefs.xbp1", "xrep.xrefs.xbp2", "xrep.xacm.xm1", "xrep.xacm.xm2"],
 ]
 
 # Rows of MIM capacitors from the bottom up, drawn over the transistors. Their plates on met3 are
 # the supply side, so they shield the held lines on the top plates from the wiring underneath.
 CAPS = [
     ["xrep.xdnb", "xrep.xdpb"],
+    ["xrep.xrefs.xbncap", "xrep.xrefs.xbpcap"],
     ["xrep.xchn", "xrep.xchc", "xrep.xchp"],
+    ["xbn.xap.xcc", "xbp.xap.xcc", "xbp.xan.xcc", "xbn.xan.xcc"],
 ]
 
 # Nets of the two halves: the first of each pair has its trunk on the left, mirrored about the axis
@@ -100,6 +105,7 @@ TRACKW, TRACKP = 0.3, 0.5  # met2 track width and pitch
 TRUNKW, TRUNKP = 0.4, 0.8  # met3 trunk width and pitch
 UNITGAP = 0.5   # between units of one body
 WELLGAP = 1.6   # between units of different bodies or types
+MAXDIFF = 10.0  # longest diffusion of a unit beside its tap
 CAPM_M3 = 0.2   # met3 past capm
 CAPGAP = 2.0    # between capacitors
 LEADW, LEADP = 0.4, 0.8  # met4 lead width and pitch of the capacitors
@@ -153,17 +159,20 @@ def flatten(subs, name, prefix="", nets=None):
     devices = []
     for instance, nodes, model, params in elements:
         mapped = [nets.get(n, prefix + n) for n in nodes]
+        m = int(value(params.get("m", "1")))
         if model in subs:
             inner = dict(zip(subs[model][0], mapped))
-            devices += flatten(subs, model, prefix + instance + ".", inner)
+            for k in range(m):
+                devices += flatten(subs, model, prefix + instance + (f"_{k}" if m > 1 else "") + ".", inner)
+        elif model.startswith("sky130_fd_pr__cap_mim"):
+            for k in range(m):  # m copies, each drawn whole
+                devices.append({"name": prefix + instance + (f"_{k}" if k else ""), "kind": model[14:],
+                                "w": value(params["w"]), "l": value(params["l"]), "top": mapped[0], "bottom": mapped[1]})
         elif model.startswith("sky130_fd_pr__"):
-            kind = model.removeprefix("sky130_fd_pr__")
-            device = {"name": prefix + instance, "kind": kind, "w": value(params["w"]), "l": value(params["l"])}
-            if kind.startswith("cap_mim"):
-                device |= {"top": mapped[0], "bottom": mapped[1]}
-            else:
-                device |= dict(zip("dgsb", mapped), nf=int(params.get("nf", 1)))
-            devices.append(device)
+            # m devices of nf fingers each: nf * m fingers of w / nf
+            nf = int(params.get("nf", 1))
+            devices.append({"name": prefix + instance, "kind": model[14:], "w": value(params["w"]) / nf,
+                            "l": value(params["l"]), "nf": nf * m, **dict(zip("dgsb", mapped))})
         else:
             raise SystemExit(f"prop_amp.py: {prefix + instance} uses {model}, which no file defines")
     return devices
@@ -220,7 +229,7 @@ def mos_unit(device, fingers, dummy=False):
     terminal on the body net."""
     s = Shapes()
     p = device["kind"].startswith("pfet")
-    w, l = device["w"] / device["nf"], device["l"]
+    w, l = device["w"], device["l"]  # w of one finger
     w = round(w * 200) / 200
     body = device["b"]
     d, g, src = (body, body, body) if dummy else (device["d"], device["g"], device["s"])
@@ -278,37 +287,69 @@ def cap_unit(device):
     return s
 
 
-def place_caps(rows, y):
+def place_caps(rows, y, side):
     """Capacitor rows centred on x = 0 from y up. Each capacitor's two plates rise into the gap
-    above its row, the met3 plate by a tab and via3, the top plate on met4, and each turns right on
-    a met4 lead to its net's trunk. Leads of the rightmost capacitor run lowest, the top plate's
-    below the plate's, so that no rising strip crosses a lead.
+    above its row, the met3 plate by a tab and via3, the top plate on met4, each at the edge towards
+    its net's trunk (side(net) is -1 for a trunk on the left, +1 on the right), and turn there on a
+    met4 lead to the trunk. A lead runs above every rising strip that it passes over; a row whose
+    leads can't be ordered so is split into rows of one capacitor.
 
     Returns the shapes and the leads as (net, x where the lead starts, y of its bottom)."""
     s, leads = Shapes(), []
-    for row in rows:
-        if not row:
-            continue
+    queue = [row for row in rows if row]
+    while queue:
+        row = queue.pop(0)
         width = sum(d["w"] + 2 * CAPM_M3 for d in row) + CAPGAP * (len(row) - 1)
         x = round(-width / 2 * 200) / 200 + CAPM_M3
-        spots = []
-        for d in row:
+        strips = []  # (cap index, net, x of the strip's outer edge, direction, kind)
+        bodies = Shapes()
+        for i, d in enumerate(row):
             for box in cap_unit(d).moved(x).boxes:
-                s.box(box[0], box[1], box[2] + y, box[3], box[4] + y)
-            spots.append((d, x))
+                bodies.box(box[0], box[1], box[2] + y, box[3], box[4] + y)
+            # each strip at the edge towards its trunk; with both trunks on one side the top
+            # plate's strip is the nearer one, and its lead runs lower
+            dt, db_ = side(d["top"]), side(d["bottom"])
+            xt, xb = (x + d["w"], x) if dt > 0 else (x, x + d["w"])
+            strips.append((i, d["top"], xt, dt, "top", x))
+            strips.append((i, d["bottom"], xb, db_, "plate", x))
             x += d["w"] + 2 * CAPM_M3 + CAPGAP
+        # below[a] = strips that must end below strip a's lead
+        below = {a: set() for a in range(len(strips))}
+        for a, (ia, _, xa, da, _, _) in enumerate(strips):
+            for b, (ib, _, xb2, _, _, _) in enumerate(strips):
+                if a != b and (xb2 - xa) * da > 0:
+                    below[a].add(b)
+        order, done = [], set()
+        while len(order) < len(strips):
+            ready = [a for a in below if a not in done and below[a] <= done]
+            if not ready:
+                break
+            a = min(ready)
+            order.append(a)
+            done.add(a)
+        if len(order) < len(strips):
+            queue = [[d] for d in row] + queue
+            continue
+        s.boxes += bodies.boxes
         top = y + max(d["l"] for d in row) + CAPM_M3
         lead = top + 0.8
-        for d, cx in reversed(spots):
+        for a in order:
+            i, net, xe, direction, kind, cx = strips[a]
+            d = row[i]
             l = y + d["l"]
-            # top plate: a met4 strip up from the capm's right edge
-            s.box(MET4, cx + d["w"] - 0.8, l - 1.0, cx + d["w"], lead + LEADW)
-            leads.append((d["top"], cx + d["w"] - 0.8, lead))
-            lead += LEADP
-            # met3 plate: a tab up from its left edge, via3 to met4
-            s.box(MET3, cx - CAPM_M3, l, cx - CAPM_M3 + 0.8, lead + LEADW)
-            s.box(VIA3, cx + 0.1, lead + LEADW / 2 - 0.1, cx + 0.3, lead + LEADW / 2 + 0.1)
-            leads.append((d["bottom"], cx - CAPM_M3, lead))
+            inner = xe - 0.8 if xe > cx else xe + 0.8  # the strip lies inside the capm's edge
+            if kind == "top":
+                s.box(MET4, min(xe, inner), l - 1.0, max(xe, inner), lead + LEADW)
+            else:  # the tab stands on the plate's margin, outside the capm
+                edge = xe + CAPM_M3 if xe > cx else xe - CAPM_M3
+                tab = edge - 0.8 if xe > cx else edge + 0.8
+                s.box(MET3, min(edge, tab), l, max(edge, tab), lead + LEADW)
+                vx = (edge + tab) / 2
+                s.box(VIA3, vx - 0.1, lead + LEADW / 2 - 0.1, vx + 0.1, lead + LEADW / 2 + 0.1)
+                inner = tab
+                xe = edge
+            start = min(xe, inner) if direction > 0 else max(xe, inner)
+            leads.append((net, start, lead))
             lead += LEADP
         y = lead + 1.5
     return s, leads
@@ -367,6 +408,15 @@ def row_units(entry, devices, used):
     raise SystemExit(f"prop_amp.py: unknown row entry {entry!r}")
 
 
+def short(units):
+    """Units split so that no diffusion runs more than MAXDIFF from its tap (latch-up rules)."""
+    out = []
+    for device, fingers, dummy, flip in units:
+        most = max(1, int((MAXDIFF - GAP) / (device["l"] + GAP)))
+        out += [(device, f, dummy, flip) for f in split(fingers, -(-fingers // most))]
+    return out
+
+
 def body_key(device):
     return ("p" if device["kind"].startswith("pfet") else "n", device["b"] if device["kind"].startswith("pfet") else "")
 
@@ -387,14 +437,14 @@ def draw(circuits, out):
         units = []
         for entry in spec:
             units += row_units(entry, devices, used)
-        rows.append(units)
+        rows.append(short(units))
     caps = [[devices[n] for n in row if n in devices] for row in CAPS]
     used.update(n for row in CAPS for n in row)
     extra = [d for d in flat if d["name"] not in used]
     caps.append([d for d in extra if d["kind"].startswith("cap")])
     if [d for d in extra if not d["kind"].startswith("cap")]:
         units = [(d, d["nf"], False, False) for d in extra if not d["kind"].startswith("cap")]
-        rows.append(sorted(units, key=lambda u: body_key(u[0])))
+        rows.append(short(sorted(units, key=lambda u: body_key(u[0]))))
     if extra:
         print("prop_amp.py: placed in extra rows:", " ".join(d["name"] for d in extra))
 
@@ -437,19 +487,19 @@ def draw(circuits, out):
         first = top + 0.6
         channels.append({net: (first + i * TRACKP, nets[net]) for i, net in enumerate(order)})
         y = first + len(order) * TRACKP + 1.3
-    capshapes, leads = place_caps(caps, 0.0)
-    placed.append(capshapes)
 
-    # trunks: every net in more than one channel or with a capacitor lead, and every port
+    # trunks: every net in more than one channel or on a capacitor, and every port
     where = defaultdict(set)
     for i, tracks in enumerate(channels):
         for net in tracks:
             where[net].add(i)
-    for net, _, _ in leads:
-        where[net].add(("lead",))
+    capnets = {d[k] for row in caps for d in row for k in ("top", "bottom")}
+    for net in capnets:
+        where[net].add("cap")
     trunked = [n for n in ports if n in where] + sorted(n for n in where if n not in ports and len(where[n]) > 1)
-    trunked += sorted({n for n, _, _ in leads} - set(trunked))
-    edge = max(max(b[3], -b[1]) for s in placed for b in s.boxes) + 2.0
+    trunked += sorted(capnets - set(trunked))
+    widest = max(sum(d["w"] + 2 * CAPM_M3 + CAPGAP for d in row) for row in caps if row) / 2 if any(caps) else 0
+    edge = max(max(max(b[3], -b[1]) for s in placed for b in s.boxes), widest) + 2.0
 
     def twin(net):
         for a, b in PAIRS:
@@ -466,6 +516,8 @@ def draw(circuits, out):
         trunk_x[a], trunk_x[b] = -(edge + i * TRUNKP), edge + i * TRUNKP
     others = [n for n in trunked if n not in trunk_x]
     trunk_x |= {net: edge + (len(pairs) + i) * TRUNKP for i, net in enumerate(others)}
+    capshapes, leads = place_caps(caps, 0.0, lambda net: -1 if trunk_x[net] < 0 else 1)
+    placed.append(capshapes)
 
     layout = db.Layout()
     layout.dbu = 0.001
@@ -499,9 +551,7 @@ def draw(circuits, out):
                 put(VIA1, px - 0.075, yc - 0.075, px + 0.075, yc + 0.075)
     for net, x0, ly in leads:
         x = trunk_x[net]
-        if x < 0:
-            raise SystemExit(f"prop_amp.py: capacitor net {net} has its trunk on the left; leads run right")
-        put(MET4, x0, ly, x + TRUNKW / 2 + 0.1, ly + LEADW)
+        put(MET4, x0, ly, x + (TRUNKW / 2 + 0.1) * (1 if x > x0 else -1), ly + LEADW)
         put(VIA3, x - 0.1, ly + LEADW / 2 - 0.1, x + 0.1, ly + LEADW / 2 + 0.1)
         spans[net] += [ly, ly + LEADW]
     for net, x in trunk_x.items():
