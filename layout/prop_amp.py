@@ -1,0 +1,579 @@
+"""Draw prop_amp (prop_fc, boost_n, boost_p and replica) on SKY130 with klayout.db.
+
+Usage: $PYTHON_EXE layout/prop_amp.py OUT.gds [CIRCUITS_FOLDER]
+
+Every device's size, finger count and nets come from the subcircuit files at run time; only the
+placement below is written by hand. Devices sit in rows, each followed by a routing channel of
+horizontal met2 tracks, one per net of the row. Every terminal rises on met1 to its track, and a
+net in more than one channel, a port or a capacitor's net gets a vertical met3 trunk that joins its
+tracks; each port is labelled on its trunk. The MIM capacitors lie over the transistors, their
+supply plates down, and reach their trunks on met4 leads. A device named in no row lands in an
+extra row at the top, a capacitor in an extra capacitor row.
+
+The array is centred on x = 0, the axis about which the two halves of the opamp mirror each other:
+the nets of one half have their trunks on the left, mirrored from their twins' on the right.
+"""
+
+import math
+import re
+import sys
+from collections import defaultdict
+from pathlib import Path
+
+import klayout.db as db
+
+TOP = "prop_amp"
+FILES = ["prop_amp.sp", "prop_fc.sp", "boost_n.sp", "boost_p.sp", "replica.sp"]
+
+# PLACEMENT
+# Rows from the bottom up. An entry is a device name (one unit of all its fingers), or
+#   ("cc", A, B, n, [centre]): A and B split into n units each, in the order A B B A A B ..., the
+#       right half mirrored, the centre devices on the axis and a dummy finger at each end, so that
+#       A and B share one centroid on the axis; B may be None to split A alone about the axis;
+#   ("mirror", [(A, B), ...], [centre]): each A to the left and its twin B mirrored to the right,
+#       with the centre devices on the axis between them.
+# Each replica device sits on the axis of its twin's row.
+ROWS = [
+    # prop_fc, NMOS
+    [("cc", "xfc.xssp", "xfc.xssn", 2, ["xrep.xhalf.xrssw"])],
+    [("cc", "xfc.xtsw", None, 2, ["xrep.xhalf.xrtsw"])],
+    [("cc", "xfc.xtail", None, 4, ["xrep.xhalf.xrtl"])],
+    [("cc", "xfc.xin1", "xfc.xin2", 4, ["xrep.xhalf.xrin"])],
+    [("cc", "xfc.xsnp", "xfc.xsnn", 4, ["xrep.xhalf.xrsk"])],
+    [("cc", "xfc.xncp", "xfc.xncn", 4, ["xrep.xhalf.xrnc"])],
+    [("mirror", [("xfc.xrpn", "xfc.xrnn"), ("xfc.xprnp", "xfc.xprnn")], [])],
+    # boosters and replica amplifiers, NMOS
+    [("mirror", [("xbn.xap.xm1", "xbn.xan.xm1"), ("xbn.xap.xm2", "xbn.xan.xm2"),
+                 ("xbn.xap.xhn", "xbn.xan.xhn"), ("xbn.xap.xdn", "xbn.xan.xdn")],
+                ["xrep.xan.xm1", "xrep.xan.xm2"])],
+    [("mirror", [("xbp.xap.xtl", "xbp.xan.xtl"), ("xbp.xap.xsw", "xbp.xan.xsw"),
+                 ("xbp.xap.xn1", "xbp.xan.xn1"), ("xbp.xap.xn2", "xbp.xan.xn2"),
+                 ("xbp.xap.xhn", "xbp.xan.xhn"), ("xbp.xap.xdn", "xbp.xan.xdn")],
+                ["xrep.xap.xtl", "xrep.xap.xn1", "xrep.xap.xn2"])],
+    ["xrep.xrefs.xbn1", "xrep.xrefs.xbn2", "xrep.xrefs.xbp3", "xrep.xacm.xtl", "xrep.xacm.xn1",
+     "xrep.xacm.xn2", "xrep.xacm.xtie"],
+    # PMOS
+    [("mirror", [("xfc.xrpp", "xfc.xrnp"), ("xfc.xprpp", "xfc.xprpn"), ("xbn.xap.xhp", "xbn.xan.xhp"),
+                 ("xbn.xap.xdp", "xbn.xan.xdp"), ("xbp.xap.xhp", "xbp.xan.xhp"),
+                 ("xbp.xap.xdp", "xbp.xan.xdp")], [])],
+    [("cc", "xfc.xpcp", "xfc.xpcn", 4, ["xrep.xhalf.xrpc"])],
+    [("cc", "xfc.xsrcp", "xfc.xsrcn", 4, ["xrep.xhalf.xrsrc"])],
+    [("cc", "xfc.xpswp", "xfc.xpswn", 4, ["xrep.xhalf.xrpsw"])],
+    [("mirror", [("xbn.xap.xsw", "xbn.xan.xsw"), ("xbn.xap.xtl", "xbn.xan.xtl")],
+                ["xrep.xan.xtl"])],
+    [("mirror", [("xbn.xap.xp1", "xbn.xan.xp1"), ("xbn.xap.xp2", "xbn.xan.xp2")],
+                ["xrep.xan.xp1", "xrep.xan.xp2"])],
+    [("mirror", [("xbp.xap.xm1", "xbp.xan.xm1"), ("xbp.xap.xm2", "xbp.xan.xm2")],
+                ["xrep.xap.xm1", "xrep.xap.xm2"])],
+    ["xrep.xrefs.xbn3", "xrep.xrefs.xbp1", "xrep.xrefs.xbp2", "xrep.xacm.xm1", "xrep.xacm.xm2"],
+]
+
+# Rows of MIM capacitors from the bottom up, drawn over the transistors. Their plates on met3 are
+# the supply side, so they shield the held lines on the top plates from the wiring underneath.
+CAPS = [
+    ["xrep.xdnb", "xrep.xdpb"],
+    ["xrep.xrefs.xbncap", "xrep.xrefs.xbpcap"],
+    ["xrep.xchn", "xrep.xchc", "xrep.xchp"],
+    ["xbn.xap.xcc", "xbp.xap.xcc", "xbp.xan.xcc", "xbn.xan.xcc"],
+]
+
+# Nets of the two halves: the first of each pair has its trunk on the left, mirrored about the axis
+# from its twin's on the right. Nets inside the boosters pair up by their instance names.
+PAIRS = [("vin", "vip"), ("vop", "von"), ("fp", "fn"), ("xnp", "xnn"), ("ngp", "ngn"), ("pgp", "pgn"),
+         ("xfc.svp", "xfc.svn"), ("xfc.snp", "xfc.snn")]
+PAIRED_PREFIXES = [("xbn.xap.", "xbn.xan."), ("xbp.xap.", "xbp.xan.")]
+
+# Tracks from the bottom of each channel up: nets named here come first, in this order.
+TRACK_ORDER = ["vss", "vdd", "vddr", "en", "enb", "hold", "holdb", "rst", "rstb"]
+
+# LAYERS (GDS number, datatype)
+NWELL, DIFF, TAP, POLY, LICON = (64, 20), (65, 20), (65, 44), (66, 20), (66, 44)
+LI, MCON, MET1, VIA1, MET2 = (67, 20), (67, 44), (68, 20), (68, 44), (69, 20)
+VIA2, MET3, VIA3, MET4, CAPM = (69, 44), (70, 20), (70, 44), (71, 20), (89, 44)
+NSDM, PSDM, NPC, LVTN, HVTP = (93, 44), (94, 20), (95, 20), (125, 44), (78, 44)
+LABEL = {MET1: (68, 5), MET2: (69, 5), MET3: (70, 5), MET4: (71, 5)}
+
+# RULES AND PITCHES (um)
+GAP = 0.33      # poly to poly across a contacted source or drain
+ENDCAP = 0.15   # poly past diffusion
+IMPLANT = 0.2   # implant and lvtn past diffusion
+WELL = 0.18     # n-well past diffusion
+TAPW = 0.41     # tap width
+TAPGAP = 0.4    # tap to diffusion
+STRAP = 0.26    # met1 strap width
+TRACKW, TRACKP = 0.3, 0.5  # met2 track width and pitch
+TRUNKW, TRUNKP = 0.4, 0.8  # met3 trunk width and pitch
+UNITGAP = 0.5   # between units of one body
+WELLGAP = 1.6   # between units of different bodies or types
+MAXDIFF = 10.0  # longest diffusion of a unit beside its tap
+CAPM_M3 = 0.2   # met3 past capm
+CAPGAP = 2.0    # between capacitors
+LEADW, LEADP = 0.4, 0.8  # met4 lead width and pitch of the capacitors
+
+
+def nm(um):
+    """um to nm on the 5 nm grid."""
+    return int(round(um * 200)) * 5
+
+
+# NETLIST
+
+def read_subcircuits(folder):
+    """{name: (ports, [(instance, nodes, model, params)])} from the circuit files, capacitors skipped."""
+    subs, current = {}, None
+    for name in FILES:
+        lines = []
+        for raw in (folder / name).read_text().splitlines():
+            raw = raw.split("$")[0].rstrip()
+            if raw.startswith("+") and lines:
+                lines[-1] += " " + raw[1:]
+            elif raw.strip() and not raw.lstrip().startswith("*"):
+                lines.append(raw.strip())
+        for line in lines:
+            words = line.lower().split()
+            if words[0] == ".subckt":
+                current = words[1]
+                subs[current] = ([w for w in words[2:] if "=" not in w], [])
+            elif words[0] == ".ends":
+                current = None
+            elif current and words[0][0] == "x":
+                params = dict(w.split("=", 1) for w in words[1:] if "=" in w)
+                rest = [w for w in words[1:] if "=" not in w]
+                subs[current][1].append((words[0], rest[:-1], rest[-1], params))
+            elif current and words[0][0] not in "c":
+                raise SystemExit(f"prop_amp.py: cannot draw element {words[0]} of {current}")
+    return subs
+
+
+def value(text):
+    scale = {"u": 1, "n": 1e-3, "p": 1e-6, "m": 1e3}
+    match = re.fullmatch(r"([-+0-9.e]+)([a-z]*)", text)
+    number, unit = float(match.group(1)), match.group(2)
+    return number * scale.get(unit[:1], 1) if unit else number
+
+
+def flatten(subs, name, prefix="", nets=None):
+    """Kit devices of the subcircuit with flat names (xfc.xin1) and flat nets (xfc.tail or a port)."""
+    ports, elements = subs[name]
+    nets = nets or {p: p for p in ports}
+    devices = []
+    for instance, nodes, model, params in elements:
+        mapped = [nets.get(n, prefix + n) for n in nodes]
+        m = int(value(params.get("m", "1")))
+        if model in subs:
+            inner = dict(zip(subs[model][0], mapped))
+            for k in range(m):
+                devices += flatten(subs, model, prefix + instance + (f"_{k}" if m > 1 else "") + ".", inner)
+        elif model.startswith("sky130_fd_pr__cap_mim"):
+            for k in range(m):  # m copies, each drawn whole
+                devices.append({"name": prefix + instance + (f"_{k}" if k else ""), "kind": model[14:],
+                                "w": value(params["w"]), "l": value(params["l"]), "top": mapped[0], "bottom": mapped[1]})
+        elif model.startswith("sky130_fd_pr__"):
+            # m devices of nf fingers each: nf * m fingers of w / nf
+            nf = int(params.get("nf", 1))
+            devices.append({"name": prefix + instance, "kind": model[14:], "w": value(params["w"]) / nf,
+                            "l": value(params["l"]), "nf": nf * m, **dict(zip("dgsb", mapped))})
+        else:
+            raise SystemExit(f"prop_amp.py: {prefix + instance} uses {model}, which no file defines")
+    return devices
+
+
+# DRAWING
+
+class Shapes:
+    """Rectangles in um on layers, and the pins that rise to the channel above."""
+
+    def __init__(self):
+        self.boxes = []  # (layer, x0, y0, x1, y1)
+        self.pins = []   # (x, y0, net, kind) kind: "m1" strap or "m3" capacitor strap
+
+    def box(self, layer, x0, y0, x1, y1):
+        self.boxes.append((layer, min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1)))
+
+    def moved(self, dx, flip=False):
+        out = Shapes()
+        f, dx = -1 if flip else 1, round(dx * 200) / 200  # keep every edge on the 5 nm grid
+        out.boxes = [(la, f * x0 + dx, y0, f * x1 + dx, y1) for la, x0, y0, x1, y1 in self.boxes]
+        out.boxes = [(la, min(a, c), b, max(a, c), d) for la, a, b, c, d in out.boxes]
+        out.pins = [(f * x + dx, y, net, kind) for x, y, net, kind in self.pins]
+        return out
+
+    def span(self):
+        return min(b[1] for b in self.boxes), max(b[3] for b in self.boxes)
+
+
+def column(shapes, layer, x, y0, y1, size, pitch):
+    """A column of square cuts of the given size centred on x between y0 and y1."""
+    n = max(1, int((y1 - y0 - size) / pitch + 1e-9) + 1)
+    start = (y0 + y1) / 2 - ((n - 1) * pitch + size) / 2
+    for i in range(n):
+        shapes.box(layer, x - size / 2, start + i * pitch, x + size / 2, start + i * pitch + size)
+
+
+def contact_stack(shapes, x, y0, y1, net, tap=False):
+    """licon, li, mcon and a met1 strap rising from a source, drain or tap column."""
+    margin = 0.12 if tap else 0.06
+    column(shapes, LICON, x, y0 + margin, y1 - margin, 0.17, 0.34)
+    lo, hi = y0 + margin - 0.08, y1 - margin + 0.08
+    if hi - lo < 0.45:
+        lo, hi = (lo + hi) / 2 - 0.225, (lo + hi) / 2 + 0.225
+    shapes.box(LI, x - 0.085, lo, x + 0.085, hi)
+    column(shapes, MCON, x, lo + 0.06, hi, 0.17, 0.36)
+    shapes.pins.append((x, lo, net, "m1"))
+
+
+def mos_unit(device, fingers, dummy=False):
+    """One unit of a MOS: a tap column, the fingers on one diffusion and the gate strap.
+
+    Local x starts at the tap's left edge; y = 0 is the diffusion's bottom. A dummy puts every
+    terminal on the body net."""
+    s = Shapes()
+    p = device["kind"].startswith("pfet")
+    w, l = device["w"], device["l"]  # w of one finger
+    w = round(w * 200) / 200
+    body = device["b"]
+    d, g, src = (body, body, body) if dummy else (device["d"], device["g"], device["s"])
+    tap_h = max(w, 0.6)
+    # tap
+    s.box(TAP, 0, 0, TAPW, tap_h)
+    s.box(NSDM if p else PSDM, -IMPLANT, -IMPLANT, TAPW + TAPGAP / 2, tap_h + IMPLANT)
+    contact_stack(s, TAPW / 2, 0, tap_h, body, tap=True)
+    # diffusion and fingers
+    x0 = TAPW + TAPGAP
+    length = fingers * (l + GAP) + GAP
+    x1 = x0 + length
+    s.box(DIFF, x0, 0, x1, w)
+    s.box(PSDM if p else NSDM, x0 - TAPGAP / 2, -IMPLANT, x1 + IMPLANT, w + IMPLANT)
+    if device["kind"].endswith("lvt"):
+        s.box(LVTN, x0 - IMPLANT, -IMPLANT, x1 + IMPLANT, w + IMPLANT)
+    if p:
+        s.box(NWELL, -WELL, -WELL, x1 + WELL, max(w, tap_h) + WELL)
+    centres = []
+    for i in range(fingers + 1):
+        xc = x0 + GAP / 2 + i * (l + GAP)
+        contact_stack(s, xc, 0, w, src if i % 2 == 0 else d)
+        if i < fingers:
+            gx = xc + GAP / 2
+            s.box(POLY, gx, -ENDCAP, gx + l, w + 0.15)
+            centres.append(gx + l / 2)
+    # gate bar: poly over the finger tops, licons, li to the strap past the diffusion's end
+    by = w + 0.15
+    gs = x1 + 0.3
+    s.box(POLY, centres[0] - 0.165, by, centres[-1] + 0.165, by + 0.37)
+    for xc in centres:
+        s.box(LICON, xc - 0.085, by + 0.1, xc + 0.085, by + 0.27)
+    s.box(NPC, centres[0] - 0.185, by, centres[-1] + 0.185, by + 0.37)
+    s.box(LI, centres[0] - 0.165, by + 0.1, gs + 0.165, by + 0.27)
+    s.box(MCON, gs - 0.085, by + 0.1, gs + 0.085, by + 0.27)
+    s.pins.append((gs, by + 0.04, g, "m1"))
+    return s
+
+
+def cap_unit(device):
+    """A MIM capacitor with capm's lower left corner at the origin: capm of w x l on its met3 plate,
+    and a met4 top plate over an array of via3."""
+    s = Shapes()
+    w, l = device["w"], device["l"]
+    s.box(CAPM, 0, 0, w, l)
+    s.box(MET3, -CAPM_M3, -CAPM_M3, w + CAPM_M3, l + CAPM_M3)
+    s.box(MET4, 0, 0, w, l)
+    pitch = 2.0
+    n = max(1, int((w - 0.6) / pitch) + 1), max(1, int((l - 0.6) / pitch) + 1)
+    for i in range(n[0]):
+        for j in range(n[1]):
+            x = w / 2 + (i - (n[0] - 1) / 2) * pitch
+            y = l / 2 + (j - (n[1] - 1) / 2) * pitch
+            s.box(VIA3, x - 0.1, y - 0.1, x + 0.1, y + 0.1)
+    return s
+
+
+def place_caps(rows, y, side):
+    """Capacitor rows centred on x = 0 from y up. Each capacitor's two plates rise into the gap
+    above its row, the met3 plate by a tab and via3, the top plate on met4, each at the edge towards
+    its net's trunk (side(net) is -1 for a trunk on the left, +1 on the right), and turn there on a
+    met4 lead to the trunk. A lead runs above every rising strip that it passes over; a row whose
+    leads can't be ordered so is split into rows of one capacitor.
+
+    Returns the shapes and the leads as (net, x where the lead starts, y of its bottom)."""
+    s, leads = Shapes(), []
+    queue = [row for row in rows if row]
+    while queue:
+        row = queue.pop(0)
+        width = sum(d["w"] + 2 * CAPM_M3 for d in row) + CAPGAP * (len(row) - 1)
+        x = round(-width / 2 * 200) / 200 + CAPM_M3
+        strips = []  # (cap index, net, x of the strip's outer edge, direction, kind)
+        bodies = Shapes()
+        for i, d in enumerate(row):
+            for box in cap_unit(d).moved(x).boxes:
+                bodies.box(box[0], box[1], box[2] + y, box[3], box[4] + y)
+            # each strip at the edge towards its trunk; with both trunks on one side the top
+            # plate's strip is the nearer one, and its lead runs lower
+            dt, db_ = side(d["top"]), side(d["bottom"])
+            xt, xb = (x + d["w"], x) if dt > 0 else (x, x + d["w"])
+            strips.append((i, d["top"], xt, dt, "top", x))
+            strips.append((i, d["bottom"], xb, db_, "plate", x))
+            x += d["w"] + 2 * CAPM_M3 + CAPGAP
+        # below[a] = strips that must end below strip a's lead
+        below = {a: set() for a in range(len(strips))}
+        for a, (ia, _, xa, da, _, _) in enumerate(strips):
+            for b, (ib, _, xb2, _, _, _) in enumerate(strips):
+                if a != b and (xb2 - xa) * da > 0:
+                    below[a].add(b)
+        order, done = [], set()
+        while len(order) < len(strips):
+            ready = [a for a in below if a not in done and below[a] <= done]
+            if not ready:
+                break
+            a = min(ready)
+            order.append(a)
+            done.add(a)
+        if len(order) < len(strips):
+            queue = [[d] for d in row] + queue
+            continue
+        s.boxes += bodies.boxes
+        top = y + max(d["l"] for d in row) + CAPM_M3
+        lead = top + 0.8
+        for a in order:
+            i, net, xe, direction, kind, cx = strips[a]
+            d = row[i]
+            l = y + d["l"]
+            inner = xe - 0.8 if xe > cx else xe + 0.8  # the strip lies inside the capm's edge
+            if kind == "top":
+                s.box(MET4, min(xe, inner), l - 1.0, max(xe, inner), lead + LEADW)
+            else:  # the tab stands on the plate's margin, outside the capm
+                edge = xe + CAPM_M3 if xe > cx else xe - CAPM_M3
+                tab = edge - 0.8 if xe > cx else edge + 0.8
+                s.box(MET3, min(edge, tab), l, max(edge, tab), lead + LEADW)
+                vx = (edge + tab) / 2
+                s.box(VIA3, vx - 0.1, lead + LEADW / 2 - 0.1, vx + 0.1, lead + LEADW / 2 + 0.1)
+                inner = tab
+                xe = edge
+            start = min(xe, inner) if direction > 0 else max(xe, inner)
+            leads.append((net, start, lead))
+            lead += LEADP
+        y = lead + 1.5
+    return s, leads
+
+
+def split(n, parts):
+    """n fingers in parts units, as even as possible, larger units outside."""
+    parts = max(1, min(parts, n))
+    sizes = [n // parts + (1 if i < n % parts else 0) for i in range(parts)]
+    return sizes
+
+
+def row_units(entry, devices, used):
+    """[(device, fingers, dummy, flip)] of one row entry."""
+    def take(name):
+        if name not in devices:
+            return None
+        used.add(name)
+        return devices[name]
+
+    if isinstance(entry, str):
+        device = take(entry)
+        return [(device, device["nf"], False, False)] if device else []
+    if entry[0] == "cc":
+        a, b, n = take(entry[1]), entry[2] and take(entry[2]), entry[3]
+        centre = [take(name) for name in (entry[4] if len(entry) > 4 else [])]
+        centre = [(d, d["nf"], False, False) for d in centre if d]
+        if not a:
+            return centre
+        sa, sb = split(a["nf"], n), split(b["nf"], n) if b else []
+        units = []
+        for i in range(max(len(sa), len(sb))):
+            pair = [(a, sa[i] if i < len(sa) else 0), (b, sb[i] if i < len(sb) else 0)]
+            for device, fingers in (pair if i % 2 == 0 else pair[::-1]):
+                if fingers:
+                    units.append((device, fingers))
+        half = (len(units) + 1) // 2
+        left = [(a, 1, True, False)] + [(d, f, False, False) for d, f in units[:half]]
+        right = [(d, f, False, True) for d, f in units[half:]] + [(units[-1][0], 1, True, True)]
+        return left + centre + right
+    if entry[0] == "mirror":
+        left, right, centre = [], [], []
+        for a, b in entry[1]:
+            for name, side, flip in ((a, left, False), (b, right, True)):
+                device = take(name)
+                if device:
+                    side.append((device, device["nf"], False, flip))
+        for name in entry[2]:
+            device = take(name)
+            if device:
+                centre.append((device, device["nf"], False, False))
+        if left and right:  # a dummy finger at each end
+            left.insert(0, (left[0][0], 1, True, False))
+            right.insert(0, (right[0][0], 1, True, True))
+        return left + centre + right[::-1]
+    raise SystemExit(f"prop_amp.py: unknown row entry {entry!r}")
+
+
+def short(units):
+    """Units split so that no diffusion runs more than MAXDIFF from its tap (latch-up rules)."""
+    out = []
+    for device, fingers, dummy, flip in units:
+        most = max(1, int((MAXDIFF - GAP) / (device["l"] + GAP)))
+        out += [(device, f, dummy, flip) for f in split(fingers, -(-fingers // most))]
+    return out
+
+
+def body_key(device):
+    return ("p" if device["kind"].startswith("pfet") else "n", device["b"] if device["kind"].startswith("pfet") else "")
+
+
+def draw(circuits, out):
+    subs = read_subcircuits(circuits)
+    if TOP not in subs:
+        raise SystemExit(f"prop_amp.py: no .subckt {TOP} in {circuits}")
+    ports = subs[TOP][0]
+    flat = flatten(subs, TOP)
+    devices = {d["name"]: d for d in flat}
+    for d in flat:
+        if d["kind"].startswith("nfet") and d["b"] != "vss":
+            raise SystemExit(f"prop_amp.py: {d['name']} has its body on {d['b']}; only vss taps the substrate")
+
+    used, rows = set(), []
+    for spec in ROWS:
+        units = []
+        for entry in spec:
+            units += row_units(entry, devices, used)
+        rows.append(short(units))
+    caps = [[devices[n] for n in row if n in devices] for row in CAPS]
+    used.update(n for row in CAPS for n in row)
+    extra = [d for d in flat if d["name"] not in used]
+    caps.append([d for d in extra if d["kind"].startswith("cap")])
+    if [d for d in extra if not d["kind"].startswith("cap")]:
+        units = [(d, d["nf"], False, False) for d in extra if not d["kind"].startswith("cap")]
+        rows.append(short(sorted(units, key=lambda u: body_key(u[0]))))
+    if extra:
+        print("prop_amp.py: placed in extra rows:", " ".join(d["name"] for d in extra))
+
+    # place the units of each row, centred on x = 0
+    placed = []
+    y = 0.0
+    channels = []  # per row: {net: (y of its track, [pins])}
+    for index, items in enumerate(rows):
+        drawn = []
+        x, previous = 0.0, None
+        for device, fingers, dummy, flip in items:
+            shapes, key = mos_unit(device, fingers, dummy), body_key(device)
+            lo, hi = shapes.span()
+            if previous is not None:
+                x += UNITGAP if key == previous else WELLGAP
+            shapes = shapes.moved(x + hi, flip=True) if flip else shapes.moved(x - lo)
+            drawn.append(shapes)
+            x += hi - lo
+            previous = key
+        # fill the n-well gaps between neighbours of one body
+        for (a, ua), (b, ub) in zip(zip(drawn, items), zip(drawn[1:], items[1:])):
+            if body_key(ua[0])[0] == "p" and body_key(ua[0]) == body_key(ub[0]):
+                wa = [bx for bx in a.boxes if bx[0] == NWELL][0]
+                wb = [bx for bx in b.boxes if bx[0] == NWELL][0]
+                a.boxes.append((NWELL, wa[3] - 0.1, max(wa[2], wb[2]), wb[1] + 0.1, min(wa[4], wb[4])))
+        top = 0.0
+        shifted = []
+        for shapes in drawn:
+            s = shapes.moved(-x / 2)
+            s.boxes = [(la, x0, y0 + y, x1, y1 + y) for la, x0, y0, x1, y1 in s.boxes]
+            s.pins = [(px, py + y, net, k) for px, py, net, k in s.pins]
+            shifted.append(s)
+            top = max(top, max(b[4] for b in s.boxes if b[0] not in (NWELL, NSDM, PSDM, LVTN)))
+        placed += shifted
+        nets = defaultdict(list)
+        for s in shifted:
+            for pin in s.pins:
+                nets[pin[2]].append(pin)
+        order = [n for n in TRACK_ORDER if n in nets] + sorted(n for n in nets if n not in TRACK_ORDER)
+        first = top + 0.6
+        channels.append({net: (first + i * TRACKP, nets[net]) for i, net in enumerate(order)})
+        y = first + len(order) * TRACKP + 1.3
+
+    # trunks: every net in more than one channel or on a capacitor, and every port
+    where = defaultdict(set)
+    for i, tracks in enumerate(channels):
+        for net in tracks:
+            where[net].add(i)
+    capnets = {d[k] for row in caps for d in row for k in ("top", "bottom")}
+    for net in capnets:
+        where[net].add("cap")
+    trunked = [n for n in ports if n in where] + sorted(n for n in where if n not in ports and len(where[n]) > 1)
+    trunked += sorted(capnets - set(trunked))
+    widest = max(sum(d["w"] + 2 * CAPM_M3 + CAPGAP for d in row) for row in caps if row) / 2 if any(caps) else 0
+    edge = max(max(max(b[3], -b[1]) for s in placed for b in s.boxes), widest) + 2.0
+
+    def twin(net):
+        for a, b in PAIRS:
+            if net == a:
+                return b
+        for a, b in PAIRED_PREFIXES:
+            if net.startswith(a):
+                return b + net[len(a):]
+        return None
+
+    pairs = [(n, twin(n)) for n in trunked if twin(n) in where]
+    trunk_x = {}
+    for i, (a, b) in enumerate(pairs):
+        trunk_x[a], trunk_x[b] = -(edge + i * TRUNKP), edge + i * TRUNKP
+    others = [n for n in trunked if n not in trunk_x]
+    trunk_x |= {net: edge + (len(pairs) + i) * TRUNKP for i, net in enumerate(others)}
+    capshapes, leads = place_caps(caps, 0.0, lambda net: -1 if trunk_x[net] < 0 else 1)
+    placed.append(capshapes)
+
+    layout = db.Layout()
+    layout.dbu = 0.001
+    cell = layout.create_cell(TOP)
+    layers = {}
+
+    def put(layer, x0, y0, x1, y1):
+        if layer not in layers:
+            layers[layer] = layout.layer(*layer)
+        cell.shapes(layers[layer]).insert(db.Box(nm(x0), nm(y0), nm(x1), nm(y1)))
+
+    for s in placed:
+        for la, x0, y0, x1, y1 in s.boxes:
+            put(la, x0, y0, x1, y1)
+
+    spans = defaultdict(list)
+    for tracks in channels:
+        for net, (ty, pins) in tracks.items():
+            xs = [p[0] for p in pins]
+            lo, hi = min(xs) - 0.5, max(xs) + 0.5
+            if net in trunk_x and trunk_x[net] < 0:
+                lo = trunk_x[net] - TRUNKW / 2 - 0.1
+            if net in trunk_x:
+                hi = max(hi, trunk_x[net] + TRUNKW / 2 + 0.1)
+                spans[net] += [ty, ty + TRACKW]
+                put(VIA2, trunk_x[net] - 0.1, ty + TRACKW / 2 - 0.1, trunk_x[net] + 0.1, ty + TRACKW / 2 + 0.1)
+            put(MET2, lo, ty, hi, ty + TRACKW)
+            for px, py, _, _ in pins:
+                yc = ty + TRACKW / 2
+                put(MET1, px - STRAP / 2, py, px + STRAP / 2, yc + 0.16)
+                put(VIA1, px - 0.075, yc - 0.075, px + 0.075, yc + 0.075)
+    for net, x0, ly in leads:
+        x = trunk_x[net]
+        put(MET4, x0, ly, x + (TRUNKW / 2 + 0.1) * (1 if x > x0 else -1), ly + LEADW)
+        put(VIA3, x - 0.1, ly + LEADW / 2 - 0.1, x + 0.1, ly + LEADW / 2 + 0.1)
+        spans[net] += [ly, ly + LEADW]
+    for net, x in trunk_x.items():
+        ys = spans[net]
+        lo, hi = min(ys) - 0.2, max(ys) + 0.2
+        if hi - lo < 1.0:
+            hi = lo + 1.0
+        put(MET3, x - TRUNKW / 2, lo, x + TRUNKW / 2, hi)
+        if net in ports:
+            label = layout.layer(*LABEL[MET3])
+            cell.shapes(label).insert(db.Text(net, db.Trans(nm(x), nm((lo + hi) / 2))))
+    missing = [p for p in ports if p not in trunk_x]
+    if missing:
+        raise SystemExit(f"prop_amp.py: ports with no device: {' '.join(missing)}")
+    out.parent.mkdir(parents=True, exist_ok=True)
+    layout.write(str(out))
+    box = cell.dbbox()
+    print(f"prop_amp.py: wrote {out}, {box.width():.1f} x {box.height():.1f} um, {len(flat)} devices")
+
+
+if __name__ == "__main__":
+    if len(sys.argv) not in (2, 3):
+        raise SystemExit("usage: prop_amp.py OUT.gds [CIRCUITS_FOLDER]")
+    root = Path(__file__).resolve().parent.parent
+    draw(Path(sys.argv[2]) if len(sys.argv) == 3 else root / "circuits", Path(sys.argv[1]))
