@@ -15,14 +15,21 @@ xtail tsw nbias vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.5 ad=0.435 as=0.435 pd
 xtsw tail en tsw vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 m=52
 
 * PMOS FOLDING SOURCES AND POWER SWITCHES
-* 265 uA each, held near 0.28 V below vdd by the boosters; half length for the same reason
-* The switches sit at the drains. Switched at the top, the sources kick pbias up by 17 mV at every wake
-* and the bias generator takes about 200 ns to bring it back; at the drain the kick is under 1 mV.
-xsrcp svp pbias vdd vdd sky130_fd_pr__pfet_01v8 w=4.5 l=0.5 ad=1.305 as=1.305 pd=9.58 ps=9.58 m=26
-xsrcn svn pbias vdd vdd sky130_fd_pr__pfet_01v8 w=4.5 l=0.5 ad=1.305 as=1.305 pd=9.58 ps=9.58 m=26
-* drop about 5 mV
-xpswp fp enb svp vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 m=52
-xpswn fn enb svn vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 m=52
+* 240 uA each, held near 0.28 V below vdd by the boosters; 1 um long, because their output
+* conductance at the folding node sets most of the gain at ss_hot
+* Sources switched at the drain kick pbias down by about 13 mV at every wake and sources switched at
+* the top kick it up, and the bias generator takes about 200 ns to bring it back. Two thirds of the
+* units are switched at the drain and one third at the top, so the kicks cancel to a few mV.
+xsrcp svp pbias vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 m=17
+xsrcn svn pbias vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 m=17
+* drain switches, drop about 5 mV
+xpswp fp enb svp vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 m=34
+xpswn fn enb svn vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 m=34
+* top switches, wide so that their drop takes little from the gate drive
+xsrtp fp pbias stp vdd sky130_fd_pr__pfet_01v8 w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 m=9
+xsrtn fn pbias stn vdd sky130_fd_pr__pfet_01v8 w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 m=9
+xptsp stp enb vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 m=27
+xptsn stn enb vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 m=27
 
 * PMOS CASCODES
 * low threshold and wide, so that the gate sits where boost_p can reach it and the cascode
