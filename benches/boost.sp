@@ -12,6 +12,22 @@ xrep vcm nbias ncas pbias pcas vbn vbp hgn hgp hcm vdd 0 replica
 vsump ain_p sump 0
 vsumn ain_n sumn 0
 
+* DRAWN WIRING
+* estimates from the extracted layout of prop_amp, which this bench cannot take whole
+cwop voutp 0 275f
+cwon voutn 0 275f
+cwfp fp_c 0 320f
+cwfn fn_c 0 320f
+cwxp xnp_c 0 160f
+cwxn xnn_c 0 160f
+cwgnp ngp 0 170f
+cwgnn ngn 0 170f
+cwgpp pgp 0 245f
+cwgpn pgn 0 245f
+cwhn hgn 0 300f
+cwhp hgp 0 280f
+cwhc hcm 0 245f
+
 * LOOP BREAKS
 vtnp xnp_b xnp_c dc 0 ac 0
 vtnn xnn_b xnn_c dc 0 ac 0

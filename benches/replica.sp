@@ -29,11 +29,12 @@ itp 0 hgp dc 0 ac 0
 vtc hcm_a hcm dc 0 ac 0
 itc 0 hcm dc 0 ac 0
 
-* HELD GATES
-* the hold lines also carry the prop_amp cascode gates and the CMFB while it is off (estimates)
-cgn hgn 0 200f
-cgp hgp 0 400f
-cgc hcm 0 900f
+* HELD GATES AND DRAWN WIRING
+* the hold lines also carry the prop_amp cascode gates and the CMFB while it is off, and their drawn
+* wiring (estimates, the wiring part from the extracted layout of prop_amp)
+cgn hgn 0 500f
+cgp hgp 0 700f
+cgc hcm 0 1.15p
 
 .control
 save all

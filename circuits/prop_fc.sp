@@ -64,12 +64,4 @@ xrpp vop rstb vcm vdd sky130_fd_pr__pfet_01v8_lvt w=26 l=0.35 ad=4.64 as=4.64 pd
 xrnn von rst vcm vss sky130_fd_pr__nfet_01v8_lvt w=26 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xrnp von rstb vcm vdd sky130_fd_pr__pfet_01v8_lvt w=26 l=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
-* WIRE LOADS
-cwop vop vss 20f
-cwon von vss 20f
-cwfp fp vss 15f
-cwfn fn vss 15f
-cwxp xnp vss 10f
-cwxn xnn vss 10f
-cwtl tail vss 10f
 .ends prop_fc
