@@ -6,6 +6,8 @@ xan xnn ngn vbn hgn pbias en enb hold holdb vdd vss boost_n_half
 
 .subckt boost_n_half sense out ref held pbias en enb hold holdb vdd vss
 * PMOS pair for a sense node near 0.25 V; the high PMOS threshold lets the output reach the cascode gate
+* The pair's body is vdd, not its tail: a well on the tail node doubles what the tail current must
+* charge at the enable, and the booster then settles after phi2 instead of before it.
 
 * POWER SWITCH AND TAIL
 * a PMOS switch at the top, because the tail sits near 1.0 V with room to spare
@@ -15,12 +17,16 @@ xtl tail pbias top vdd sky130_fd_pr__pfet_01v8 w=12 l=1 ad=3.48 as=3.48 pd=24.58
 
 * PAIR
 * small gates, because their inversion charge comes from vbn at every wake
-xp1 dref ref tail tail sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xp2 out sense tail tail sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xp1 dref ref tail vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xp2 out sense tail vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * MIRROR
-xm1 dref dref vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xm2 out dref vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* small, so that its gate charges within the 2 ns before phi2
+xm1 dref dref vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xm2 out dref vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* Clamp the mirror gate while off. Left floating near its threshold, the output device sinks enough
+* from the held line through the off phase to pull the replica level 10 mV low.
+xdc dref enb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * COMPENSATION
 xcc out vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5

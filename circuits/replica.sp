@@ -14,9 +14,14 @@ xap fr hgp vbp nbias vdd vss replica_amp_p
 xacm ro hcm vcm nbias vdd vss replica_amp_cm
 
 * HOLD CAPACITORS
-* each about 2 pF, the PMOS level to vdd so that it follows the supply
+* about 2 pF of MIM each, the PMOS level to vdd so that it follows the supply
+* The cascode gates take their sources' swing at every wake, and the replica loops need tens of ns
+* to return it, so each cascode line also carries about 20 pF of MOS gate, which keeps the kick near
+* 3 mV where it was 25 mV.
 xchn hgn vss sky130_fd_pr__cap_mim_m3_1 w=31 l=31
+xcgn vss hgn vss vss sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=25
 xchp hgp vdd sky130_fd_pr__cap_mim_m3_1 w=31 l=31
+xcgp vdd hgp vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=25
 xchc hcm vss sky130_fd_pr__cap_mim_m3_1 w=31 l=31
 
 * BIAS DECOUPLING
@@ -29,10 +34,10 @@ xdpb pbias vdd sky130_fd_pr__cap_mim_m3_1 w=63 l=63
 .subckt replica_amp_n sense out ref pbias vdd vss
 * a third of one boost_n half at the same current density, so that both have the same systematic offset
 xtl tail pbias vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
-xp1 dref ref tail tail sky130_fd_pr__pfet_01v8 w=2.67 l=1 ad=0.77 as=0.77 pd=5.92 ps=5.92
-xp2 out sense tail tail sky130_fd_pr__pfet_01v8 w=2.67 l=1 ad=0.77 as=0.77 pd=5.92 ps=5.92
-xm1 dref dref vss vss sky130_fd_pr__nfet_01v8 w=0.67 l=2 ad=0.19 as=0.19 pd=1.92 ps=1.92
-xm2 out dref vss vss sky130_fd_pr__nfet_01v8 w=0.67 l=2 ad=0.19 as=0.19 pd=1.92 ps=1.92
+xp1 dref ref tail vdd sky130_fd_pr__pfet_01v8 w=2.67 l=1 ad=0.77 as=0.77 pd=5.92 ps=5.92
+xp2 out sense tail vdd sky130_fd_pr__pfet_01v8 w=2.67 l=1 ad=0.77 as=0.77 pd=5.92 ps=5.92
+xm1 dref dref vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1.26 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xm2 out dref vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1.26 ad=0.12 as=0.12 pd=1.42 ps=1.42
 .ends replica_amp_n
 
 .subckt replica_amp_p sense out ref nbias vdd vss

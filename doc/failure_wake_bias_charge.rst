@@ -3,7 +3,8 @@ Wake time
 
 The wake figure is the later of the prop_fc supply current within 5 % of its on value and every held
 line (the CMFB control and the four booster outputs) within 5 mV of its final level. It is still
-missed. Four attempts are recorded here, each measured on the schematic by the wake bench.
+missed. Eight attempts are recorded here, each measured on the schematic by the wake bench or by a
+copy of it that saves more nodes and runs 2.5 to 3.5 cycles at tt outside CI.
 
 Attempt 1: outputs floating to vdd while off
 --------------------------------------------
@@ -41,6 +42,71 @@ tt instead of 65 MHz. Their outputs settle later and the wake figure rose to 52 
 corners. At tt the supply current meets its band in 2.3 ns, the CMFB control in 12 ns and the booster
 outputs in 28 to 44 ns. We kept this trade, because the residue error is the figure that the converter sees.
 
-A booster output moves about 30 times as much as the node it regulates, so a 5 mV band on it asks
-for the cascode source to be within about 0.2 mV. We have not found a way to meet that within 5 ns,
-and the row stays open.
+Why the first four attempts missed
+----------------------------------
+
+The note closed here with the booster gain ratio as the cause. That was wrong. Reading the nodes that
+the boosters regulate (cycle 3 of the wake bench at tt, commit 4e8c4fc) shows the cause: while the
+opamp is off, the NMOS cascode sources (xnp, xnn) float up to about 458 mV against their 246 mV level
+and the folding nodes (fp, fn) down to about 1255 mV against 1514 mV, because the cascode gates are
+held at their on levels and nothing carries current. At every wake the boosters see a 200 to 260 mV
+error and swing off the held level, and the booster reference vbn, from a stack of a few uA with no
+decoupling, is kicked from 246 mV to 199 and 359 mV by the booster pairs' gate charge and takes
+about 40 ns to return.
+
+Attempt 5: presets, low-impedance references, replica output at vcm
+-------------------------------------------------------------------
+
+We preset the four cascode sources to vbn and vbp in the window after the enable (rst), drove vbn and
+vbp from flipped voltage followers with 2 pF, held the replica's output at vcm with its own small
+loop, cut the tail and sinks at their drains, and gave the boosters three times the current with
+half-size dummies on their hold switches. The figure rose to 56 ns in cycle 2 at tt. The waveforms
+show why: the presets pass the charge of the floating sources onto vbn (xnp falls from 484 mV to
+160 mV, vbn is pulled from 237 mV to 210 mV), and the followers ring with 2 pF on their outputs
+(vbn goes from 201 mV to 251 mV over 20 ns).
+
+Attempt 6: no presets, decoupled references, drain switches
+------------------------------------------------------------
+
+We took the presets out, went back to cascode stacks for vbn and vbp with 8 pF each, and drew the
+booster pairs with less gate (8/1 and 6/1). The sinks at the drain kicked the held CMFB line up by
+26 mV at wake (at the foot they kick it down by 53 mV), which left the output common mode 55 to 75 mV
+below vcm. Two thirds of the sinks are now switched at the drain and one third at the foot, and the
+kick on hcm is gone. With wider hold switches (4 um) the main cascode gates follow their held lines
+closely. The figure was 37 ns in cycle 1 and 29 ns in cycle 2 at tt.
+
+Attempt 7: folding sources switched at the drain
+------------------------------------------------
+
+pbias sat 17 mV higher while the opamp was on than while it was off (643 mV against 660 mV at tt),
+because the folding sources, switched at the top, kick it at each edge and the bias generator takes
+about 200 ns to bring it back. vbp and the held PMOS cascode level followed it through the whole
+amplify phase. With the sources switched at their drains the kick fell under 1 mV, and the figure
+was 7.2 to 7.7 ns in cycles 2 and 3 at tt and 18.7 ns in cycle 1. A small capacitor from en onto
+each NMOS booster output, meant to put back the gate charge of the cascode, made it worse (8.2 ns)
+and was taken out, and so were clamps on the booster mirror nodes while off (8.4 ns).
+
+Attempt 8: longer folding sources for gain
+------------------------------------------
+
+The residue error missed at ss_hot after attempt 7 (1.41 mV), because the folding node's conductance
+set most of the output conductance. Sources of 12/1 um in place of 4.5/0.5 raise the loop gain by
+5 dB, but their gate is four times larger, and switched at the drain they kick pbias down by 13 mV.
+Two thirds of them are switched at the drain and one third at the top, so that the kicks cancel to
+a few mV. The figure is 7.4 to 8.2 ns in cycles 2 and 3 at tt and 21 ns in cycle 1.
+
+Where it stands
+---------------
+
+In cycles 2 and 3 the supply current meets its band in 2.2 ns, the CMFB control in 2.2 to 4.8 ns and
+the PMOS booster outputs in 5.7 ns. The NMOS booster outputs are last. As xnp falls from about 480 mV
+to 215 mV at the enable, the cascode gate charge pulls the held line hgn down by about 25 mV, and the
+replica's NMOS booster loop, which crosses unity at 2.4 MHz with 2.5 pF on the line, takes tens of
+ns to bring it back. At the release the NMOS booster output is 12 to 16 mV below its final level and
+settles in 5 to 6 ns. The first cycle after the operating point is slower, because the replica's
+held lines take several cycles to settle from it.
+
+Three ways remain that we have not tried: a replica NMOS loop fast enough to return 25 mV within the
+2 ns before phi2 (about ten times its present current), a hold capacitor large enough to keep the
+kick under 2 mV (about 30 pF), or a charge-cancelling device that tracks the cascode's gate charge
+over corners.
