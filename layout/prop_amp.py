@@ -5,13 +5,13 @@ Usage: $PYTHON_EXE layout/prop_amp.py OUT.gds [CIRCUITS_FOLDER]
 Every device's size, finger count and nets come from the subcircuit files at run time; only the
 placement below is written by hand. Devices sit in rows, each followed by a routing channel of
 horizontal met2 tracks, one per net of the row. Every terminal rises on met1 to its track, and a
-net in more than one channel, a port or a capacitor's net gets a vertical met3 trunk that joins its
-tracks; each port is labelled on its trunk. The MIM capacitors lie over the transistors, their
-supply plates down, and reach their trunks on met4 leads. A device named in no row lands in an
-extra row at the top, a capacitor in an extra capacitor row.
+net in more than one channel, a port or a capacitor's net gets a vertical met3 trunk over the array
+that joins its tracks; each port is labelled on its trunk. The MIM capacitors stand in a column on
+each side of the array and reach their trunks on met4 leads. A device named in no row lands in an
+extra row at the top, a capacitor in the shorter column.
 
 The array is centred on x = 0, the axis about which the two halves of the opamp mirror each other:
-the nets of one half have their trunks on the left, mirrored from their twins' on the right.
+the trunk of a net of one half lies left of the axis, mirrored from its twin's on the right.
 """
 
 import math
@@ -27,21 +27,22 @@ FILES = ["prop_amp.sp", "prop_fc.sp", "boost_n.sp", "boost_p.sp", "replica.sp"]
 
 # PLACEMENT
 # Rows from the bottom up. An entry is a device name (one unit of all its fingers), or
-#   ("cc", A, B, n, [centre]): A and B split into n units each, in the order A B B A A B ..., the
-#       right half mirrored, the centre devices on the axis and a dummy finger at each end, so that
-#       A and B share one centroid on the axis; B may be None to split A alone about the axis;
+#   ("cc", A, B, n, [centre]): A and B split into n units each, in the order A B B A .. on the left
+#       and its mirror image on the right, the centre devices on the axis and a dummy finger at each
+#       end, so that A and B share one centroid on the axis; A and B may be tuples of devices with
+#       one n each, drawn from the outside in; B may be None to split A alone about the axis;
 #   ("mirror", [(A, B), ...], [centre]): each A to the left and its twin B mirrored to the right,
 #       with the centre devices on the axis between them.
 # Each replica device sits on the axis of its twin's row.
 ROWS = [
     # prop_fc, NMOS
-    [("cc", "xfc.xssp", "xfc.xssn", 2, ["xrep.xhalf.xrssw"])],
-    [("cc", "xfc.xtsw", None, 2, ["xrep.xhalf.xrtsw"])],
     [("cc", "xfc.xtail", None, 4, ["xrep.xhalf.xrtl"])],
+    [("cc", "xfc.xtsw", None, 2, ["xrep.xhalf.xrtsw"])],
     [("cc", "xfc.xin1", "xfc.xin2", 4, ["xrep.xhalf.xrin"])],
-    [("cc", "xfc.xsnp", "xfc.xsnn", 4, ["xrep.xhalf.xrsk"])],
+    [("cc", ("xfc.xssp", "xfc.xsffp"), ("xfc.xssn", "xfc.xsffn"), (2, 2), ["xrep.xhalf.xrssw"])],
+    [("cc", ("xfc.xsnp", "xfc.xsfp"), ("xfc.xsnn", "xfc.xsfn"), (4, 2), ["xrep.xhalf.xrsk"])],
     [("cc", "xfc.xncp", "xfc.xncn", 4, ["xrep.xhalf.xrnc"])],
-    [("mirror", [("xfc.xrpn", "xfc.xrnn"), ("xfc.xprnp", "xfc.xprnn")], [])],
+    [("mirror", [("xfc.xrpn", "xfc.xrnn")], [])],
     # boosters and replica amplifiers, NMOS
     [("mirror", [("xbn.xap.xm1", "xbn.xan.xm1"), ("xbn.xap.xm2", "xbn.xan.xm2"),
                  ("xbn.xap.xhn", "xbn.xan.xhn"), ("xbn.xap.xdn", "xbn.xan.xdn")],
@@ -53,35 +54,47 @@ ROWS = [
     ["xrep.xrefs.xbn1", "xrep.xrefs.xbn2", "xrep.xrefs.xbp3", "xrep.xacm.xtl", "xrep.xacm.xn1",
      "xrep.xacm.xn2", "xrep.xacm.xtie"],
     # PMOS
-    [("mirror", [("xfc.xrpp", "xfc.xrnp"), ("xfc.xprpp", "xfc.xprpn"), ("xbn.xap.xhp", "xbn.xan.xhp"),
-                 ("xbn.xap.xdp", "xbn.xan.xdp"), ("xbp.xap.xhp", "xbp.xan.xhp"),
-                 ("xbp.xap.xdp", "xbp.xan.xdp")], [])],
-    [("cc", "xfc.xpcp", "xfc.xpcn", 4, ["xrep.xhalf.xrpc"])],
-    [("cc", "xfc.xsrcp", "xfc.xsrcn", 4, ["xrep.xhalf.xrsrc"])],
-    [("cc", "xfc.xpswp", "xfc.xpswn", 4, ["xrep.xhalf.xrpsw"])],
     [("mirror", [("xbn.xap.xsw", "xbn.xan.xsw"), ("xbn.xap.xtl", "xbn.xan.xtl")],
                 ["xrep.xan.xtl"])],
     [("mirror", [("xbn.xap.xp1", "xbn.xan.xp1"), ("xbn.xap.xp2", "xbn.xan.xp2")],
                 ["xrep.xan.xp1", "xrep.xan.xp2"])],
     [("mirror", [("xbp.xap.xm1", "xbp.xan.xm1"), ("xbp.xap.xm2", "xbp.xan.xm2")],
                 ["xrep.xap.xm1", "xrep.xap.xm2"])],
+    [("mirror", [("xfc.xrpp", "xfc.xrnp"), ("xbn.xap.xhp", "xbn.xan.xhp"), ("xbn.xap.xdp", "xbn.xan.xdp"),
+                 ("xbp.xap.xhp", "xbp.xan.xhp"), ("xbp.xap.xdp", "xbp.xan.xdp")], [])],
+    [("cc", "xfc.xpcp", "xfc.xpcn", 4, [])],
+    [("cc", "xfc.xpcp", "xfc.xpcn", 4, ["xrep.xhalf.xrpc"])],
+    [("cc", "xfc.xpcp", "xfc.xpcn", 4, [])],
+    [("cc", ("xfc.xpswp", "xfc.xptsp"), ("xfc.xpswn", "xfc.xptsn"), (4, 2), ["xrep.xhalf.xrpsw"])],
+    [("cc", ("xfc.xsrcp", "xfc.xsrtp"), ("xfc.xsrcn", "xfc.xsrtn"), (4, 2), ["xrep.xhalf.xrsrc"])],
     ["xrep.xrefs.xbn3", "xrep.xrefs.xbp1", "xrep.xrefs.xbp2", "xrep.xacm.xm1", "xrep.xacm.xm2"],
 ]
 
-# Rows of MIM capacitors from the bottom up, drawn over the transistors. Their plates on met3 are
-# the supply side, so they shield the held lines on the top plates from the wiring underneath.
+# Devices spread over several rows, a share of the fingers each time the name comes up
+SHARES = {"xfc.xpcp": 3, "xfc.xpcn": 3}
+
+# Wide single devices drawn in fingers, which LVS merges back
+FINGERS = {"xfc.xrpn": 4, "xfc.xrnn": 4, "xfc.xrpp": 4, "xfc.xrnp": 4}
+
+# MIM capacitors in a column beside the array on each side, from the bottom up. Each is placed
+# level with the channels of its held net, and its two plates reach their trunks on met4 leads.
 CAPS = [
-    ["xrep.xdnb", "xrep.xdpb"],
-    ["xrep.xrefs.xbncap", "xrep.xrefs.xbpcap"],
-    ["xrep.xchn", "xrep.xchc", "xrep.xchp"],
-    ["xbn.xap.xcc", "xbp.xap.xcc", "xbp.xan.xcc", "xbn.xan.xcc"],
+    ["xrep.xdnb", "xrep.xrefs.xbncap", "xbn.xap.xcc", "xbp.xap.xcc", "xrep.xchn"],
+    ["xrep.xdpb", "xrep.xrefs.xbpcap", "xbn.xan.xcc", "xbp.xan.xcc", "xrep.xchc", "xrep.xchp"],
 ]
 
 # Nets of the two halves: the first of each pair has its trunk on the left, mirrored about the axis
 # from its twin's on the right. Nets inside the boosters pair up by their instance names.
 PAIRS = [("vin", "vip"), ("vop", "von"), ("fp", "fn"), ("xnp", "xnn"), ("ngp", "ngn"), ("pgp", "pgn"),
-         ("xfc.svp", "xfc.svn"), ("xfc.snp", "xfc.snn")]
+         ("xfc.svp", "xfc.svn"), ("xfc.snp", "xfc.snn"), ("xfc.stp", "xfc.stn"), ("xfc.sfp", "xfc.sfn")]
 PAIRED_PREFIXES = [("xbn.xap.", "xbn.xan."), ("xbp.xap.", "xbp.xan.")]
+
+# Nets whose wiring the amplifier feels most: they pick trunks first and get wider track spacing
+SENSITIVE = ["vop", "von", "fp", "fn", "xnp", "xnn", "ngp", "ngn", "pgp", "pgn", "hgn", "hgp", "hcm",
+             "xfc.tail", "vip", "vin"]
+
+# Supplies with a trunk on each side
+DOUBLED = ["vss", "vdd"]
 
 # Tracks from the bottom of each channel up: nets named here come first, in this order.
 TRACK_ORDER = ["vss", "vdd", "vddr", "en", "enb", "hold", "holdb", "rst", "rstb"]
@@ -101,7 +114,12 @@ WELL = 0.18     # n-well past diffusion
 TAPW = 0.41     # tap width
 TAPGAP = 0.4    # tap to diffusion
 STRAP = 0.26    # met1 strap width
+# Fingers up to LICOLUMN wide carry their current on li alone and meet met1 only at the top, which
+# keeps the drain and source straps of a finger from running side by side over the diffusion. The
+# li column's drop stays under 1 mV at these devices' finger currents.
+LICOLUMN, STRAPREACH = 4.5, 0.6
 TRACKW, TRACKP = 0.3, 0.5  # met2 track width and pitch
+SENSEGAP = 0.3  # more space beside a sensitive track
 TRUNKW, TRUNKP = 0.4, 0.8  # met3 trunk width and pitch
 UNITGAP = 0.5   # between units of one body
 WELLGAP = 1.6   # between units of different bodies or types
@@ -210,16 +228,18 @@ def column(shapes, layer, x, y0, y1, size, pitch):
         shapes.box(layer, x - size / 2, start + i * pitch, x + size / 2, start + i * pitch + size)
 
 
-def contact_stack(shapes, x, y0, y1, net, tap=False):
-    """licon, li, mcon and a met1 strap rising from a source, drain or tap column."""
+def contact_stack(shapes, x, y0, y1, net, tap=False, reach=None):
+    """licon, li, mcon and a met1 strap rising from a source, drain or tap column; with reach, the
+    met1 strap and its mcons cover only that much of the column's top."""
     margin = 0.12 if tap else 0.06
     column(shapes, LICON, x, y0 + margin, y1 - margin, 0.17, 0.34)
     lo, hi = y0 + margin - 0.08, y1 - margin + 0.08
     if hi - lo < 0.45:
         lo, hi = (lo + hi) / 2 - 0.225, (lo + hi) / 2 + 0.225
     shapes.box(LI, x - 0.085, lo, x + 0.085, hi)
-    column(shapes, MCON, x, lo + 0.06, hi, 0.17, 0.36)
-    shapes.pins.append((x, lo, net, "m1"))
+    strap = max(lo, hi - reach) if reach else lo
+    column(shapes, MCON, x, strap + 0.06, hi, 0.17, 0.36)
+    shapes.pins.append((x, strap, net, "m1"))
 
 
 def mos_unit(device, fingers, dummy=False):
@@ -251,7 +271,7 @@ def mos_unit(device, fingers, dummy=False):
     centres = []
     for i in range(fingers + 1):
         xc = x0 + GAP / 2 + i * (l + GAP)
-        contact_stack(s, xc, 0, w, src if i % 2 == 0 else d)
+        contact_stack(s, xc, 0, w, src if i % 2 == 0 else d, reach=STRAPREACH if w <= LICOLUMN else None)
         if i < fingers:
             gx = xc + GAP / 2
             s.box(POLY, gx, -ENDCAP, gx + l, w + 0.15)
@@ -287,74 +307,6 @@ def cap_unit(device):
     return s
 
 
-def place_caps(rows, y, side):
-    """Capacitor rows centred on x = 0 from y up. Each capacitor's two plates rise into the gap
-    above its row, the met3 plate by a tab and via3, the top plate on met4, each at the edge towards
-    its net's trunk (side(net) is -1 for a trunk on the left, +1 on the right), and turn there on a
-    met4 lead to the trunk. A lead runs above every rising strip that it passes over; a row whose
-    leads can't be ordered so is split into rows of one capacitor.
-
-    Returns the shapes and the leads as (net, x where the lead starts, y of its bottom)."""
-    s, leads = Shapes(), []
-    queue = [row for row in rows if row]
-    while queue:
-        row = queue.pop(0)
-        width = sum(d["w"] + 2 * CAPM_M3 for d in row) + CAPGAP * (len(row) - 1)
-        x = round(-width / 2 * 200) / 200 + CAPM_M3
-        strips = []  # (cap index, net, x of the strip's outer edge, direction, kind)
-        bodies = Shapes()
-        for i, d in enumerate(row):
-            for box in cap_unit(d).moved(x).boxes:
-                bodies.box(box[0], box[1], box[2] + y, box[3], box[4] + y)
-            # each strip at the edge towards its trunk; with both trunks on one side the top
-            # plate's strip is the nearer one, and its lead runs lower
-            dt, db_ = side(d["top"]), side(d["bottom"])
-            xt, xb = (x + d["w"], x) if dt > 0 else (x, x + d["w"])
-            strips.append((i, d["top"], xt, dt, "top", x))
-            strips.append((i, d["bottom"], xb, db_, "plate", x))
-            x += d["w"] + 2 * CAPM_M3 + CAPGAP
-        # below[a] = strips that must end below strip a's lead
-        below = {a: set() for a in range(len(strips))}
-        for a, (ia, _, xa, da, _, _) in enumerate(strips):
-            for b, (ib, _, xb2, _, _, _) in enumerate(strips):
-                if a != b and (xb2 - xa) * da > 0:
-                    below[a].add(b)
-        order, done = [], set()
-        while len(order) < len(strips):
-            ready = [a for a in below if a not in done and below[a] <= done]
-            if not ready:
-                break
-            a = min(ready)
-            order.append(a)
-            done.add(a)
-        if len(order) < len(strips):
-            queue = [[d] for d in row] + queue
-            continue
-        s.boxes += bodies.boxes
-        top = y + max(d["l"] for d in row) + CAPM_M3
-        lead = top + 0.8
-        for a in order:
-            i, net, xe, direction, kind, cx = strips[a]
-            d = row[i]
-            l = y + d["l"]
-            inner = xe - 0.8 if xe > cx else xe + 0.8  # the strip lies inside the capm's edge
-            if kind == "top":
-                s.box(MET4, min(xe, inner), l - 1.0, max(xe, inner), lead + LEADW)
-            else:  # the tab stands on the plate's margin, outside the capm
-                edge = xe + CAPM_M3 if xe > cx else xe - CAPM_M3
-                tab = edge - 0.8 if xe > cx else edge + 0.8
-                s.box(MET3, min(edge, tab), l, max(edge, tab), lead + LEADW)
-                vx = (edge + tab) / 2
-                s.box(VIA3, vx - 0.1, lead + LEADW / 2 - 0.1, vx + 0.1, lead + LEADW / 2 + 0.1)
-                inner = tab
-                xe = edge
-            start = min(xe, inner) if direction > 0 else max(xe, inner)
-            leads.append((net, start, lead))
-            lead += LEADP
-        y = lead + 1.5
-    return s, leads
-
-
 def split(n, parts):
     """n fingers in parts units, as even as possible, larger units outside."""
     parts = max(1, min(parts, n))
@@ -363,32 +315,49 @@ def split(n, parts):
 
 
 def row_units(entry, devices, used):
-    """[(device, fingers, dummy, flip)] of one row entry."""
+    """[(device, fingers, dummy, flip)] of one row entry, from left to right."""
     def take(name):
         if name not in devices:
             return None
-        used.add(name)
-        return devices[name]
+        used[name] += 1
+        device = devices[name]
+        if name in SHARES:
+            shares = split(device["nf"], SHARES[name])
+            if used[name] > len(shares):
+                raise SystemExit(f"prop_amp.py: {name} is placed more than {SHARES[name]} times")
+            device = dict(device, nf=shares[used[name] - 1])
+        return device
+
+    def group(names):
+        return names if isinstance(names, tuple) else (names,)
 
     if isinstance(entry, str):
         device = take(entry)
         return [(device, device["nf"], False, False)] if device else []
     if entry[0] == "cc":
-        a, b, n = take(entry[1]), entry[2] and take(entry[2]), entry[3]
+        names_a = group(entry[1])
+        names_b = group(entry[2]) if entry[2] else (None,) * len(names_a)
+        counts = entry[3] if isinstance(entry[3], tuple) else (entry[3],) * len(names_a)
         centre = [take(name) for name in (entry[4] if len(entry) > 4 else [])]
         centre = [(d, d["nf"], False, False) for d in centre if d]
-        if not a:
+        left, right = [], []
+        for name_a, name_b, n in zip(names_a, names_b, counts):
+            a, b = take(name_a), name_b and take(name_b)
+            if not a:
+                continue
+            sa, sb = split(a["nf"], n), split(b["nf"], n) if b else []
+            pairs = []
+            for i in range(len(sa)):
+                pair = [(a, sa[i]), (b, sb[i] if i < len(sb) else 0)]
+                pairs.append([u for u in (pair if i % 2 == 0 else pair[::-1]) if u[1]])
+            half = (len(pairs) + 1) // 2
+            # left from the outside in, right from the axis out: the right is the left's mirror image
+            left += [(d, f, False, False) for pair in pairs[:half] for d, f in pair]
+            right = [(d, f, False, True) for pair in pairs[half:] for d, f in pair] + right
+        if not left:
             return centre
-        sa, sb = split(a["nf"], n), split(b["nf"], n) if b else []
-        units = []
-        for i in range(max(len(sa), len(sb))):
-            pair = [(a, sa[i] if i < len(sa) else 0), (b, sb[i] if i < len(sb) else 0)]
-            for device, fingers in (pair if i % 2 == 0 else pair[::-1]):
-                if fingers:
-                    units.append((device, fingers))
-        half = (len(units) + 1) // 2
-        left = [(a, 1, True, False)] + [(d, f, False, False) for d, f in units[:half]]
-        right = [(d, f, False, True) for d, f in units[half:]] + [(units[-1][0], 1, True, True)]
+        left.insert(0, (left[0][0], 1, True, False))
+        right.append((right[-1][0], 1, True, True))
         return left + centre + right
     if entry[0] == "mirror":
         left, right, centre = [], [], []
@@ -432,23 +401,32 @@ def draw(circuits, out):
         if d["kind"].startswith("nfet") and d["b"] != "vss":
             raise SystemExit(f"prop_amp.py: {d['name']} has its body on {d['b']}; only vss taps the substrate")
 
-    used, rows = set(), []
+    for name, count in FINGERS.items():
+        if name in devices:
+            devices[name]["nf"] *= count
+            devices[name]["w"] /= count
+
+    used, rows = defaultdict(int), []
     for spec in ROWS:
         units = []
         for entry in spec:
             units += row_units(entry, devices, used)
         rows.append(short(units))
-    caps = [[devices[n] for n in row if n in devices] for row in CAPS]
-    used.update(n for row in CAPS for n in row)
+    for name, count in used.items():
+        if count != SHARES.get(name, 1):
+            raise SystemExit(f"prop_amp.py: {name} is placed {count} times")
+    caps = [[devices[n] for n in column if n in devices] for column in CAPS]
+    for column in CAPS:
+        used.update({n: 1 for n in column})
     extra = [d for d in flat if d["name"] not in used]
-    caps.append([d for d in extra if d["kind"].startswith("cap")])
+    min(caps, key=len).extend(d for d in extra if d["kind"].startswith("cap"))
     if [d for d in extra if not d["kind"].startswith("cap")]:
         units = [(d, d["nf"], False, False) for d in extra if not d["kind"].startswith("cap")]
         rows.append(short(sorted(units, key=lambda u: body_key(u[0]))))
     if extra:
         print("prop_amp.py: placed in extra rows:", " ".join(d["name"] for d in extra))
 
-    # place the units of each row, centred on x = 0
+    # ROWS AND CHANNELS
     placed = []
     y = 0.0
     channels = []  # per row: {net: (y of its track, [pins])}
@@ -484,22 +462,29 @@ def draw(circuits, out):
             for pin in s.pins:
                 nets[pin[2]].append(pin)
         order = [n for n in TRACK_ORDER if n in nets] + sorted(n for n in nets if n not in TRACK_ORDER)
-        first = top + 0.6
-        channels.append({net: (first + i * TRACKP, nets[net]) for i, net in enumerate(order)})
-        y = first + len(order) * TRACKP + 1.3
+        tracks, ty = {}, top + 0.6
+        for i, net in enumerate(order):
+            if i and (net in SENSITIVE or order[i - 1] in SENSITIVE):
+                ty += SENSEGAP
+            tracks[net] = (ty, nets[net])
+            ty += TRACKP
+        channels.append(tracks)
+        y = ty + 1.3
 
-    # trunks: every net in more than one channel or on a capacitor, and every port
+    # TRUNKS
+    # Every net in more than one channel, on a capacitor or at a port gets a vertical met3 trunk
+    # over the array, at the slot that adds least to its tracks.
     where = defaultdict(set)
     for i, tracks in enumerate(channels):
         for net in tracks:
             where[net].add(i)
-    capnets = {d[k] for row in caps for d in row for k in ("top", "bottom")}
-    for net in capnets:
-        where[net].add("cap")
-    trunked = [n for n in ports if n in where] + sorted(n for n in where if n not in ports and len(where[n]) > 1)
+    capnets = {d[k] for column in caps for d in column for k in ("top", "bottom")}
+    trunked = [n for n in ports if n in where or n in capnets]
+    trunked += sorted(n for n in where if n not in trunked and len(where[n]) > 1)
     trunked += sorted(capnets - set(trunked))
-    widest = max(sum(d["w"] + 2 * CAPM_M3 + CAPGAP for d in row) for row in caps if row) / 2 if any(caps) else 0
-    edge = max(max(max(b[3], -b[1]) for s in placed for b in s.boxes), widest) + 2.0
+    half_width = max(max(b[3], -b[1]) for s in placed for b in s.boxes)
+    slots = int(half_width / TRUNKP)
+    cap_edge = slots * TRUNKP + 2.5  # inner edge of each capacitor column
 
     def twin(net):
         for a, b in PAIRS:
@@ -510,14 +495,69 @@ def draw(circuits, out):
                 return b + net[len(a):]
         return None
 
-    pairs = [(n, twin(n)) for n in trunked if twin(n) in where]
-    trunk_x = {}
-    for i, (a, b) in enumerate(pairs):
-        trunk_x[a], trunk_x[b] = -(edge + i * TRUNKP), edge + i * TRUNKP
-    others = [n for n in trunked if n not in trunk_x]
-    trunk_x |= {net: edge + (len(pairs) + i) * TRUNKP for i, net in enumerate(others)}
-    capshapes, leads = place_caps(caps, 0.0, lambda net: -1 if trunk_x[net] < 0 else 1)
-    placed.append(capshapes)
+    side = {}
+    for direction, column in zip((-1, 1), caps):
+        for d in column:
+            for net in (d["top"], d["bottom"]):
+                if net not in DOUBLED:
+                    if side.get(net, direction) != direction:
+                        raise SystemExit(f"prop_amp.py: {net} has capacitors in both columns")
+                    side[net] = direction
+    reach = defaultdict(list)  # per net: (lo, hi) of its pins in each channel
+    for tracks in channels:
+        for net, (ty, pins) in tracks.items():
+            xs = [p[0] for p in pins]
+            reach[net].append((min(xs) - 0.5, max(xs) + 0.5))
+    leads_per_net = defaultdict(int)
+    for column in caps:
+        for d in column:
+            leads_per_net[d["top"]] += 1
+            leads_per_net[d["bottom"]] += 1
+
+    def cost(net, k):
+        x = k * TRUNKP
+        if side.get(net, 0) * x < 0:
+            return math.inf
+        extra = sum(max(0, lo - x, x - hi) for lo, hi in reach[net])
+        return extra + 0.2 * leads_per_net[net] * (cap_edge - abs(x))
+
+    trunk_x, taken, guarded = {}, set(), set()
+
+    def claim(net, k):
+        trunk_x.setdefault(net, []).append(k * TRUNKP)
+        taken.add(k)
+        if net in SENSITIVE:
+            guarded.update((k - 1, k + 1))
+
+    def free(net, k):
+        return abs(k) <= slots and k not in taken and not (net in SENSITIVE and k in guarded)
+
+    for i, net in enumerate(n for n in DOUBLED if n in trunked):
+        claim(net, -slots + i)
+        claim(net, slots - i)
+    pairs = [(n, twin(n)) for n in trunked if twin(n) in where or twin(n) in capnets]
+    singles = [n for n in trunked if n not in trunk_x and not any(n in p for p in pairs)]
+    rank = {net: i for i, net in enumerate(SENSITIVE)}
+    pairs.sort(key=lambda p: rank.get(p[0], rank.get(p[1], len(rank))))
+    singles.sort(key=lambda n: rank.get(n, len(rank)))
+    order = [("pair", p) for p in pairs if p[0] in rank or p[1] in rank]
+    order += [("single", n) for n in singles if n in rank]
+    order += [("pair", p) for p in pairs if p[0] not in rank and p[1] not in rank]
+    order += [("single", n) for n in singles if n not in rank]
+    for kind, item in order:
+        if kind == "pair":
+            a, b = item
+            options = [k for k in range(1, slots + 1) if free(a, -k) and free(b, k)]
+            if not options:
+                raise SystemExit(f"prop_amp.py: no free trunk slots for {a} and {b}")
+            k = min(options, key=lambda k: (cost(a, -k) + cost(b, k), k))
+            claim(a, -k)
+            claim(b, k)
+        else:
+            options = [k for k in range(-slots, slots + 1) if free(item, k)]
+            if not options:
+                raise SystemExit(f"prop_amp.py: no free trunk slot for {item}")
+            claim(item, min(options, key=lambda k: (cost(item, k), abs(k))))
 
     layout = db.Layout()
     layout.dbu = 0.001
@@ -533,36 +573,69 @@ def draw(circuits, out):
         for la, x0, y0, x1, y1 in s.boxes:
             put(la, x0, y0, x1, y1)
 
-    spans = defaultdict(list)
+    # TRACKS
+    spans = defaultdict(list)  # per trunk: y of what it joins
+    height = defaultdict(list)  # per net: y of its tracks
     for tracks in channels:
         for net, (ty, pins) in tracks.items():
             xs = [p[0] for p in pins]
             lo, hi = min(xs) - 0.5, max(xs) + 0.5
-            if net in trunk_x and trunk_x[net] < 0:
-                lo = trunk_x[net] - TRUNKW / 2 - 0.1
-            if net in trunk_x:
-                hi = max(hi, trunk_x[net] + TRUNKW / 2 + 0.1)
-                spans[net] += [ty, ty + TRACKW]
-                put(VIA2, trunk_x[net] - 0.1, ty + TRACKW / 2 - 0.1, trunk_x[net] + 0.1, ty + TRACKW / 2 + 0.1)
+            for x in trunk_x.get(net, []):
+                lo, hi = min(lo, x - TRUNKW / 2 - 0.1), max(hi, x + TRUNKW / 2 + 0.1)
+                spans[net, x] += [ty, ty + TRACKW]
+                put(VIA2, x - 0.1, ty + TRACKW / 2 - 0.1, x + 0.1, ty + TRACKW / 2 + 0.1)
+            height[net].append(ty)
             put(MET2, lo, ty, hi, ty + TRACKW)
             for px, py, _, _ in pins:
                 yc = ty + TRACKW / 2
                 put(MET1, px - STRAP / 2, py, px + STRAP / 2, yc + 0.16)
                 put(VIA1, px - 0.075, yc - 0.075, px + 0.075, yc + 0.075)
-    for net, x0, ly in leads:
-        x = trunk_x[net]
-        put(MET4, x0, ly, x + (TRUNKW / 2 + 0.1) * (1 if x > x0 else -1), ly + LEADW)
-        put(VIA3, x - 0.1, ly + LEADW / 2 - 0.1, x + 0.1, ly + LEADW / 2 + 0.1)
-        spans[net] += [ly, ly + LEADW]
-    for net, x in trunk_x.items():
-        ys = spans[net]
-        lo, hi = min(ys) - 0.2, max(ys) + 0.2
-        if hi - lo < 1.0:
-            hi = lo + 1.0
-        put(MET3, x - TRUNKW / 2, lo, x + TRUNKW / 2, hi)
+
+    # CAPACITORS
+    # Each column is stacked from the bottom, every capacitor as near as it can be to the middle of
+    # its held net's tracks. The top plate's lead leaves the capm's inner edge on met4; the met3
+    # plate's lead starts from a tab beside it with a via3.
+    middle = (min(min(v) for v in height.values()) + max(max(v) for v in height.values())) / 2
+
+    def level(net):
+        return (min(height[net]) + max(height[net])) / 2 if height[net] else middle
+
+    for direction, column in zip((-1, 1), caps):
+        floor = 0.0
+        for d in sorted(column, key=lambda d: level(d["top"])):
+            w, l = d["w"], d["l"]
+            y0 = max(floor, round((level(d["top"]) - l / 2) * 200) / 200)
+            floor = y0 + l + 2 * CAPM_M3 + CAPGAP
+            x0 = -cap_edge - w if direction < 0 else cap_edge
+            for box in cap_unit(d).moved(x0).boxes:
+                put(box[0], box[1], box[2] + y0, box[3], box[4] + y0)
+            edge = cap_edge * direction  # the capm edge that faces the array
+            yt = min(max(level(d["top"]), y0 + 0.6), y0 + l - 0.6 - LEADW)
+            yb = yt + 1.2 if yt + 1.2 + LEADW <= y0 + l else yt - 1.2
+            top, plate = d["top"], d["bottom"]
+            xt = min(trunk_x[top], key=lambda x: abs(x - edge))
+            put(MET4, edge + 0.8 * direction, yt, xt - (TRUNKW / 2 + 0.1) * direction, yt + LEADW)
+            xv = edge - 0.6 * direction
+            put(MET3, edge, yb - 0.1, edge - 1.0 * direction, yb + LEADW + 0.1)
+            put(VIA3, xv - 0.1, yb + LEADW / 2 - 0.1, xv + 0.1, yb + LEADW / 2 + 0.1)
+            xb = min(trunk_x[plate], key=lambda x: abs(x - edge))
+            put(MET4, xv + 0.2 * direction, yb, xb - (TRUNKW / 2 + 0.1) * direction, yb + LEADW)
+            for net, x, ly in ((top, xt, yt), (plate, xb, yb)):
+                put(VIA3, x - 0.1, ly + LEADW / 2 - 0.1, x + 0.1, ly + LEADW / 2 + 0.1)
+                spans[net, x] += [ly, ly + LEADW]
+
+    for net, xs in trunk_x.items():
+        for x in xs:
+            ys = spans[net, x]
+            lo, hi = min(ys) - 0.2, max(ys) + 0.2
+            if hi - lo < 1.0:
+                hi = lo + 1.0
+            put(MET3, x - TRUNKW / 2, lo, x + TRUNKW / 2, hi)
         if net in ports:
+            x = xs[0]
             label = layout.layer(*LABEL[MET3])
-            cell.shapes(label).insert(db.Text(net, db.Trans(nm(x), nm((lo + hi) / 2))))
+            ys = spans[net, x]
+            cell.shapes(label).insert(db.Text(net, db.Trans(nm(x), nm((min(ys) + max(ys)) / 2))))
     missing = [p for p in ports if p not in trunk_x]
     if missing:
         raise SystemExit(f"prop_amp.py: ports with no device: {' '.join(missing)}")
