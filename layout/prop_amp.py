@@ -426,6 +426,15 @@ def draw(circuits, out):
     if extra:
         print("prop_amp.py: placed in extra rows:", " ".join(d["name"] for d in extra))
 
+    def twin(net):
+        for a, b in PAIRS:
+            if net == a:
+                return b
+        for a, b in PAIRED_PREFIXES:
+            if net.startswith(a):
+                return b + net[len(a):]
+        return None
+
     # ROWS AND CHANNELS
     placed = []
     y = 0.0
@@ -462,6 +471,12 @@ def draw(circuits, out):
             for pin in s.pins:
                 nets[pin[2]].append(pin)
         order = [n for n in TRACK_ORDER if n in nets] + sorted(n for n in nets if n not in TRACK_ORDER)
+        # Twins sit side by side, and take turns at the lower track from one channel to the next,
+        # so that their straps rise alike.
+        for net in order[:]:
+            if twin(net) in nets and index % 2:
+                i, j = order.index(net), order.index(twin(net))
+                order[i], order[j] = order[j], order[i]
         tracks, ty = {}, top + 0.6
         for i, net in enumerate(order):
             if i and (net in SENSITIVE or order[i - 1] in SENSITIVE):
@@ -485,15 +500,6 @@ def draw(circuits, out):
     half_width = max(max(b[3], -b[1]) for s in placed for b in s.boxes)
     slots = int(half_width / TRUNKP)
     cap_edge = slots * TRUNKP + 2.5  # inner edge of each capacitor column
-
-    def twin(net):
-        for a, b in PAIRS:
-            if net == a:
-                return b
-        for a, b in PAIRED_PREFIXES:
-            if net.startswith(a):
-                return b + net[len(a):]
-        return None
 
     side = {}
     for direction, column in zip((-1, 1), caps):
