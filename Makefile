@@ -2,7 +2,7 @@ CONFIG := signoff/nyapipe.toml
 CORNER ?= tt
 PYTHON ?= python3
 
-.PHONY: sim test unit signoff bench switch logic-check clean layout
+.PHONY: sim test unit signoff bench switch logic-check crossed clean layout
 
 # Stage bench at one corner, printing its figures
 sim:
@@ -37,3 +37,8 @@ switch:
 
 logic-check:
 	signoff sim $(CONFIG) logic_check --corner tt,ss_hot,ss_cold,ff_cold
+
+# Each block's shortest bench at the crossings beyond the locked corners
+crossed: layout
+	signoff sim tests/cases/crossed_corners.toml loop boost replica startup switch logic_check stage \
+	  --corner ff_hot_low,ss_rc_low,ff_rc_high --out build/signoff/crossed

@@ -104,8 +104,8 @@ meas tran hold_down when v(hold)=$&half fall=1 td=450n
 meas tran holdb_up when v(holdb)=$&half rise=1 td=450n
 meas tran hold_up when v(hold)=$&half rise=1 td=550n
 meas tran holdb_down when v(holdb)=$&half fall=1 td=550n
-meas tran rst_up when v(rst)=$&half rise=1 td=450n
-meas tran rstb_down when v(rstb)=$&half fall=1 td=450n
+meas tran rst_up when v(rst)=$&half rise=1 td=350n
+meas tran rstb_down when v(rstb)=$&half fall=1 td=350n
 meas tran rst_down when v(rst)=$&half fall=1 td=450n
 meas tran rstb_up when v(rstb)=$&half rise=1 td=450n
 
@@ -114,7 +114,7 @@ let en_fall_ns = (en_down - 400n) * 1e9
 let skew_en_ps = max(abs(en_up - enb_down), abs(en_down - enb_up)) * 1e12
 let hold_fall_ns = (hold_down - 499n) * 1e9
 let skew_hold_ps = max(abs(hold_down - holdb_up), abs(hold_up - holdb_down)) * 1e12
-let rst_rise_ns = (rst_up - 497n) * 1e9
+let rst_rise_ns = (rst_up - 398.5n) * 1e9
 let rst_fall_ns = (rst_down - 499n) * 1e9
 let skew_rst_ps = max(abs(rst_up - rstb_down), abs(rst_down - rstb_up)) * 1e12
 
@@ -207,7 +207,7 @@ echo "idle_errors = $&idle_errors"
 
 * DECISIONS AND TEST MODES
 * dhi and dlo follow qhi and qlo, forced or not. test_hold keeps en high and hold and rst low;
-* pd keeps en and rst low.
+* pd keeps en low, while rst goes on resetting the outputs with phi2.
 let mode_errors = 0
 let cycle = 0
 while cycle < 11
@@ -229,9 +229,8 @@ meas tran held_en min v(en) from=1860n to=2040n
 meas tran held_hold max v(hold) from=1860n to=2040n
 meas tran held_rst max v(rst) from=1860n to=2040n
 meas tran down_en max v(en) from=2060n to=2200n
-meas tran down_rst max v(rst) from=2060n to=2200n
 let mode_errors = mode_errors + (held_en lt high) + (held_hold gt low) + (held_rst gt low)
-let mode_errors = mode_errors + (down_en gt low) + (down_rst gt low)
+let mode_errors = mode_errors + (down_en gt low)
 echo "mode_errors = $&mode_errors"
 .endc
 

@@ -25,7 +25,7 @@ rinp vinp0 vinp 50
 rinn vinn0 vinn 50
 
 * CONTROL
-* the stage timing: en = not phi1e, hold = not phi2, rst = en and hold, dz = phi2
+* the stage timing: en = not phi1e, hold = rst = not phi2, dz = phi2
 vc1 c10 0 pulse(0 {vdd} 0 0.2n 0.2n 97.2n 200n)
 vc1b c1b0 0 pulse({vdd} 0 0 0.2n 0.2n 97.2n 200n)
 vc1e c1e0 0 pulse(0 {vdd} 0 0.2n 0.2n 96.7n 200n)
@@ -36,11 +36,8 @@ ven en0 0 pulse(0 {vdd} 96.9n 0.2n 0.2n 102.8n 200n)
 venb enb0 0 pulse({vdd} 0 96.9n 0.2n 0.2n 102.8n 200n)
 vhold hold0 0 pulse({vdd} 0 98.9n 0.2n 0.2n 99.3n 200n)
 vholdb holdb0 0 pulse(0 {vdd} 98.9n 0.2n 0.2n 99.3n 200n)
-* rst is high from 97.0 to 99.0 ns and from 198.5 to 200.0 ns, made of two pulses in series
-vrst1 rst0 rstm pulse(0 {vdd} 96.9n 0.2n 0.2n 1.8n 200n)
-vrst2 rstm 0 pulse(0 {vdd} 198.4n 0.2n 0.2n 1.3n 200n)
-vrstb1 rstb0 rstbm pulse({vdd} 0 96.9n 0.2n 0.2n 1.8n 200n)
-vrstb2 rstbm 0 pulse(0 {-vdd} 198.4n 0.2n 0.2n 1.3n 200n)
+vrst rst0 0 pulse({vdd} 0 98.9n 0.2n 0.2n 99.3n 200n)
+vrstb rstb0 0 pulse(0 {vdd} 98.9n 0.2n 0.2n 99.3n 200n)
 rc1 c10 c1 50
 rc1b c1b0 c1b 50
 rc1e c1e0 c1e 50

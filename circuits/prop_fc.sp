@@ -57,7 +57,8 @@ xsffp sfp en vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 
 xsffn sfn en vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=9
 
 * OUTPUT RESET
-* pulls both outputs to vcm between phi1e falling and phi2 rising, once the amplifier is on
+* holds both outputs at vcm while phi2 is low, through the off phase and the wake window; every
+* branch is cut while off, so no current flows into vcm
 * wide enough to hold the outputs at vcm against the branch currents as the opamp turns on
 xrpn vop rst vcm vss sky130_fd_pr__nfet_01v8_lvt w=26 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xrpp vop rstb vcm vdd sky130_fd_pr__pfet_01v8_lvt w=26 l=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58

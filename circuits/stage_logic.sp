@@ -115,7 +115,10 @@ xen enx enb en vdd vss stage_logic_driver wb=1.6 wc=6 wsame=24 wopposite=24 $ ab
 * held lines and output reset
 xholdnor phi2 test_hold holdx vdd vss stage_logic_nor2
 xhold holdx hold holdb vdd vss stage_logic_driver wb=1.2 wc=3.5 wsame=10 wopposite=10 $ a few hundred fF each
-xrstnor enx phi2 test_hold rstx vdd vss stage_logic_nor3
+* The outputs stay reset to vcm whenever phi2 is low, not only after the enable. Left floating while
+* off, they leak toward the input through the open flip switches, and the opamp wakes with its folding
+* nodes unbalanced by up to 120 mV, whose charge reaches the summing nodes through the input pair.
+xrstnor phi2 test_hold rstx vdd vss stage_logic_nor2
 xrst rstx rst rstb vdd vss stage_logic_driver wb=1.2 wc=3.5 wsame=10 wopposite=10 $ a few hundred fF each
 
 * code select

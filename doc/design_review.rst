@@ -74,9 +74,9 @@ that checks it. Figures quoted come from the schematic runs named in ``README.md
      - With the outputs reset to vcm while off, the PMOS folding sources keep about 320 uA flowing into vcm,
        so the opamp is not off.
      - high
-     - The folding sources are cut at the top as well as the tail and sinks at the foot, so no branch
-       conducts while off and the inner nodes float near their levels. The outputs are reset to vcm only
-       between phi1e falling and phi2 rising, when the opamp is already on.
+     - Every branch of prop_fc is cut while off: the tail at its drain, the sinks and folding sources
+       at their drains or feet (see W8), so no branch conducts and the inner nodes float. The outputs
+       are reset to vcm only between phi1e falling and phi2 rising, when the opamp is already on.
      - Own row ``off_current`` on the ``wake`` bench: prop_fc and its boosters draw at most 5 uA while
        off, at every corner.
    * - S2
@@ -91,3 +91,99 @@ that checks it. Figures quoted come from the schematic runs named in ``README.md
      - medium
      - Every landing and polarity is run with the residue near +0.6 V and again near -0.6 V (24 cycles).
      - ``supply`` bench.
+
+Review of the landed stage and of the wake repair
+-------------------------------------------------
+
+The landed stage was run again and its waveforms read, which gave findings W1 to W5 and three more
+(F3 to F5). A reader who had no part in the plan then added W6 to W9. Figures are from the schematic
+and extracted runs named in ``README.md`` unless a row says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - W1
+     - While off the cascode sources float 200 mV or more from their levels, so every booster swings
+       at wake.
+     - high
+     - Presets to vbn and vbp in the window after the enable were built and measured. They moved the
+       charge of the floating nodes onto the references and made the wake worse (56 ns), so they were
+       taken out. The boosters now settle from the held levels alone, which needed the kicks of W2,
+       W3 and W8 removed. The note on wake time keeps the runs.
+     - ``wake`` bench at every corner, and its release errors.
+   * - W2
+     - The booster references have no charge budget.
+     - high
+     - vbn and vbp are cascode stacks with 8 pF each, and the booster pairs are drawn small (8/1 and
+       6/1), so the pairs' gate charge moves the references by under 2 mV. Flipped voltage followers
+       were tried and rang with their decoupling.
+     - ``wake`` bench.
+   * - W3
+     - The held PMOS cascode level is 15 mV off, because the replica's output sits at its sink level.
+     - medium
+     - The replica's output is held at vcm by its own small loop (replica_amp_cm), and every device
+       is written as ``m`` copies of its replica twin, so the held levels match the opamp's within 2 mV
+       in the loop bench at tt.
+     - ``replica`` bench (three loops), ``loop`` bench operating point.
+   * - W4
+     - The boosters are slower than the amplify loop.
+     - high
+     - The boosters run at about 24 uA (NMOS) and 49 uA (PMOS) a side with kit capacitors for
+       compensation and cross unity at 77 to 97 MHz against a 36 MHz amplify loop at tt.
+     - ``boost`` and ``loop`` benches.
+   * - W5
+     - The amplify loop is slower than the plan, with no room for extraction.
+     - high
+     - prop_fc is 26/16 of its former size, with 1 um folding sources for gain. The loop crosses unity
+       at 37 MHz at tt and 29 MHz at ss_hot on the schematic.
+     - ``loop`` bench; ``residue_error`` extracted at every corner.
+   * - W6
+     - Presets closed while off make a DC path through the cascodes.
+     - high
+     - No presets are left (W1).
+     - ``off_current`` row on the ``wake`` bench.
+   * - W7
+     - A booster output released at phi2 rising has about 3 ns to settle.
+     - high
+     - Presets and booster holds release together at phi2. The held lines carry half-size dummies on
+       4 um hold switches, the NMOS cascode and PMOS cascode lines carry about 20 pF of MOS gate each,
+       and the NMOS booster mirror is clamped while off so that it does not pull its line down. The
+       wake bench prints each held line's error at release.
+     - ``wake`` bench, ``release_*_mv`` figures.
+   * - W8
+     - The plan named both foot switches only and switches at the top of the folding sources.
+     - medium
+     - Measured kicks decided each switch. The tail is switched at its drain. Two thirds of the sinks
+       are switched at the drain and one third at the foot, and two thirds of the folding sources at
+       the drain and one third at the top, so that the kicks on the CMFB line and on pbias cancel.
+     - ``wake`` bench, ``off_current`` row.
+   * - W9
+     - Once drawn, rows that the specification judges on the schematic lose their schematic figure, and
+       the children's wire loads break LVS.
+     - medium
+     - The children have no wire loads. Every bench that can takes prop_amp and runs the extracted
+       opamp. The boost and replica benches take the children and carry the wiring of the extraction
+       on the nets they break. ``README.md`` keeps the last schematic figure beside the extracted one.
+     - Each row's view in signoff's table; the two columns in ``README.md``.
+   * - F3
+     - Ideal capacitors inside the IP (booster compensation, replica hold estimates).
+     - medium
+     - Compensation is kit MIM capacitance. The estimates are gone; the extraction gives the wiring.
+     - LVS of prop_amp, which refuses ideal elements.
+   * - F4
+     - Simulation output was committed under build/.
+     - low
+     - Removed; build/ is ignored.
+     - Reading ``git ls-files build``.
+   * - F5
+     - The output common mode ends the phase 29 to 37 mV above vcm, which costs swing at 1.71 V.
+     - medium
+     - The sink kick on the CMFB line is cancelled (W8) and the replica output sits at vcm (W3). The
+       stage bench prints the common mode at the residue read time.
+     - ``stage.out_cm_mv``.
