@@ -44,7 +44,7 @@ ROWS = [
     [("cc", "xfc.xncp", "xfc.xncn", 4, ["xrep.xhalf.xrnc"])],
     [("mirror", [("xfc.xrpn", "xfc.xrnn")], [])],
     # boosters and replica amplifiers, NMOS
-    [("mirror", [("xbn.xap.xm1", "xbn.xan.xm1"), ("xbn.xap.xm2", "xbn.xan.xm2"),
+    [("mirror", [("xbn.xap.xdc", "xbn.xan.xdc"), ("xbn.xap.xm1", "xbn.xan.xm1"), ("xbn.xap.xm2", "xbn.xan.xm2"),
                  ("xbn.xap.xhn", "xbn.xan.xhn"), ("xbn.xap.xdn", "xbn.xan.xdn")],
                 ["xrep.xan.xm1", "xrep.xan.xm2"])],
     [("mirror", [("xbp.xap.xtl", "xbp.xan.xtl"), ("xbp.xap.xsw", "xbp.xan.xsw"),
