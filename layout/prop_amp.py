@@ -7,8 +7,9 @@ placement below is written by hand. Devices sit in rows, each followed by a rout
 horizontal met2 tracks, one per net of the row. Every terminal rises on met1 to its track, and a
 net in more than one channel, a port or a capacitor's net gets a vertical met3 trunk over the array
 that joins its tracks; each port is labelled on its trunk. The MIM capacitors stand in a column on
-each side of the array and reach their trunks on met4 leads. A device named in no row lands in an
-extra row at the top, a capacitor in the shorter column.
+each side of the array and reach their trunks on met4 leads. A MOS capacitor is drawn as an array
+of fingers next to the MIM of its held net. A device named in no row lands in an extra row at the
+top, a capacitor in the shorter column.
 
 The array is centred on x = 0, the axis about which the two halves of the opamp mirror each other:
 the trunk of a net of one half lies left of the axis, mirrored from its twin's on the right.
@@ -44,8 +45,9 @@ ROWS = [
     [("cc", "xfc.xncp", "xfc.xncn", 4, ["xrep.xhalf.xrnc"])],
     [("mirror", [("xfc.xrpn", "xfc.xrnn")], [])],
     # boosters and replica amplifiers, NMOS
-    [("mirror", [("xbn.xap.xdc", "xbn.xan.xdc"), ("xbn.xap.xm1", "xbn.xan.xm1"), ("xbn.xap.xm2", "xbn.xan.xm2"),
-                 ("xbn.xap.xhn", "xbn.xan.xhn"), ("xbn.xap.xdn", "xbn.xan.xdn")],
+    [("mirror", [("xbn.xap.xdc", "xbn.xan.xdc"), ("xbn.xap.xm1", "xbn.xan.xm1"),
+                 ("xbn.xap.xm2", "xbn.xan.xm2"), ("xbn.xap.xhn", "xbn.xan.xhn"),
+                 ("xbn.xap.xdn", "xbn.xan.xdn")],
                 ["xrep.xan.xm1", "xrep.xan.xm2"])],
     [("mirror", [("xbp.xap.xtl", "xbp.xan.xtl"), ("xbp.xap.xsw", "xbp.xan.xsw"),
                  ("xbp.xap.xn1", "xbp.xan.xn1"), ("xbp.xap.xn2", "xbp.xan.xn2"),
@@ -82,6 +84,11 @@ CAPS = [
     ["xrep.xdnb", "xrep.xrefs.xbncap", "xbn.xap.xcc", "xbp.xap.xcc", "xrep.xchn"],
     ["xrep.xdpb", "xrep.xrefs.xbpcap", "xbn.xan.xcc", "xbp.xan.xcc", "xrep.xchc", "xrep.xchp"],
 ]
+
+# MOS capacitors in the same columns, each stacked on the MIM of its held net, in rows of this
+# many fingers
+MOSCAPS = {"xrep.xcgn": "xrep.xchn", "xrep.xcgp": "xrep.xchp"}
+MOSCAP_COLUMNS = 5
 
 # Nets of the two halves: the first of each pair has its trunk on the left, mirrored about the axis
 # from its twin's on the right. Nets inside the boosters pair up by their instance names.
@@ -307,6 +314,67 @@ def cap_unit(device):
     return s
 
 
+def mos_cap(device, columns):
+    """A MOS capacitor as rows of fingers on shared diffusion, its source, drain and body on the tap
+    stripes between the rows and its gate on one bar per row.
+
+    The diffusion starts at the origin; the gate and body buses stand past its right end, which
+    faces the array. Returns the shapes and the x of the gate bus and the body bus."""
+    s = Shapes()
+    p = device["kind"].startswith("pfet")
+    w, l, nf = device["w"], device["l"], device["nf"]
+    rows = -(-nf // columns)
+    length = columns * (l + GAP) + GAP
+    gate_x, body_x = length + 0.5, length + 1.4
+    pitch = TAPW + TAPGAP + w + 0.82  # the gate bar and its licons clear the next tap
+
+    def tap(y):
+        s.box(TAP, 0, y, length, y + TAPW)
+        s.box(NSDM if p else PSDM, -IMPLANT, y - IMPLANT, length + IMPLANT, y + TAPW + TAPGAP / 2)
+        across(LICON, y + 0.12, 0.1, length - 0.1, 0.17, 0.34)
+        s.box(LI, 0.02, y + 0.04, length - 0.02, y + 0.37)
+        across(MCON, y + 0.12, 0.1, length - 0.1, 0.17, 0.36)
+        s.box(MET1, 0.04, y + 0.06, body_x + 0.2, y + 0.35)
+
+    def across(layer, y, x0, x1, size, step):
+        n = max(1, int((x1 - x0 - size) / step + 1e-9) + 1)
+        start = (x0 + x1) / 2 - ((n - 1) * step + size) / 2
+        for i in range(n):
+            s.box(layer, start + i * step, y, start + i * step + size, y + size)
+
+    for row in range(rows):
+        y = row * pitch
+        tap(y)
+        yd = y + TAPW + TAPGAP
+        fingers = min(columns, nf - row * columns)
+        right = fingers * (l + GAP) + GAP
+        s.box(DIFF, 0, yd, right, yd + w)
+        s.box(PSDM if p else NSDM, -IMPLANT, yd - TAPGAP / 2, right + IMPLANT, yd + w + 0.62)
+        # sources and drains drop on li to the tap stripe below
+        for i in range(fingers + 1):
+            xc = GAP / 2 + i * (l + GAP)
+            column(s, LICON, xc, yd + 0.06, yd + w - 0.06, 0.17, 0.34)
+            s.box(LI, xc - 0.085, y + 0.04, xc + 0.085, yd + w + 0.02)
+        for i in range(fingers):
+            s.box(POLY, GAP + i * (l + GAP), yd - ENDCAP, GAP + i * (l + GAP) + l, yd + w + 0.15)
+        by = yd + w + 0.15
+        s.box(POLY, GAP, by, right - GAP, by + 0.37)
+        s.box(NPC, GAP, by, right - GAP, by + 0.37)
+        for i in range(fingers):
+            across(LICON, by + 0.1, GAP + i * (l + GAP) + 0.1, GAP + i * (l + GAP) + l - 0.1, 0.17, 0.5)
+        s.box(LI, GAP + 0.02, by + 0.1, right - GAP - 0.02, by + 0.27)
+        across(MCON, by + 0.1, GAP + 0.1, right - GAP - 0.1, 0.17, 0.5)
+        s.box(MET1, GAP + 0.04, by + 0.05, gate_x + 0.2, by + 0.32)
+        s.box(VIA1, gate_x - 0.075, by + 0.11, gate_x + 0.075, by + 0.26)
+    top = rows * pitch
+    tap(top)
+    if p:
+        s.box(NWELL, -WELL - IMPLANT, -WELL - IMPLANT, length + WELL + IMPLANT, top + TAPW + WELL + IMPLANT)
+    s.box(MET2, gate_x - 0.2, pitch - 0.67, gate_x + 0.2, top - 0.3)
+    s.box(MET1, body_x - 0.2, 0.06, body_x + 0.2, top + 0.35)
+    return s, gate_x, body_x
+
+
 def split(n, parts):
     """n fingers in parts units, as even as possible, larger units outside."""
     parts = max(1, min(parts, n))
@@ -418,6 +486,16 @@ def draw(circuits, out):
     caps = [[devices[n] for n in column if n in devices] for column in CAPS]
     for column in CAPS:
         used.update({n: 1 for n in column})
+    stacked = {}  # MIM name: the MOS capacitor stacked on it
+    for name, mim in MOSCAPS.items():
+        if name in devices:
+            d = devices[name]
+            if not d["d"] == d["s"] == d["b"]:
+                raise SystemExit(f"prop_amp.py: {name} is no MOS capacitor: its source, drain and body differ")
+            if not any(mim == c["name"] for column in caps for c in column):
+                raise SystemExit(f"prop_amp.py: {name} has no MIM {mim} to stand on")
+            stacked[mim] = d
+            used[name] = 1
     extra = [d for d in flat if d["name"] not in used]
     min(caps, key=len).extend(d for d in extra if d["kind"].startswith("cap"))
     if [d for d in extra if not d["kind"].startswith("cap")]:
@@ -494,6 +572,7 @@ def draw(circuits, out):
         for net in tracks:
             where[net].add(i)
     capnets = {d[k] for column in caps for d in column for k in ("top", "bottom")}
+    capnets |= {d[k] for d in stacked.values() for k in ("g", "b")}
     trunked = [n for n in ports if n in where or n in capnets]
     trunked += sorted(n for n in where if n not in trunked and len(where[n]) > 1)
     trunked += sorted(capnets - set(trunked))
@@ -504,7 +583,8 @@ def draw(circuits, out):
     side = {}
     for direction, column in zip((-1, 1), caps):
         for d in column:
-            for net in (d["top"], d["bottom"]):
+            mos = stacked.get(d["name"])
+            for net in (d["top"], d["bottom"]) + ((mos["g"], mos["b"]) if mos else ()):
                 if net not in DOUBLED:
                     if side.get(net, direction) != direction:
                         raise SystemExit(f"prop_amp.py: {net} has capacitors in both columns")
@@ -519,6 +599,9 @@ def draw(circuits, out):
         for d in column:
             leads_per_net[d["top"]] += 1
             leads_per_net[d["bottom"]] += 1
+            if d["name"] in stacked:
+                leads_per_net[stacked[d["name"]]["g"]] += 1
+                leads_per_net[stacked[d["name"]]["b"]] += 1
 
     def cost(net, k):
         x = k * TRUNKP
@@ -606,12 +689,69 @@ def draw(circuits, out):
     def level(net):
         return (min(height[net]) + max(height[net])) / 2 if height[net] else middle
 
-    for direction, column in zip((-1, 1), caps):
-        floor = 0.0
+    arrays = {name: mos_cap(d, MOSCAP_COLUMNS) for name, d in stacked.items()}
+
+    def stack(column, below):
+        """(capacitor, y of its capm, y of its MOS capacitor or None) and the column's (top, total
+        shift from the levels). Each capacitor, with its MOS capacitor below or above it, takes the
+        free place nearest its level, so that the small ones can drop into gaps."""
+        places, taken = [], []
         for d in sorted(column, key=lambda d: level(d["top"])):
+            l = d["l"]
+            plate = l + 2 * CAPM_M3
+            array = 0.0
+            if d["name"] in arrays:
+                ys = [b[k] for b in arrays[d["name"]][0].boxes for k in (2, 4)]
+                low, high = min(ys), max(ys)
+                array = high - low + CAPGAP
+            height = plate + array
+            target = level(d["top"]) - l / 2 - CAPM_M3 - (array if below else 0)
+            options = [max(target, -CAPM_M3)] + [hi + CAPGAP for _, hi in taken]
+            options += [lo - CAPGAP - height for lo, _ in taken]
+            options = [math.ceil(y * 200 - 1e-6) / 200 for y in options if y >= -CAPM_M3]
+            options = [y for y in options
+                       if all(y + height + CAPGAP <= lo + 1e-6 or y >= hi + CAPGAP - 1e-6 for lo, hi in taken)]
+            y = min(options, key=lambda y: (abs(y - target), y))
+            taken.append((y, y + height))
+            if not array:
+                places.append((d, y + CAPM_M3, None))
+            elif below:
+                places.append((d, y + array + CAPM_M3, y - low))
+            else:
+                places.append((d, y + CAPM_M3, y + plate + CAPGAP - low))
+        shift = sum(abs(y0 + d["l"] / 2 - level(d["top"])) for d, y0, _ in places)
+        return places, (max(hi for _, hi in taken), shift)
+
+    for direction, column in zip((-1, 1), caps):
+        places = min((stack(column, below) for below in (False, True)), key=lambda option: option[1])[0]
+        for d, y0, ya in places:
             w, l = d["w"], d["l"]
-            y0 = max(floor, round((level(d["top"]) - l / 2) * 200) / 200)
-            floor = y0 + l + 2 * CAPM_M3 + CAPGAP
+            if ya is not None:
+                mos = stacked[d["name"]]
+                shapes, gate_x, body_x = arrays[d["name"]]
+                dx = -cap_edge - (body_x + 0.2)
+                if direction > 0:
+                    shapes, dx = shapes.moved(cap_edge + body_x + 0.2, flip=True), 0
+                for box in shapes.moved(dx).boxes:
+                    put(box[0], box[1], box[2] + ya, box[3], box[4] + ya)
+
+                # leads from the gate and body buses
+                rails = [b for b in shapes.boxes if b[0] == MET2]
+                lo, hi = min(b[2] for b in rails) + ya + 0.1, max(b[4] for b in rails) + ya - 0.5
+                yg = min(max(level(mos["g"]), lo), hi)
+                yb = yg + 1.2 if yg + 1.2 <= hi else yg - 1.2
+                for net, x, ly in ((mos["g"], gate_x, yg), (mos["b"], body_x, yb)):
+                    x = direction * (cap_edge + 0.2) + (x - body_x) * -direction
+                    if net == mos["b"]:
+                        put(VIA1, x - 0.075, ly + 0.125, x + 0.075, ly + 0.275)
+                        put(MET2, x - 0.25, ly - 0.05, x + 0.25, ly + 0.45)
+                    put(VIA2, x - 0.1, ly + 0.1, x + 0.1, ly + 0.3)
+                    put(MET3, x - 0.25, ly - 0.05, x + 0.25, ly + 0.45)
+                    put(VIA3, x - 0.1, ly + 0.1, x + 0.1, ly + 0.3)
+                    xt = min(trunk_x[net], key=lambda t: abs(t - x))
+                    put(MET4, x + 0.2 * direction, ly, xt - (TRUNKW / 2 + 0.1) * direction, ly + LEADW)
+                    put(VIA3, xt - 0.1, ly + 0.1, xt + 0.1, ly + 0.3)
+                    spans[net, xt] += [ly, ly + LEADW]
             x0 = -cap_edge - w if direction < 0 else cap_edge
             for box in cap_unit(d).moved(x0).boxes:
                 put(box[0], box[1], box[2] + y0, box[3], box[4] + y0)
