@@ -75,8 +75,9 @@ that checks it. Figures quoted come from the schematic runs named in ``README.md
        so the opamp is not off.
      - high
      - Every branch of prop_fc is cut while off: the tail at its drain, the sinks and folding sources
-       at their drains or feet (see W8), so no branch conducts and the inner nodes float. The outputs
-       are reset to vcm only between phi1e falling and phi2 rising, when the opamp is already on.
+       at their drains, feet or tops (see W8), so no branch conducts. With every branch cut, the outputs
+       can stay reset to vcm whenever phi2 is low, which keeps the off state independent of the last
+       residue (see the note on outputs floating while off).
      - Own row ``off_current`` on the ``wake`` bench: prop_fc and its boosters draw at most 5 uA while
        off, at every corner.
    * - S2

@@ -1,20 +1,3 @@
-"""Draw prop_amp (prop_fc, boost_n, boost_p and replica) on SKY130 with klayout.db.
-
-Usage: $PYTHON_EXE layout/prop_amp.py OUT.gds [CIRCUITS_FOLDER]
-
-Every device's size, finger count and nets come from the subcircuit files at run time; only the
-placement below is written by hand. Devices sit in rows, each followed by a routing channel of
-horizontal met2 tracks, one per net of the row. Every terminal rises on met1 to its track, and a
-net in more than one channel, a port or a capacitor's net gets a vertical met3 trunk over the array
-that joins its tracks; each port is labelled on its trunk. The MIM capacitors stand in a column on
-each side of the array and reach their trunks on met4 leads. A MOS capacitor is drawn as an array
-of fingers next to the MIM of its held net. A device named in no row lands in an extra row at the
-top, a capacitor in the shorter column.
-
-The array is centred on x = 0, the axis about which the two halves of the opamp mirror each other:
-the trunk of a net of one half lies left of the axis, mirrored from its twin's on the right.
-"""
-
 import math
 import re
 import sys
@@ -27,6 +10,8 @@ TOP = "prop_amp"
 FILES = ["prop_amp.sp", "prop_fc.sp", "boost_n.sp", "boost_p.sp", "replica.sp"]
 
 # PLACEMENT
+# The array is centred on x = 0, the axis about which the two halves mirror; the trunk of a net
+# of one half lies left of the axis, mirrored from its twin's on the right.
 # Rows from the bottom up. An entry is a device name (one unit of all its fingers), or
 #   ("cc", A, B, n, [centre]): A and B split into n units each, in the order A B B A .. on the left
 #       and its mirror image on the right, the centre devices on the axis and a dummy finger at each

@@ -1,4 +1,4 @@
-"""Write a PNG of a GDS with the kit's layer colours: klayout -zz -r layout/snapshot.py -rd gds=IN -rd png=OUT"""
+# Write a PNG of a GDS with the kit's layer colours: klayout -zz -r layout/snapshot.py -rd gds=IN -rd png=OUT
 
 import os
 

@@ -11,7 +11,8 @@ ends in `SIGNOFF PASS` is signed off.
 The stage takes a differential input of 1.2 V peak-to-peak around 0.9 V, resolves it into a code
 D in {-1, 0, +1} with two charge-distribution comparators at +-150 mV, and hands the next stage the
 residue `2*Vin - D*0.6 V`. The whole stage exists as SPICE subcircuits and runs in ngspice at every
-corner. The opamp is not drawn yet, so every figure below is from the schematic.
+corner. The opamp (prop_amp: prop_fc, its boosters and the replica) is drawn by a klayout.db script,
+is DRC-clean and LVS-matched, and every bench that instantiates it simulates its extracted netlist.
 
 ## Block diagram
 
@@ -34,15 +35,18 @@ corner. The opamp is not drawn yet, so every figure below is from the schematic.
 
 | block | file | content |
 |---|---|---|
-| prop_fc | `circuits/prop_fc.sp` | folded cascode, LVT input pair, series power switches at the tail, sinks and folding sources, output reset |
-| boost_n, boost_p | `circuits/boost_n.sp`, `circuits/boost_p.sp` | single-ended gain-boost amplifiers with tail switches and hold switches on their outputs |
-| replica | `circuits/replica.sp` | 1/16 half circuit with its own boosters; holds the cascode gate and sink levels, makes the booster references |
+| prop_fc | `circuits/prop_fc.sp` | folded cascode, LVT input pair, power switches at the drains, feet or tops of the tail, sinks and folding sources, output reset |
+| boost_n, boost_p | `circuits/boost_n.sp`, `circuits/boost_p.sp` | single-ended gain-boost amplifiers with tail switches and hold switches (with dummies) on their outputs |
+| replica | `circuits/replica.sp` | one unit of each prop_fc device, with its own boosters and an output held at vcm; holds the cascode gate and sink levels on MIM and MOS capacitors, makes the booster references |
 | bias_gen | `circuits/bias_gen.sp` | wide-swing cascode bias from iref, with start-up and standby |
 | cmfb | `circuits/cmfb.sp` | passive SC CMFB held at the replica level while off, refresh pair for test_hold |
 | mdac_net | `circuits/mdac_net.sp` | Cs and Cf of 1 pF each from 250 fF MIM units, LVT transmission gates |
 | cdcomp | `circuits/cdcomp.sp` | charge-distribution comparator, Cref/Cin = 1/4, StrongARM latch, held decision |
 | stage_logic | `circuits/stage_logic.sp` | static CMOS clock drivers, enable, hold, reset and DAC decode |
-| prop_amp, mdac_stage | `circuits/prop_amp.sp`, `circuits/mdac_stage.sp` | wiring of the levels above |
+| prop_amp, mdac_stage | `circuits/prop_amp.sp`, `circuits/mdac_stage.sp` | wiring of the levels above; prop_amp is the drawn block |
+| layout | `layout/prop_amp.py` | klayout.db script that draws prop_amp from the circuit files (`make layout`) |
+
+![prop_amp layout](doc/prop_amp_layout.png)
 
 ## Results
 
