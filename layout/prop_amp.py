@@ -12,7 +12,8 @@ of fingers next to the MIM of its held net. A device named in no row lands in an
 top, a capacitor in the shorter column.
 
 The array is centred on x = 0, the axis about which the two halves of the opamp mirror each other:
-the trunk of a net of one half lies left of the axis, mirrored from its twin's on the right.
+the trunk of a net of one half lies left of the axis, mirrored from its twin's on the right, and
+a net of neither half has a trunk on each side.
 """
 
 import math
@@ -517,6 +518,8 @@ def draw(circuits, out):
     placed = []
     y = 0.0
     channels = []  # per row: {net: (y of its track, [pins])}
+    guards = []  # per row: [(supply, y of a further track)]
+    lower = defaultdict(int)  # per net: channels in which it took the lower track of its couple
     for index, items in enumerate(rows):
         drawn = []
         x, previous = 0.0, None
@@ -548,19 +551,42 @@ def draw(circuits, out):
         for s in shifted:
             for pin in s.pins:
                 nets[pin[2]].append(pin)
-        order = [n for n in TRACK_ORDER if n in nets] + sorted(n for n in nets if n not in TRACK_ORDER)
-        # Twins sit side by side, and take turns at the lower track from one channel to the next,
-        # so that their straps rise alike.
-        for net in order[:]:
-            if twin(net) in nets and index % 2:
-                i, j = order.index(net), order.index(twin(net))
-                order[i], order[j] = order[j], order[i]
-        tracks, ty = {}, top + 0.6
-        for i, net in enumerate(order):
-            if i and (net in SENSITIVE or order[i - 1] in SENSITIVE):
+        # Twins take mirrored places in the channel, so that each one runs beside the twin of what
+        # runs beside the other. Twins with their pins on their own halves share one track height,
+        # split at the axis. Twins spread over both halves sit side by side above the other nets,
+        # each couple between two tracks of the row's supply, so that both see the same net outside
+        # and every other couple's straps cross both of them.
+        def halves(a, b):
+            xa, xb = [p[0] for p in nets[a]], [p[0] for p in nets[b]]
+            return max(xa) <= -0.65 and min(xb) >= 0.65
+        twins = [(a, twin(a)) for a in sorted(nets) if twin(a) in nets]
+        split_pairs = [pair for pair in twins if halves(*pair)]
+        couples = [pair for pair in twins if pair not in split_pairs]
+        # the lower twin of a couple takes turns, as their straps differ
+        couples = [(b, a) if lower[a] > lower[b] else (a, b) for a, b in couples]
+        for a, _ in couples:
+            lower[a] += 1
+        paired = {n for pair in twins for n in pair}
+        supply = [n for n in TRACK_ORDER if n in nets][:1]
+        rest = [n for n in TRACK_ORDER if n in nets and n not in supply]
+        rest += sorted(n for n in nets if n not in TRACK_ORDER and n not in paired)
+        levels = [[n] for n in supply] + [[n] for n in rest]
+        for a, b in couples:
+            levels += ([[None]] if supply else []) + [[a], [b]]  # None: a further supply track
+        if couples and supply:
+            levels.append([None])
+        levels += [list(pair) for pair in split_pairs]
+        tracks, ty, guard = {}, top + 0.6, []
+        for i, level in enumerate(levels):
+            if i and any(n in SENSITIVE for n in level + levels[i - 1]):
                 ty += SENSEGAP
-            tracks[net] = (ty, nets[net])
+            for net in level:
+                if net is None:
+                    guard.append((supply[0], ty))
+                else:
+                    tracks[net] = (ty, nets[net])
             ty += TRACKP
+        guards.append(guard)
         channels.append(tracks)
         y = ty + 1.3
 
@@ -605,8 +631,6 @@ def draw(circuits, out):
 
     def cost(net, k):
         x = k * TRUNKP
-        if side.get(net, 0) * x < 0:
-            return math.inf
         extra = sum(max(0, lo - x, x - hi) for lo, hi in reach[net])
         return extra + 0.2 * leads_per_net[net] * (cap_edge - abs(x))
 
@@ -643,10 +667,14 @@ def draw(circuits, out):
             claim(a, -k)
             claim(b, k)
         else:
-            options = [k for k in range(-slots, slots + 1) if free(item, k)]
+            # A net of neither half gets a trunk on each side, so that both halves run beside it
+            # alike.
+            options = [k for k in range(1, slots + 1) if free(item, -k) and free(item, k)]
             if not options:
-                raise SystemExit(f"prop_amp.py: no free trunk slot for {item}")
-            claim(item, min(options, key=lambda k: (cost(item, k), abs(k))))
+                raise SystemExit(f"prop_amp.py: no free trunk slots for {item}")
+            k = min(options, key=lambda k: (cost(item, -k) + cost(item, k), k))
+            claim(item, -k)
+            claim(item, k)
 
     layout = db.Layout()
     layout.dbu = 0.001
@@ -665,9 +693,10 @@ def draw(circuits, out):
     # TRACKS
     spans = defaultdict(list)  # per trunk: y of what it joins
     height = defaultdict(list)  # per net: y of its tracks
-    for tracks in channels:
-        for net, (ty, pins) in tracks.items():
-            xs = [p[0] for p in pins]
+    for tracks, guard in zip(channels, guards):
+        rails = list(tracks.items()) + [(net, (ty, [])) for net, ty in guard]
+        for net, (ty, pins) in rails:
+            xs = [p[0] for p in pins or tracks[net][1]]
             lo, hi = min(xs) - 0.5, max(xs) + 0.5
             for x in trunk_x.get(net, []):
                 lo, hi = min(lo, x - TRUNKW / 2 - 0.1), max(hi, x + TRUNKW / 2 + 0.1)
