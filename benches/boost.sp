@@ -14,19 +14,19 @@ vsumn ain_n sumn 0
 
 * DRAWN WIRING
 * estimates from the extracted layout of prop_amp, which this bench cannot take whole
-cwop voutp 0 275f
-cwon voutn 0 275f
-cwfp fp_c 0 320f
-cwfn fn_c 0 320f
-cwxp xnp_c 0 160f
-cwxn xnn_c 0 160f
-cwgnp ngp 0 170f
-cwgnn ngn 0 170f
-cwgpp pgp 0 245f
-cwgpn pgn 0 245f
+cwop voutp 0 215f
+cwon voutn 0 215f
+cwfp fp_c 0 275f
+cwfn fn_c 0 275f
+cwxp xnp_c 0 110f
+cwxn xnn_c 0 110f
+cwgnp ngp 0 65f
+cwgnn ngn 0 65f
+cwgpp pgp 0 155f
+cwgpn pgn 0 155f
 cwhn hgn 0 300f
-cwhp hgp 0 280f
-cwhc hcm 0 245f
+cwhp hgp 0 310f
+cwhc hcm 0 190f
 
 * LOOP BREAKS
 vtnp xnp_b xnp_c dc 0 ac 0

@@ -33,8 +33,8 @@ itc 0 hcm dc 0 ac 0
 * the hold lines also carry the prop_amp cascode gates and the CMFB while it is off, and their drawn
 * wiring (estimates, the wiring part from the extracted layout of prop_amp)
 cgn hgn 0 500f
-cgp hgp 0 700f
-cgc hcm 0 1.15p
+cgp hgp 0 710f
+cgc hcm 0 1.09p
 
 .control
 save all

@@ -3,7 +3,7 @@ Wake time
 
 The wake figure is the later of the prop_fc supply current within 5 % of its on value and every held
 line (the CMFB control and the four booster outputs) within 5 mV of its final level. It is still
-missed. Eight attempts are recorded here, each measured on the schematic by the wake bench or by a
+missed. Nine attempts are recorded here, each measured on the schematic by the wake bench or by a
 copy of it that saves more nodes and runs 2.5 to 3.5 cycles at tt outside CI.
 
 Attempt 1: outputs floating to vdd while off
@@ -95,18 +95,26 @@ set most of the output conductance. Sources of 12/1 um in place of 4.5/0.5 raise
 Two thirds of them are switched at the drain and one third at the top, so that the kicks cancel to
 a few mV. The figure is 7.4 to 8.2 ns in cycles 2 and 3 at tt and 21 ns in cycle 1.
 
+Attempt 9: outputs held at vcm while off
+----------------------------------------
+
+The outputs were reset only from the enable to phi2 rising and floated through the rest of the off
+phase, following the input through the open flip switches. The off state of every inner node then
+depended on the last input, and the replica lines carried a different kick in every cycle. With the
+outputs held at vcm whenever phi2 is low (see the note on outputs floating while off), the copy of the
+bench gave 8.7 ns in the first cycle at tt and 6.2 to 6.7 ns in the next two.
+
 Where it stands
 ---------------
 
-In cycles 2 and 3 the supply current meets its band in 2.2 ns, the CMFB control in 2.2 to 4.8 ns and
-the PMOS booster outputs in 5.7 ns. The NMOS booster outputs are last. As xnp falls from about 480 mV
-to 215 mV at the enable, the cascode gate charge pulls the held line hgn down by about 25 mV, and the
-replica's NMOS booster loop, which crosses unity at 2.4 MHz with 2.5 pF on the line, takes tens of
-ns to bring it back. At the release the NMOS booster output is 12 to 16 mV below its final level and
-settles in 5 to 6 ns. The first cycle after the operating point is slower, because the replica's
-held lines take several cycles to settle from it.
+The supply current meets its band in 2.2 ns, the CMFB control in 2.2 ns and the PMOS booster outputs
+in about 5.3 ns. The NMOS booster outputs are last. As xnp falls from about 480 mV to 215 mV at the
+enable, the cascode gate charge still pulls the held line down by a few mV with 20 pF of MOS gate on
+it, and at phi2 rising the flip, the next stage's capacitors and the end of the output reset kick the
+outputs, so the cascode currents and the booster outputs move by tens of mV and settle with the
+boosters' own time constant, 5 to 6 ns after the enable. The figures of the bench at every corner are
+in ``README.md``.
 
-Three ways remain that we have not tried: a replica NMOS loop fast enough to return 25 mV within the
-2 ns before phi2 (about ten times its present current), a hold capacitor large enough to keep the
-kick under 2 mV (about 30 pF), or a charge-cancelling device that tracks the cascode's gate charge
-over corners.
+Three ways remain that we have not tried: boosters fast enough to settle a phi2 kick within 3 ns
+(about twice their present current), smaller switch charge at phi2 (the flip and reset switches are
+sized for ss_cold), or a charge-cancelling device that tracks the cascode's gate charge over corners.
