@@ -14,7 +14,10 @@ UNMEASURED = 1e8  # no waveform of these benches comes near it
 PERIOD_S = 200e-9
 SAMPLE_S = 97e-9  # phi1e falls
 DECIDE_S = 197e-9
-READ_S = 198e-9  # phi2e falls
+# The residue is read 0.1 ns before phi2e starts to fall. At the 50 % point of that edge the next
+# stage's top-plate switch is half open, and its charge puts a glitch of up to 0.9 mV on the outputs
+# for about 0.3 ns.
+READ_S = 197.8e-9
 
 # First converted cycle and number of cycles, as each deck lays out its input
 WINDOWS = {

@@ -114,12 +114,12 @@ SKY130 kit under `$PDK_ROOT`. Only a run whose last line is `SIGNOFF PASS` is si
 means that every failing item is listed in `signoff/pending`. Set-up takes two commands:
 
 ```
-python3 -m venv build/venv && build/venv/bin/pip install pytest
-export PATH=$PWD/build/venv/bin:$PATH
+python3 -m venv build/venv && build/venv/bin/pip install pytest klayout
+export PATH=$PWD/build/venv/bin:$PATH PYTHON_EXE=$PWD/build/venv/bin/python
 ```
 
-The test command is `make test`. It runs the unit tests of the measurement code and `signoff run` on
-each configuration in `signoff/`. `make sim` runs the stage bench at tt and prints its figures, and
+The test command is `make test`. It runs the unit tests of the measurement code, draws the opamp
+(`make layout`, into build/layout) and runs `signoff run` on each configuration in `signoff/`. `make sim` runs the stage bench at tt and prints its figures, and
 `make bench BENCH=loop CORNER=ss_cold` runs any bench at one corner. `.ci/run` does all of this from a
 clean clone. On this 8-core machine that run took 548 s (commit 789a550).
 
@@ -127,10 +127,19 @@ clean clone. On this 8-core machine that run took 548 s (commit 789a550).
 
 `signoff/pending` lists what is not met or not built yet, each with its reason. In short:
 
-- wake is 52 to 60 ns. At tt the supply current settles in 2.3 ns and the CMFB control in 12 ns, but
-  the booster outputs, held to a 5 mV band, take 28 to 44 ns.
-- The real-number model, the pipeline model, the sequencer RTL and its flow, the layout of prop_amp
-  and the four planted faults are not built yet.
+- wake is missed. The supply current, the CMFB control and the PMOS booster outputs settle within
+  about 5 ns at tt, but the NMOS booster outputs take 6 to 9 ns, and longer at ss_hot and ff_cold.
+  The note `doc/failure_wake_bias_charge.rst` keeps nine attempts and what each run showed.
+- The real-number model, the pipeline model, the sequencer RTL and its flow, and the planted faults
+  that need them (one that moves a model figure, one in the logic) are not built yet.
+
+Two faults are planted: `tests/faults/replica_tie_too_long.patch` (caught by replica_phase_margin)
+and `tests/faults/layout_cap_plates_crossed.patch` (caught by LVS of prop_amp).
+
+`make crossed` runs each block's shortest bench at three crossings of the specification's ranges
+beyond the locked corners (ff at 105 C and 1.71 V, ss with res and cap low, ff with res and cap high),
+from `tests/cases/crossed_corners.toml`; it is not part of CI, and its results are in
+`doc/crossed_corners.rst`.
 
 Design failures met on the way are written up in `doc/`, and the review of the plan is in
 `doc/design_review.rst`.
