@@ -107,13 +107,15 @@ bench gave 8.7 ns in the first cycle at tt and 6.2 to 6.7 ns in the next two.
 Where it stands
 ---------------
 
-The supply current meets its band in 2.2 ns, the CMFB control in 2.2 ns and the PMOS booster outputs
-in about 5.3 ns. The NMOS booster outputs are last. As xnp falls from about 480 mV to 215 mV at the
-enable, the cascode gate charge still pulls the held line down by a few mV with 20 pF of MOS gate on
-it, and at phi2 rising the flip, the next stage's capacitors and the end of the output reset kick the
-outputs, so the cascode currents and the booster outputs move by tens of mV and settle with the
-boosters' own time constant, 5 to 6 ns after the enable. The figures of the bench at every corner are
-in ``README.md``.
+In the clean-clone CI run on commit 527798c, on the extracted opamp, the figure is 12.5 ns at tt, 11.2 ns at ss_cold and
+30.5 to 30.7 ns at ff_cold and ss_hot; the schematic gave 8.7, 8.9, 38.4 and 30.4 ns. The supply
+current and the CMFB control meet their bands within about 2.2 ns and the PMOS booster outputs within
+about 5.3 ns at tt. The NMOS booster outputs are last: at the release they are 15 to 20 mV from their
+final level over the corners. As xnp falls from about 480 mV to 215 mV at the enable, the cascode
+gate charge still pulls the held line down by a few mV with 20 pF of MOS gate on it, and at phi2
+rising the flip, the next stage's capacitors and the end of the output reset kick the outputs, so
+the cascode currents and the booster outputs move by tens of mV and settle with the boosters' own
+time constant, which is longest at ss_hot and ff_cold.
 
 Three ways remain that we have not tried: boosters fast enough to settle a phi2 kick within 3 ns
 (about twice their present current), smaller switch charge at phi2 (the flip and reset switches are

@@ -50,62 +50,47 @@ is DRC-clean and LVS-matched, and every bench that instantiates it simulates its
 
 ## Results
 
-All figures come from the clean-clone run of `.ci/run` (that is, `signoff run signoff/nyapipe.toml`)
-on commit 789a550, on the schematic with estimated wire loads (no layout is extracted yet). Corners:
-tt (1.8 V, 27 C), ss_hot (1.71 V, 105 C), ss_cold (1.71 V, -40 C) and ff_cold (1.89 V, -40 C); the
-noise row runs every corner at 105 C.
+The extracted figures come from the clean-clone run of `.ci/run` on commit 527798c, which runs
+`signoff run` on both configurations; every bench that instantiates prop_amp simulates its netlist
+extracted from the drawn layout, and the boost and replica benches, which take its parts, carry the
+extraction's wiring as bench elements. The schematic figures are the last run of the same circuits
+on their schematics (`signoff sim ... --schematic`, without wiring estimates), outside CI, on the
+commit before the layout's last routing change; their stage and supply figures are read from
+those runs' waveforms at the present read time, 0.1 ns before the next stage's sampling edge. Corners: tt (1.8 V, 27 C), ss_hot (1.71 V, 105 C),
+ss_cold (1.71 V, -40 C) and ff_cold (1.89 V, -40 C); the noise row runs every corner at 105 C.
+comparator_threshold is judged on the schematic alone, because cdcomp is not drawn.
 
-| row | limit | tt | worst corner | status |
-|---|---|---|---|---|
-| function_typical: input rebuilt from code and residue | at most 1 LSB | 0.222 LSB | (tt only) | met |
-| function | at most 1 LSB | 0.222 LSB | 0.452 LSB at ss_hot | met |
-| residue_error | at most 1.2 mV | 0.519 mV | 1.060 mV at ss_hot | met |
-| supply_step (50 mV steps on vdd) | at most 2.4 mV | 0.723 mV | 2.153 mV at ss_hot | met |
-| comparator_threshold (30 mismatch samples) | at most 60 mV | 24.5 mV | (tt only) | met |
-| amp_phase_margin | at least 60 deg | 90.7 deg | 89.9 deg at ff_cold | met |
-| cm_phase_margin | at least 45 deg | 137 deg | 130 deg at ss_hot | met |
-| boost_phase_margin | at least 45 deg | 53.8 deg | 51.7 deg at ss_cold | met |
-| replica_phase_margin | at least 45 deg | 90.2 deg | 89.8 deg at ss_cold | met |
-| bias_startup | at most 5 % | 1.30 % | 3.28 % at ff_cold | met |
-| wake | at most 5 ns | 58.4 ns | 60.0 ns at ss_hot | missed, pending |
-| noise (105 C, .noise plus kT/C estimate) | at most 200 uV rms | 138 uV | 144 uV at ff_cold | met |
-| power at 5 MS/s | at most 1.1 mW | 0.506 mW | (tt only) | met |
-| power_saving (stretch) | at least 20 % | 37.3 % | (tt only) | met |
-| model_agreement, pipeline_sndr, sequencer and flow rows | | | | not built, pending |
-| off_current (own row): prop_fc and boosters while off | at most 5 uA | 0.76 uA | 0.87 uA at ss_hot | met |
-| forced_codes (own row): forced residues under test_hold | at most 5 mV | 0.31 mV | (tt only) | met |
-| startup_function (own row): conversion after a 100 ns supply ramp | at most 1 LSB | 0.115 LSB | 0.303 LSB at ss_cold | met |
-| startup_function_slow (own row): conversion after a 10 us supply ramp | at most 1 LSB | 0.115 LSB | 0.279 LSB at ss_cold | met |
+| row | limit | schematic, worst corner | extracted, tt | extracted, worst corner | status |
+|---|---|---|---|---|---|
+| function_typical: input rebuilt from code and residue, tt | at most 1 LSB | 0.0184 LSB (tt) | 0.238 LSB | 0.238 LSB (tt) | met |
+| function: input rebuilt from code and residue | at most 1 LSB | 0.0507 LSB (ss_cold) | 0.238 LSB | 0.278 LSB (ff_cold) | met |
+| residue_error: residue error at the end of the amplify phase | at most 1.2 mV | 0.119 mV (ss_cold) | 0.558 mV | 0.651 mV (ff_cold) | met |
+| supply_step: residue error with 50 mV steps on vdd | at most 2.4 mV | 1.57 mV (ss_hot) | 1.26 mV | 1.85 mV (ss_hot) | met |
+| comparator_threshold: comparator threshold error, 30 mismatch samples at tt | at most 60 mV | 24.5 mV (tt sample 20) | | (cdcomp is not drawn) | met |
+| amp_phase_margin: amplify loop phase margin | at least 60 deg | 91.4 deg (ff_cold) | 91.8 deg | 90.5 deg (ff_cold) | met |
+| cm_phase_margin: common-mode loop phase margin | at least 45 deg | 76.2 deg (ss_cold) | 88.3 deg | 75.3 deg (ss_cold) | met |
+| boost_phase_margin: gain-boost loops, worst | at least 45 deg | 74.4 deg (ff_cold) | 72.6 deg | 71.9 deg (ff_cold) | met |
+| replica_phase_margin: replica loops, worst | at least 45 deg | 56.3 deg (ss_cold) | 79 deg | 55.9 deg (ss_cold) | met |
+| bias_startup: bias error after start-up from zero | at most 5 % | 3.28 % (ff_cold) | 1.3 % | 3.28 % (ff_cold) | met |
+| wake: opamp wake from off, worst cycle | at most 5 ns | 38.4 ns (ff_cold) | 12.5 ns | 30.7 ns (ss_hot) | missed, pending |
+| noise: input noise at 105 C (.noise plus kT/C estimate) | at most 200 uV rms | 132 uV (ff_cold) | 123 uV | 126 uV (ff_cold) | met |
+| power: average power at 5 MS/s, tt | at most 1.1 mW | not run | 0.787 mW | 0.787 mW (tt) | met |
+| power_saving: saving against test_hold (stretch), tt | at least 20 % | not run | 39.6 % | 39.6 % (tt) | met (stretch) |
+| off_current: own row: prop_fc and boosters while off | at most 5 uA | not run | 1.57 uA | 1.87 uA (ss_hot) | met |
+| forced_codes: own row: forced residues under test_hold, tt | at most 5 mV | not run | 0.168 mV | 0.168 mV (tt) | met |
+| startup_function: own row: conversion after a 100 ns ramp | at most 1 LSB | not run | 0.217 LSB | 0.253 LSB (ff_cold) | met |
+| startup_function_slow: own row: conversion after a 10 us ramp | at most 1 LSB | not run | 0.219 LSB | 0.253 LSB (ff_cold) | met |
+| wake_mismatch: own row: wake over 10 mismatch samples, tt | at most 5 ns | not run | 13 ns | 13.8 ns (tt sample 3) | missed, pending |
 
-The own rows live in `signoff/nyapipe.toml`. off_current and forced_codes come from the second review
-of the plan and read the wake and power benches. startup_function reads the startup_stage bench and
-startup_function_slow the startup_stage_slow bench. The latter row is newer than the clean-clone run,
-and its figures come from one `signoff sim` run at each corner on commit bb2b25d, on the schematic.
+The model, pipeline, sequencer and flow rows are not built yet and stand in `signoff/pending`. The
+own rows live in `signoff/nyapipe.toml`: off_current and forced_codes come from the second review of
+the plan, startup_function and startup_function_slow read the conversion benches after a supply
+ramp, and wake_mismatch repeats the wake bench over ten mismatch samples.
 
-Other figures of the same run, from the bench logs:
-
-- The amplify loop crosses unity at 20.6 MHz at tt (16.3 MHz at ss_hot) with a loop gain of 80 dB at
-  mid swing (74 dB at ss_cold), from the loop bench.
-- The supply current of prop_fc and its boosters is 0.76 uA while off and 347 uA while on at tt, and
-  at most 0.87 uA while off at any corner, from the wake bench.
-- With test_hold high the stage takes 0.81 mW at tt, the output common mode ends the phase 2.6 mV
-  above vcm, and the forced codes -1, 0 and +1 give residues within 0.31 mV of -D*0.6 V, from the
-  power bench.
-- The sampled noise is 66 uV and the amplify-phase output noise 243 uV at tt and 105 C, from the noise
-  bench.
-
-Figures of later `signoff sim` runs on commit bb2b25d, on the schematic:
-
-- At the residue read time the output common mode is up to 34.6 mV from vcm at tt, 37.4 mV at
-  ss_hot, 18.9 mV at ss_cold and 35.1 mV at ff_cold, always above it, from the stage bench.
-- The startup_stage_slow bench converts in cycles 55 to 57, 1 us after the 10 us ramp ends. There the
-  bias lines and the held lines (nbias, ncas, pbias, pcas, hcm, hgn, hgp, vbn, vbp) are within 0.08 mV
-  of their levels in the last six cycles of the stage bench at every corner. The run takes
-  about 400 s of CPU at each corner.
-
-The switch bench has no row, so `signoff run` does not run it. Run at each corner with `signoff sim`
-on the same network, it gives at most 296 ohm for the input switches and 359 ohm for the DAC switches
-at ss_cold, so each sampling time constant is under 0.81 ns.
+The drawn opamp alone (`signoff run signoff/prop_amp.toml` in the same CI run) passes DRC in the
+kit's KLayout deck and Magic's full rules, matches in LVS (114 devices, 20 ports) and keeps its
+amplify-loop phase margin on the extracted netlist at tt, ss_hot and ff_cold. The block is
+240 x 364 um.
 
 ## Set-up and tests
 
@@ -121,7 +106,7 @@ export PATH=$PWD/build/venv/bin:$PATH PYTHON_EXE=$PWD/build/venv/bin/python
 The test command is `make test`. It runs the unit tests of the measurement code, draws the opamp
 (`make layout`, into build/layout) and runs `signoff run` on each configuration in `signoff/`. `make sim` runs the stage bench at tt and prints its figures, and
 `make bench BENCH=loop CORNER=ss_cold` runs any bench at one corner. `.ci/run` does all of this from a
-clean clone. On this 8-core machine that run took 548 s (commit 789a550).
+clean clone. On this 8-core machine that run took 4410 s (commit 527798c).
 
 ## Open items
 
