@@ -642,24 +642,18 @@ def draw(circuits, out):
     order += [("single", n) for n in singles if n in rank]
     order += [("pair", p) for p in pairs if p[0] not in rank and p[1] not in rank]
     order += [("single", n) for n in singles if n not in rank]
+    def claim_mirrored(left, right):
+        options = [k for k in range(1, slots + 1) if free(left, -k) and free(right, k)]
+        if not options:
+            raise SystemExit(f"prop_amp.py: no free trunk slots for {left} and {right}")
+        k = min(options, key=lambda k: (cost(left, -k) + cost(right, k), k))
+        claim(left, -k)
+        claim(right, k)
+
+    # A net of neither half gets a trunk on each side, so that both halves run beside it alike.
     for kind, item in order:
-        if kind == "pair":
-            a, b = item
-            options = [k for k in range(1, slots + 1) if free(a, -k) and free(b, k)]
-            if not options:
-                raise SystemExit(f"prop_amp.py: no free trunk slots for {a} and {b}")
-            k = min(options, key=lambda k: (cost(a, -k) + cost(b, k), k))
-            claim(a, -k)
-            claim(b, k)
-        else:
-            # A net of neither half gets a trunk on each side, so that both halves run beside it
-            # alike.
-            options = [k for k in range(1, slots + 1) if free(item, -k) and free(item, k)]
-            if not options:
-                raise SystemExit(f"prop_amp.py: no free trunk slots for {item}")
-            k = min(options, key=lambda k: (cost(item, -k) + cost(item, k), k))
-            claim(item, -k)
-            claim(item, k)
+        left, right = item if kind == "pair" else (item, item)
+        claim_mirrored(left, right)
 
     layout = db.Layout()
     layout.dbu = 0.001
