@@ -67,8 +67,12 @@ module stage_model #(
   end
 
   // SAMPLING
-  always @(negedge phi1)
-    sampled = vin + (NOISE ? SAMPLE_NOISE * gaussian() : 0.0);
+  // a real function inside ?: crashes Icarus 13, so the noise terms are added in if statements
+  always @(negedge phi1) begin
+    sampled = vin;
+    if (NOISE)
+      sampled = sampled + SAMPLE_NOISE * gaussian();
+  end
 
   // COMPARATORS AND RESIDUE
   always @(posedge phi2) begin
@@ -80,8 +84,9 @@ module stage_model #(
       dlo = sampled > THRESHOLD_LO;
     end
     code = force_en ? decode(force_hi, force_lo) : decode(dhi, dlo);
-    settled = GAIN * sampled - DAC_GAIN * code * VREF + OFFSET
-            + (NOISE ? AMP_NOISE * gaussian() : 0.0);
+    settled = GAIN * sampled - DAC_GAIN * code * VREF + OFFSET;
+    if (NOISE)
+      settled = settled + AMP_NOISE * gaussian();
     start = vout;
     phase_start = $realtime;
     dead_ns = test_hold ? 0.0 : DELAY_NS;
