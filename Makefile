@@ -1,8 +1,9 @@
 CONFIG := signoff/nyapipe.toml
 CORNER ?= tt
 PYTHON ?= python3
+PARAMS ?= tests/cases/pipeline_noise.json
 
-.PHONY: sim test unit signoff bench switch logic-check crossed clean layout
+.PHONY: sim test unit signoff bench switch logic-check crossed clean layout pipeline pipeline-long
 
 # Stage bench at one corner, printing its figures
 sim:
@@ -42,3 +43,11 @@ logic-check:
 crossed: layout
 	signoff sim tests/cases/crossed_corners.toml loop boost replica startup switch logic_check stage \
 	  --corner ff_hot_low,ss_rc_low,ff_rc_high --out build/signoff/crossed
+
+# Model pipeline, 4096-point spectrum: make pipeline PARAMS=file.json
+pipeline:
+	$(PYTHON) model/pipeline.py $(PARAMS)
+
+# Long model records, written into doc/pipeline_model.rst even when a run fails
+pipeline-long:
+	$(PYTHON) model/pipeline_report.py $(PARAMS) doc/pipeline_model.rst
