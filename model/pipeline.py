@@ -96,7 +96,8 @@ def run_logged(command, log_path, cwd):
             shown = Path(log_path).relative_to(ROOT)
         except ValueError:
             shown = log_path
-        raise PipelineError(f"{command[0]} {status}: " + " | ".join(tail) + f" (log in {shown})")
+        detail = ": " + " | ".join(tail) if tail else ""
+        raise PipelineError(f"{command[0]} {status}{detail} (log in {shown})")
 
 
 def simulate(parameters, work_dir=None, points=SINE_POINTS, ramp=False, seed=1):
