@@ -2,7 +2,7 @@ CONFIG := signoff/nyapipe.toml
 CORNER ?= tt
 PYTHON ?= python3
 
-.PHONY: sim test unit signoff bench switch logic-check crossed clean layout
+.PHONY: sim test unit signoff bench switch logic-check crossed clean layout sequencer flow
 
 # Stage bench at one corner, printing its figures
 sim:
@@ -14,6 +14,13 @@ bench:
 
 unit:
 	$(PYTHON) -m pytest -q tests
+
+# Sequencer testbenches in Icarus and its OpenROAD flow, in build/tb and build/flow
+sequencer:
+	$(PYTHON) tb/run_sequencer.py
+
+flow:
+	$(PYTHON) flow/run_flow.py
 
 # Layout of the opamp, drawn from the circuit files
 layout:
