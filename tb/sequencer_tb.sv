@@ -10,11 +10,6 @@ module sequencer_tb;
   localparam integer CASES = 10;
   localparam integer TIMEOUT_CYCLES = 10;
 
-  // Every code region, both ends of the range and 5 mV on either side of both thresholds.
-  // Neighbours differ in their decisions, so a capture outside the sequence shows.
-  real inputs [CASES] = '{0.40, -0.40, 0.00, 0.155, 0.145, -0.155, -0.145, 0.55, -0.55, 0.30};
-  int  codes [3] = '{-1, 0, 1};
-
   logic phi1 = 1'b0;
   logic phi2 = 1'b0;
   logic reset_n;
@@ -32,7 +27,8 @@ module sequencer_tb;
   integer failures = 0;
   integer steps_seen = 0;
   integer hold_rises = 0;
-  realtime mode_rise_time, hold_rise_time, hold_fall_time;
+  realtime mode_rise_time, hold_rise_time, hold_fall_time, done_time;
+  real  next_level = 0.0;
 
   // CLOCKS
   always begin
@@ -80,6 +76,28 @@ module sequencer_tb;
     return int'(force_hi) + int'(force_lo) - 1;
   endfunction
 
+  // Steps force -1, 0 and +1 in turn
+  function automatic int step_code(input int index);
+    return index - 1;
+  endfunction
+
+  // Every code region, both ends of the range and 5 mV on either side of both thresholds.
+  // Neighbours differ in their decisions, so a capture outside the sequence shows.
+  function automatic real case_input(input int number);
+    case (number)
+      0: return 0.40;
+      1: return -0.40;
+      2: return 0.00;
+      3: return 0.155;
+      4: return 0.145;
+      5: return -0.155;
+      6: return -0.145;
+      7: return 0.55;
+      8: return -0.55;
+      default: return 0.30;
+    endcase
+  endfunction
+
   // STEP MONITOR
   always @(posedge phi2) begin : step_monitor
     integer index;
@@ -92,11 +110,11 @@ module sequencer_tb;
       else begin
         if (!force_en)
           fail($sformatf("force_en low in step %0d", index));
-        if (forced_code() != codes[index])
+        if (forced_code() != step_code(index))
           fail($sformatf("step %0d forces code %0d, expected %0d", index, forced_code(),
-                         codes[index]));
+                         step_code(index)));
         #(READ_DELAY);
-        expected = 2.0 * vin - codes[index] * VREF;
+        expected = 2.0 * vin - step_code(index) * VREF;
         if (vout - expected > RESIDUE_TOLERANCE || expected - vout > RESIDUE_TOLERANCE)
           fail($sformatf("step %0d residue %.7f V, expected %.7f V", index, vout, expected));
       end
@@ -113,46 +131,38 @@ module sequencer_tb;
 
   always @(negedge test_hold) hold_fall_time = $realtime;
 
+  always @(posedge done) done_time = $realtime;
+
+  // The input is switched to the case's level at the edge that starts the sequence
+  always @(posedge test_hold) vin = next_level;
+
   // CASES
   task automatic run_case(input integer number, input real level, input real offset);
-    logic [5:0] expected;
-    logic [5:0] captured;
-    bit finished;
-    realtime done_time;
-
     steps_seen = 0;
     hold_rises = 0;
-    expected = {3{expected_decisions(level)}};
 
-    // Raise test_mode at an arbitrary point of the cycle, then switch the input in at the edge
-    // that starts the sequence.
+    // Request at an arbitrary point of the cycle
+    next_level = level;
     @(posedge phi1);
     #(offset) test_mode = 1'b1;
-    fork
-      begin
-        @(posedge test_hold);
-        vin = level;
-      end
-    join_none
 
-    finished = 1'b0;
-    fork
-      begin
-        @(posedge done);
-        done_time = $realtime;
-        finished = 1'b1;
-      end
-      #(TIMEOUT_CYCLES * PERIOD);
-    join_any
-    disable fork;
-    if (!finished) begin
+    for (int cycle = 0; cycle < TIMEOUT_CYCLES && !done; cycle++)
+      @(posedge phi1) #1.0;
+
+    if (done)
+      check_sequence(number, level);
+    else begin
       fail($sformatf("case %0d never raised done", number));
       test_mode = 1'b0;
       repeat (4) @(posedge phi1);
-      return;
     end
+  endtask
 
-    #1.0;
+  task automatic check_sequence(input integer number, input real level);
+    logic [5:0] expected;
+    logic [5:0] captured;
+
+    expected = {3{expected_decisions(level)}};
 
     // The start edge is the third phi1 edge after the pin rises.
     if (hold_rise_time - mode_rise_time <= 2 * PERIOD || hold_rise_time - mode_rise_time > 3 * PERIOD)
@@ -199,7 +209,7 @@ module sequencer_tb;
       fail("test_hold or done rose before the first request");
 
     for (int number = 0; number < CASES; number++)
-      run_case(number, inputs[number], 11.0 + 19.3 * number);
+      run_case(number, case_input(number), 11.0 + 19.3 * number);
 
     $display("failures = %0d", failures);
     $finish;
