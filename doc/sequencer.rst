@@ -140,8 +140,9 @@ gives 43 cells, 19 of them flops, and the routed block holds 897 um2 of cells wi
 Results
 -------
 
-These figures come from ``signoff sim signoff/nyapipe.toml sequencer --corner tt`` and
-``signoff sim signoff/nyapipe.toml flow --corner tt`` in a clone of commit cb890bd. The bench figures
+The bench figures come from ``signoff sim signoff/nyapipe.toml sequencer --corner tt`` in a clone
+of commit 8b7bc36, and the flow figures from ``signoff sim signoff/nyapipe.toml flow --corner tt``
+in a clone of commit cb890bd, which has the same RTL and flow files. The bench figures
 are RTL simulations around the real-number model. The flow figures are from the routed layout with
 extracted parasitics, timed at the slow and fast corners with the 5% derate.
 
@@ -164,7 +165,7 @@ Planted fault
 
 ``tests/faults/sequencer_capture_edge.patch`` chooses the register slot by the step being entered
 instead of the step that has just ended. Each slot then takes the decisions of the cycle before its
-step, and the decisions of the last step are lost. We applied it to the clone of commit cb890bd and
+step, and the decisions of the last step are lost. We applied it to the clone of commit 8b7bc36 and
 ran ``signoff sim signoff/nyapipe.toml sequencer --corner tt`` there. The bench reported
 ``failures = 10`` (one register mismatch per input), so the sequencer_bench row was missed, and the
 reset test still passed.
