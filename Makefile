@@ -3,7 +3,8 @@ CORNER ?= tt
 PYTHON ?= python3
 PARAMS ?= tests/cases/pipeline_noise.json
 
-.PHONY: sim test unit signoff bench switch logic-check crossed clean layout pipeline pipeline-long
+.PHONY: sim test unit signoff bench switch logic-check crossed clean layout pipeline pipeline-long \
+	sequencer flow
 
 # Stage bench at one corner, printing its figures
 sim:
@@ -15,6 +16,13 @@ bench:
 
 unit:
 	$(PYTHON) -m pytest -q tests
+
+# Sequencer testbenches in Icarus and its OpenROAD flow, in build/tb and build/flow
+sequencer:
+	$(PYTHON) tb/run_sequencer.py
+
+flow:
+	$(PYTHON) flow/run_flow.py
 
 # Layout of the opamp, drawn from the circuit files
 layout:
