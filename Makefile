@@ -28,12 +28,20 @@ flow:
 layout:
 	$${PYTHON_EXE:-$(PYTHON)} layout/prop_amp.py build/layout/prop_amp.gds
 
+# Every configuration at once, each into its own log, printed when all have ended
 signoff: layout
-	@for config in signoff/*.toml; do \
+	@mkdir -p build/signoff; pids=""; \
+	for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue ;; esac; \
-	  echo "== signoff run $$config"; \
-	  signoff run $$config || exit 1; \
-	done
+	  name=$$(basename $$config .toml); \
+	  signoff run $$config > build/signoff/$$name.log 2>&1 & pids="$$pids $$!:$$name"; \
+	done; \
+	status=0; \
+	for entry in $$pids; do \
+	  wait $${entry%%:*} || status=1; \
+	  echo "== signoff run signoff/$${entry#*:}.toml"; cat build/signoff/$${entry#*:}.log; \
+	done; \
+	exit $$status
 
 test: unit signoff
 
