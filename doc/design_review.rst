@@ -51,8 +51,9 @@ that checks it. Figures quoted come from the schematic runs named in ``README.md
    * - R6
      - A model with noise cannot agree with a silent transistor transient within 0.5 mV.
      - high
-     - The model noise must be switchable and off for the agreement row.
-     - Not built yet: the model and pipeline benches are pending.
+     - The model noise is switched by a parameter. It is off in the model bench and on, sized from the
+       noise simulation at the same corner, in the pipeline bench.
+     - ``model`` bench (model_agreement, model_residue_error) and ``pipeline`` bench (pipeline_sndr).
    * - R7
      - With test_hold high the passive CMFB has no reset, so the held-on common mode drifts.
      - medium
@@ -63,7 +64,9 @@ that checks it. Figures quoted come from the schematic runs named in ``README.md
      - Decisions reset at phi1 rising cannot be captured by the test register.
      - medium
      - Each cdcomp holds its decision in a latch until the next evaluation.
-     - ``stage`` bench reads the decisions 2 ns before phi2 falls; the sequencer bench is pending.
+     - ``stage`` bench reads the decisions 2 ns before phi2 falls. The sequencer captures them at phi1
+       rising, and its testbench around the model checks every step's register field
+       (sequencer_bench); the model holds its decisions over the same window.
    * - R9
      - A wake time from supply current alone misses a held line that settles late.
      - medium

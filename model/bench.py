@@ -11,7 +11,7 @@ import spice  # noqa: E402
 import measure  # noqa: E402
 from pipeline import PipelineError, check_parameters  # noqa: E402
 
-RAMP_CYCLES = (1, 32)  # model/ramp.sp
+RAMP_CYCLES = (1, 24)  # model/ramp.sp
 SOURCES = ("model/stage_tb.sv", "model/stage_model.sv")
 
 

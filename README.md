@@ -14,6 +14,13 @@ residue `2*Vin - D*0.6 V`. The whole stage exists as SPICE subcircuits and runs 
 corner. The opamp (prop_amp: prop_fc, its boosters and the replica) is drawn by a klayout.db script,
 is DRC-clean and LVS-matched, and every bench that instantiates it simulates its extracted netlist.
 
+Around the transistors stand a real-number SystemVerilog model of the stage (`model/stage_model.sv`),
+fitted by `model/fit.py` to block simulations at the corner of each run and compared with the
+transistor stage over a slow ramp, a 10-bit pipeline on that model with an ideal 9-bit backend, and a
+production-test sequencer (`rtl/stage_sequencer.sv`) with its Icarus testbenches and its run through
+the kit's stock OpenROAD flow. The datasheet, [doc/datasheet.md](doc/datasheet.md), is generated
+from the sign-off run by `doc/datasheet.py`.
+
 ## Block diagram
 
 ```
