@@ -2,7 +2,7 @@ CONFIG := signoff/nyapipe.toml
 CORNER ?= tt
 PYTHON ?= python3
 
-.PHONY: sim test unit signoff bench switch logic-check crossed clean layout
+.PHONY: sim test unit signoff bench switch logic-check crossed clean layout datasheet
 
 # Stage bench at one corner, printing its figures
 sim:
@@ -27,6 +27,10 @@ signoff: layout
 	done
 
 test: unit signoff
+
+# Datasheet and its plots from the last sign-off run
+datasheet:
+	$(PYTHON) doc/datasheet.py build/signoff/nyapipe
 
 clean:
 	rm -rf build

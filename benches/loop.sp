@@ -39,6 +39,10 @@ let ugf_mhz = ugf / 1e6
 echo "pm_deg = $&pm"
 echo "ugf_mhz = $&ugf_mhz"
 echo "loop_gain_db = $&dc_gain_db"
+set wr_singlescale
+set wr_vecnames
+set numdgt=8
+wrdata loop.dat mag phase
 
 * COMMON MODE
 * Both sides of this break are capacitive (sink gates against the sense capacitors), so a voltage
