@@ -24,10 +24,32 @@ def row_named(config, name):
     return next(row for row in config["rows"] if row["name"] == name)
 
 
+# Netlist headers as signoff writes them into each run's cells.spice
+EXTRACTED = "* prop_amp, extracted by Magic\n.subckt prop_amp vip vin\n.ends prop_amp\n"
+CELLS = {
+    "stage/tt": EXTRACTED + "* cdcomp\n.subckt cdcomp inp inn q\n.ends cdcomp\n",
+    "stage/ss_hot": EXTRACTED + "* cdcomp\n.subckt cdcomp inp inn q\n.ends cdcomp\n",
+    "loop/tt": EXTRACTED + "* mdac_net\n.subckt mdac_net top sample\n.ends mdac_net\n",
+    "noise/tt_temp_105": EXTRACTED,
+    "boost/tt": "* prop_fc\n.subckt prop_fc a b\n.ends prop_fc\n* boost_n\n.subckt boost_n a b\n.ends boost_n\n",
+    "comparator/tt_sample_1": "* cdcomp\n.subckt cdcomp inp inn q\n.ends cdcomp\n",
+}
+
+
 def copy_run(tmp_path):
+    """The run of tests/cases/datasheet with the cells of each bench's runs."""
     folder = tmp_path / "run"
     shutil.copytree(RUN, folder)
+    for place, text in CELLS.items():
+        (folder / "spec" / place).mkdir(parents=True)
+        bench = place.split("/")[0]
+        (folder / "spec" / place / "cells.spice").write_text(f"* The cells of bench {bench}\n" + text)
     return folder
+
+
+@pytest.fixture
+def run(tmp_path):
+    return str(copy_run(tmp_path))
 
 
 # CONFIGURATION
@@ -187,8 +209,8 @@ def test_table_row_of_no_configured_row_fails(tmp_path, config):
         datasheet.read_statuses(str(folder), config["rows"])
 
 
-def test_views_come_from_the_simulated_cells(config):
-    runs = datasheet.run_folders(RUN)
+def test_views_come_from_the_simulated_cells(config, run):
+    runs = datasheet.run_folders(run)
     assert datasheet.view_of("loop", runs["loop"], config) == "extracted prop_amp"
     assert datasheet.view_of("boost", runs["boost"], config) == "schematic, drawn wiring estimated"
     assert datasheet.view_of("comparator", runs["comparator"], config) == "schematic"
@@ -386,19 +408,45 @@ def test_datasheet_from_a_small_run(tmp_path, monkeypatch):
     assert "![Amplify loop](datasheet_loop.png)" in text and (doc / "datasheet_loop.png").exists()
 
 
-def test_datasheet_without_the_loop_data_fails(tmp_path, monkeypatch):
+def test_datasheet_without_the_loop_data_fails(tmp_path, monkeypatch, capsys, run):
     monkeypatch.setattr(datasheet.shutil, "which", lambda name: None)
     (tmp_path / "prop_amp_layout.png").write_bytes(b"")
-    assert datasheet.main(arguments(RUN, tmp_path)) == 1
+    assert datasheet.main(arguments(run, tmp_path)) == 1
+    assert "loop.dat" in capsys.readouterr().err
 
 
 def test_datasheet_of_a_missing_folder_fails(tmp_path):
     assert datasheet.main(arguments(tmp_path / "absent", tmp_path)) == 1
 
 
-def test_datasheet_with_a_missing_table_fails(tmp_path, monkeypatch):
+def test_datasheet_with_a_missing_table_fails(tmp_path, monkeypatch, capsys):
     monkeypatch.setattr(datasheet.shutil, "which", lambda name: None)
     folder = copy_run(tmp_path)
     os.remove(folder / "spec" / "table.md")
     (tmp_path / "prop_amp_layout.png").write_bytes(b"")
     assert datasheet.main(arguments(folder, tmp_path)) == 1
+    assert "table.md" in capsys.readouterr().err
+
+
+def test_datasheet_with_klayout_and_no_layout_fails(tmp_path, monkeypatch, capsys, run):
+    monkeypatch.setattr(datasheet.shutil, "which", lambda name: "/bin/klayout")
+    config = tmp_path / "config.toml"
+    text = open(os.path.join(CASES, "config.toml")).read()
+    config.write_text(text.replace("build/layout/prop_amp.gds", "build/layout/absent.gds"))
+    (tmp_path / "run" / "spec" / "loop" / "tt" / "loop.dat").write_text("frequency mag phase\n1e3 80 -1\n")
+    options = arguments(run, tmp_path / "doc")
+    options[options.index("--config") + 1] = str(config)
+    assert datasheet.main(options) == 1
+    assert "make layout" in capsys.readouterr().err
+
+
+def test_plots_of_benches_not_run_lose_their_old_images(tmp_path, monkeypatch, run):
+    monkeypatch.setattr(datasheet.shutil, "which", lambda name: None)
+    (tmp_path / "run" / "spec" / "loop" / "tt" / "loop.dat").write_text("frequency mag phase\n1e3 80 -1\n")
+    doc = tmp_path / "doc"
+    doc.mkdir()
+    for name in ("prop_amp_layout.png", "datasheet_wake.png"):
+        (doc / name).write_bytes(b"")
+    assert datasheet.main(arguments(run, doc)) == 0
+    assert not (doc / "datasheet_wake.png").exists()
+    assert "![Wake]" not in (doc / "datasheet.md").read_text()

@@ -1,8 +1,0 @@
-* The cells of bench stage
-* prop_amp, extracted by Magic
-.subckt prop_amp vip vin
-.ends prop_amp
-
-* cdcomp
-.subckt cdcomp inp inn q
-.ends cdcomp
