@@ -87,10 +87,23 @@ def load_config(path, root=ROOT):
         if cell.get("layout"):
             parts = cell.get("schematic", [])
             parts = [parts] if isinstance(parts, str) else parts
-            children = [os.path.splitext(os.path.basename(part))[0] for part in parts]
-            drawn[cell["name"]] = {"layout": cell["layout"],
-                                   "children": [child for child in children if child != cell["name"]]}
+            names = [os.path.splitext(os.path.basename(part))[0] for part in parts]
+            children = [name for name in names if name != cell["name"]]
+            subcircuits = set()
+            for part, name in zip(parts, names):
+                if name != cell["name"]:
+                    subcircuits |= subcircuits_of(os.path.join(root, part))
+            drawn[cell["name"]] = {"layout": cell["layout"], "children": children, "parts": subcircuits}
     return {"corners": corners, "rows": rows, "drawn": drawn}
+
+
+def subcircuits_of(path):
+    try:
+        with open(path) as handle:
+            text = handle.read()
+    except OSError as error:
+        raise DatasheetError(f"cannot read {path}: {error.strerror}") from None
+    return set(name.lower() for name in SUBCKT.findall(text))
 
 
 def read_pending(path):
@@ -358,6 +371,7 @@ def limit_text(row):
 
 # VIEWS
 
+SUBCKT = re.compile(r"^\s*\.subckt\s+(\S+)", re.IGNORECASE | re.MULTILINE)
 CELL_LINE = re.compile(r"^\* ([A-Za-z0-9_]+)(, extracted by \w+)?\s*$")
 
 
@@ -379,7 +393,10 @@ def cells_of_run(path):
 
 
 def circuit_of(runs, config):
-    """Schematic or extracted, from the netlists that a bench's runs simulated; None without any."""
+    """Schematic or extracted, from the netlists that a bench's runs simulated; None without any.
+
+    A deck that includes a circuit file itself gets its subcircuits inlined in run.sp, so those
+    count with the listed cells."""
     for path in runs.values():
         if os.path.exists(os.path.join(path, "cells.spice")):
             extracted, schematic = cells_of_run(path)
@@ -388,8 +405,11 @@ def circuit_of(runs, config):
         return None
     if extracted:
         return "extracted " + ", ".join(extracted)
-    if any(child in schematic for drawn in config["drawn"].values() for child in drawn["children"]):
-        return "schematic, drawn wiring estimated"
+    deck = os.path.join(path, "run.sp")
+    inlined = subcircuits_of(deck) if os.path.exists(deck) else set()
+    for drawn in config["drawn"].values():
+        if set(schematic) & set(drawn["children"]) or inlined & drawn["parts"]:
+            return "schematic, drawn wiring estimated"
     return "schematic"
 
 

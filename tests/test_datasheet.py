@@ -217,6 +217,16 @@ def test_views_come_from_the_simulated_cells(config, run):
     assert datasheet.view_of("pipeline", {}, config) == "model"
 
 
+def test_parts_inlined_in_the_deck_count_as_drawn_parts(tmp_path, config):
+    folder = tmp_path / "replica" / "tt"
+    folder.mkdir(parents=True)
+    (folder / "cells.spice").write_text("* The cells of bench replica\n* bias_gen\n.subckt bias_gen a\n.ends\n")
+    (folder / "run.sp").write_text("replica loops\n.subckt boost_n a b\n.ends boost_n\n")
+    assert datasheet.view_of("replica", {"tt": str(folder)}, config) == "schematic, drawn wiring estimated"
+    (folder / "run.sp").write_text("replica loops\n.subckt helper a b\n.ends helper\n")
+    assert datasheet.view_of("replica", {"tt": str(folder)}, config) == "schematic"
+
+
 def test_run_without_cells_fails(tmp_path, config):
     folder = tmp_path / "loop" / "tt"
     folder.mkdir(parents=True)
