@@ -696,12 +696,17 @@ def png_note():
 
 # DOCUMENT
 
+# files that this script writes, which do not count against a clean tree
+OUTPUTS = ("doc/datasheet.md", "doc/datasheet_*.png", "doc/prop_amp_layout.png")
+
+
 def git_state(root=ROOT):
+    excluded = [f":(exclude){pattern}" for pattern in OUTPUTS]
     try:
         commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=root, capture_output=True,
                                 text=True, check=True).stdout.strip()
-        changes = subprocess.run(["git", "status", "--porcelain"], cwd=root, capture_output=True,
-                                 text=True, check=True).stdout.strip()
+        changes = subprocess.run(["git", "status", "--porcelain", "--", ".", *excluded], cwd=root,
+                                 capture_output=True, text=True, check=True).stdout.strip()
     except (OSError, subprocess.CalledProcessError) as error:
         raise DatasheetError(f"cannot read the commit: {error}") from None
     return commit, not changes

@@ -1,6 +1,7 @@
 import math
 import os
 import shutil
+import subprocess
 import sys
 
 import numpy as np
@@ -460,3 +461,25 @@ def test_plots_of_benches_not_run_lose_their_old_images(tmp_path, monkeypatch, r
     assert datasheet.main(arguments(run, doc)) == 0
     assert not (doc / "datasheet_wake.png").exists()
     assert "![Wake]" not in (doc / "datasheet.md").read_text()
+
+
+def test_tree_state_ignores_the_datasheet_outputs(tmp_path):
+    def git(*words):
+        subprocess.run(["git", "-c", "user.name=test", "-c", "user.email=test@localhost", *words],
+                       cwd=tmp_path, check=True, capture_output=True)
+    git("init", "-q")
+    (tmp_path / "notes.txt").write_text("first\n")
+    git("add", "notes.txt")
+    git("commit", "-q", "-m", "first")
+    assert datasheet.git_state(str(tmp_path))[1]
+    (tmp_path / "doc").mkdir()
+    (tmp_path / "doc" / "datasheet.md").write_text("generated\n")
+    (tmp_path / "doc" / "datasheet_wake.png").write_bytes(b"")
+    assert datasheet.git_state(str(tmp_path))[1]
+    (tmp_path / "notes.txt").write_text("second\n")
+    assert not datasheet.git_state(str(tmp_path))[1]
+
+
+def test_tree_state_outside_a_repository_fails(tmp_path):
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.git_state(str(tmp_path))
