@@ -4,7 +4,7 @@ PYTHON ?= python3
 PARAMS ?= tests/cases/pipeline_noise.json
 
 .PHONY: sim test unit signoff bench switch logic-check crossed clean layout pipeline pipeline-long \
-	sequencer flow
+	sequencer flow datasheet
 
 # Stage bench at one corner, printing its figures
 sim:
@@ -44,6 +44,10 @@ signoff: layout
 	exit $$status
 
 test: unit signoff
+
+# Datasheet and its plots from the last sign-off run
+datasheet:
+	$(PYTHON) doc/datasheet.py build/signoff/nyapipe
 
 clean:
 	rm -rf build
