@@ -1,7 +1,7 @@
 CONFIG := signoff/nyapipe.toml
 CORNER ?= tt
 PYTHON ?= python3
-PARAMS ?= tests/cases/pipeline_noise.json
+PARAMS ?= build/signoff/nyapipe/spec/pipeline/tt/parameters.json
 
 .PHONY: sim test unit signoff bench switch logic-check crossed clean layout pipeline pipeline-long \
 	sequencer flow datasheet

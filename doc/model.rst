@@ -60,7 +60,7 @@ next to a threshold does not count as a disagreement. The bench prints:
    * - ``model.agreement_mv``
      - worst difference of the two residue errors over the ramp (row model_agreement)
    * - ``model.model_error_mv``
-     - worst residue error of the model (own row model_residue_error, held to the stage's 1.2 mV)
+     - worst residue error of the model over the same inputs
    * - ``model.transistor_error_mv``
      - worst residue error of the transistor stage over the ramp
    * - ``model.fit_residual_mv``
@@ -73,5 +73,8 @@ Noise stays off in the comparison. The transistor transient is silent, and 280 u
 noise would exceed 0.5 mV somewhere on the ramp.
 
 The pipeline bench (``model/pipeline_bench.py``) repeats the fit with the noise simulation and runs
-the 10-bit pipeline on the model with an ideal 9-bit backend. It is described in
-``doc/pipeline_model.rst``.
+the 10-bit pipeline on the model with an ideal 9-bit backend (described in
+``doc/pipeline_model.rst``). It also runs the fitted model alone, noise off, over the nominal inputs
+of the ramp and prints its worst residue error as ``pipeline.model_error_mv``. The own row
+model_residue_error holds it to the stage's 1.2 mV. The planted capacitor fault is aimed at this row
+because the pipeline bench takes a few minutes where the model bench takes a quarter of an hour.

@@ -9,6 +9,7 @@ sys.path.insert(0, os.path.join(ROOT, "model"))
 
 import bench  # noqa: E402
 import fit  # noqa: E402
+import pipeline_bench  # noqa: E402
 import spice  # noqa: E402
 
 IDEAL = {"VREF": 0.6, "GAIN": 2.0, "DAC_GAIN": 1.0, "OFFSET": 0.0, "THRESHOLD_HI": 0.15,
@@ -157,6 +158,15 @@ def test_model_follows_gain_and_offset(tmp_path):
     parameters = dict(IDEAL, GAIN=2.01, OFFSET=1e-3)
     (vin, dhi, dlo, residue), = bench.run_model(parameters, [0.5], str(tmp_path))
     assert residue == pytest.approx(2.01 * 0.5 - 0.6 + 1e-3, abs=1e-6)
+
+
+def test_model_ramp_error_of_a_known_gain_error(tmp_path):
+    # 0.1 % too much gain gives 0.59 mV at the end of the ramp, and an offset shows as itself
+    assert pipeline_bench.model_ramp_error_v(dict(IDEAL, GAIN=2.001), str(tmp_path)) == pytest.approx(
+        0.59e-3, abs=1e-6)
+    assert pipeline_bench.model_ramp_error_v(dict(IDEAL, OFFSET=-0.4e-3), str(tmp_path)) == pytest.approx(
+        0.4e-3, abs=1e-6)
+    assert pipeline_bench.model_ramp_error_v(dict(IDEAL), str(tmp_path)) < 1e-6
 
 
 # DECKS
