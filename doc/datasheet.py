@@ -24,7 +24,8 @@ IMAGE_LIMIT_BYTES = 60_000
 LAYOUT_COLOURS = 64  # the snapshot keeps its layer colours and drops to about 40 kB
 
 # Command benches whose figures come from the real-number model, and the digital flow
-MODEL_BENCHES = ("model", "pipeline", "sequencer")
+MODEL_BENCHES = ("model", "pipeline")
+RTL_BENCHES = ("sequencer",)
 FLOW_BENCHES = ("flow",)
 
 # PINS
@@ -293,7 +294,8 @@ def worst_record(records, row):
 
 def row_corners(row, corners):
     names = [corner["name"] for corner in corners]
-    chosen = row.get("corners", names)
+    # a mismatch row runs at the typical corner unless it names its corners
+    chosen = row.get("corners", [TYPICAL] if row.get("samples") else names)
     unknown = [name for name in chosen if name not in names]
     if unknown:
         raise DatasheetError(f"row {row['name']}: unknown corners {unknown}")
@@ -416,6 +418,8 @@ def circuit_of(runs, config):
 def view_of(bench, runs, config):
     if bench in FLOW_BENCHES:
         return "routed layout"
+    if bench in RTL_BENCHES:
+        return "RTL, with the model"
     circuit = circuit_of(runs, config)
     if bench in MODEL_BENCHES:
         return "model, against " + circuit if circuit else "model"

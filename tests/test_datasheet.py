@@ -228,6 +228,13 @@ def test_parts_inlined_in_the_deck_count_as_drawn_parts(tmp_path, config):
     assert datasheet.view_of("replica", {"tt": str(folder)}, config) == "schematic"
 
 
+def test_rtl_bench_needs_no_cells(tmp_path, config):
+    folder = tmp_path / "sequencer" / "tt"
+    folder.mkdir(parents=True)
+    (folder / "cells.spice").write_text("* The cells of bench sequencer")
+    assert datasheet.view_of("sequencer", {"tt": str(folder)}, config) == "RTL, with the model"
+
+
 def test_run_without_cells_fails(tmp_path, config):
     folder = tmp_path / "loop" / "tt"
     folder.mkdir(parents=True)
@@ -483,3 +490,10 @@ def test_tree_state_ignores_the_datasheet_outputs(tmp_path):
 def test_tree_state_outside_a_repository_fails(tmp_path):
     with pytest.raises(datasheet.DatasheetError):
         datasheet.git_state(str(tmp_path))
+
+
+def test_mismatch_row_covers_the_typical_corner_alone(config):
+    corners = config["corners"]
+    assert datasheet.row_corners({"name": "spread", "samples": 30}, corners) == ["tt"]
+    assert datasheet.row_corners({"name": "spread", "samples": 30, "corners": ["ss_hot"]}, corners) == ["ss_hot"]
+    assert datasheet.row_corners({"name": "plain"}, corners) == [corner["name"] for corner in corners]
