@@ -72,6 +72,36 @@ next to a threshold does not count as a disagreement. The bench prints:
 Noise stays off in the comparison. The transistor transient is silent, and 280 uV rms of residue
 noise would exceed 0.5 mV somewhere on the ramp.
 
+Figures
+-------
+
+From the clean-clone CI run on commit 30fadef, at tt, with the extracted opamp in every block
+simulation:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - GAIN, DAC_GAIN
+     - 1.9998, 0.99989
+   * - OFFSET
+     - 0.517 mV
+   * - THRESHOLD_HI, THRESHOLD_LO
+     - +150.5 mV, -150.5 mV
+   * - DELAY_NS, TAU_NS
+     - 3.84 ns, 5.13 ns
+   * - worst misfit of the seven transfer points
+     - 0.012 mV
+   * - worst residue error over the ramp, transistor stage and model
+     - 0.50 mV and 0.55 mV
+   * - model_agreement
+     - 0.106 mV (at most 0.5 mV)
+
+The model's error is 0.05 to 0.11 mV larger than the transistors' at every input of the ramp (see the
+residue plot of the datasheet). The transfer points hold each input for a whole cycle while the ramp
+moves by 51 mV a cycle, but no run has been made to show whether that is the cause.
+
 The pipeline bench (``model/pipeline_bench.py``) repeats the fit with the noise simulation and runs
 the 10-bit pipeline on the model with an ideal 9-bit backend (described in
 ``doc/pipeline_model.rst``). It also runs the fitted model alone, noise off, over the nominal inputs

@@ -140,10 +140,9 @@ gives 43 cells, 19 of them flops, and the routed block holds 897 um2 of cells wi
 Results
 -------
 
-The bench figures come from ``signoff sim signoff/nyapipe.toml sequencer --corner tt`` in a clone
-of commit 8b7bc36, and the flow figures from ``signoff sim signoff/nyapipe.toml flow --corner tt``
-in a clone of commit cb890bd, which has the same RTL and flow files. The bench figures
-are RTL simulations around the real-number model. The flow figures are from the routed layout with
+The figures come from the clean-clone CI run on commit 30fadef (``signoff run``), and the same
+figures came from ``signoff sim`` of each bench on the commits that added them. The bench figures are
+RTL simulations around the real-number model. The flow figures are from the routed layout with
 extracted parasitics, timed at the slow and fast corners with the 5% derate.
 
 ===========================  =======  ===========  ============  ==========
@@ -168,4 +167,5 @@ instead of the step that has just ended. Each slot then takes the decisions of t
 step, and the decisions of the last step are lost. We applied it to the clone of commit 8b7bc36 and
 ran ``signoff sim signoff/nyapipe.toml sequencer --corner tt`` there. The bench reported
 ``failures = 10`` (one register mismatch per input), so the sequencer_bench row was missed, and the
-reset test still passed.
+reset test still passed. In the CI run on commit 30fadef, signoff's own fault check applied the patch
+and found sequencer_bench missed.

@@ -58,30 +58,31 @@ def expand(path, provided, depth=0):
     return lines
 
 
-def build(source, workdir, title, extra=()):
+def build(source, workdir, title):
     """Writes a runnable deck for the project deck at source into workdir and returns its path."""
     header, netlist, _ = environment()
     with open(netlist) as handle:
         provided = subckts(handle.read())
     body = expand(source, provided)[1:]
-    deck = [title, f".include {header}", f".include {netlist}", *extra, *body]
+    deck = [title, f".include {header}", f".include {netlist}", *body]
     name = os.path.join(workdir, os.path.basename(source))
     with open(name, "w") as handle:
         handle.write("\n".join(deck) + "\n")
     return name
 
 
-def run(deck, workdir, minutes=30):
-    """Runs ngspice on one thread in workdir; returns its output and fails on any error."""
+def run(deck, workdir):
+    """Runs ngspice on one thread in workdir; returns its output and fails on any error.
+
+    No time limit is set here: signoff bounds the whole command."""
     with open(os.path.join(workdir, ".spiceinit"), "w") as handle:
         handle.write("\n".join(INIT_LINES) + "\n")
     env = dict(os.environ, SPICE_USERINIT_DIR=workdir)
     log = os.path.splitext(deck)[0] + ".log"
     try:
-        result = subprocess.run(["ngspice", "-b", deck], cwd=workdir, env=env, capture_output=True,
-                                text=True, timeout=60 * minutes)
-    except subprocess.TimeoutExpired as error:
-        raise SpiceError(f"{deck}: ngspice ran past {minutes} minutes") from error
+        result = subprocess.run(["ngspice", "-b", deck], cwd=workdir, env=env, capture_output=True, text=True)
+    except OSError as error:
+        raise SpiceError(f"cannot run ngspice: {error.strerror}") from error
     with open(log, "w") as handle:
         handle.write(result.stdout + result.stderr)
     if result.returncode != 0:
