@@ -129,7 +129,8 @@ def run(parameter_file, doc_path, work_dir):
     text.append("These figures come from the model, run by")
     text.append(f"``make pipeline-long PARAMS={parameter_file}`` on {source_state(doc_path)}.")
     if "spec/pipeline/" in str(parameter_file):
-        text.append("The parameters are those that the pipeline bench of a sign-off run fitted at that corner.")
+        corner = Path(parameter_file).parent.name
+        text.append(f"The parameters are those that the pipeline bench of a sign-off run fitted at {corner}.")
     text.append("")
     if values is not None:
         text.append(table(("parameter", "value"), [(name, f"{value:g}") for name, value in values.items()]))
