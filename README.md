@@ -112,7 +112,9 @@ The model is fitted at tt to the extracted stage: gain 1.9998, DAC gain 0.99989,
 thresholds +-150.5 mV, dead time 3.8 ns and time constant 5.1 ns. Over the 24-cycle ramp the
 transistor stage's worst residue error is 0.50 mV and the model's 0.55 mV (`doc/model.rst`). With
 the noise of the noise simulation at tt (59 uV sampled, 186 uV at the output) the pipeline gives
-61.2 dB SNDR near Nyquist. The long model records are in `doc/pipeline_model.rst`. The sequencer
+61.2 dB SNDR near Nyquist. The long model records in `doc/pipeline_model.rst` (65536 points:
+61.2 dB; code density: DNL within +0.10 and -0.09 LSB, no missing code) ran on the parameters that
+the pipeline bench of that CI run fitted at tt. The sequencer
 and its flow are described in `doc/sequencer.rst`.
 
 The drawn opamp alone (`signoff run signoff/prop_amp.toml` in the same CI run) passes DRC in the
