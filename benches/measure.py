@@ -34,8 +34,10 @@ class MeasureError(Exception):
     pass
 
 
-def read_table(path):
-    """Columns of a wrdata file written with wr_singlescale and wr_vecnames."""
+def read_table(path, unmeasured=UNMEASURED):
+    """Columns of a wrdata file written with wr_singlescale and wr_vecnames.
+
+    A value at or beyond unmeasured counts as not measured; None takes every finite value."""
     try:
         with open(path) as handle:
             lines = [line.split() for line in handle if line.strip()]
@@ -55,7 +57,7 @@ def read_table(path):
         except ValueError as error:
             raise MeasureError(f"{path}:{number}: {error}") from error
         for name, value in zip(names, values):
-            if not math.isfinite(value) or abs(value) >= UNMEASURED:
+            if not math.isfinite(value) or (unmeasured is not None and abs(value) >= unmeasured):
                 raise MeasureError(f"{path}:{number}: {name} was not measured")
             columns[name].append(value)
     return columns

@@ -14,7 +14,9 @@ import numpy as np
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "benches"))
+sys.path.insert(0, os.path.join(ROOT, "model"))
 import measure  # noqa: E402
+import spectrum  # noqa: E402
 
 TYPICAL = "tt"
 BITS = 10
@@ -578,31 +580,12 @@ def plot_wake(trace, path):
 
 
 def read_columns(path):
-    """Columns of a wrdata table with a header row. Unlike the transient tables, frequencies run
-    past the bound at which measure.read_table takes a value for unmeasured."""
+    """Columns of a wrdata table with a header row. Frequencies run past the bound at which
+    measure.read_table takes a value of a transient table for unmeasured, so no bound applies."""
     try:
-        with open(path) as handle:
-            lines = [line.split() for line in handle if line.strip()]
-    except OSError as error:
-        raise DatasheetError(f"cannot read {path}: {error.strerror}") from None
-    if len(lines) < 2:
-        raise DatasheetError(f"{path} holds no data")
-    names = lines[0]
-    columns = {name: [] for name in names}
-    if len(columns) != len(names):
-        raise DatasheetError(f"{path}: repeated column names")
-    for number, fields in enumerate(lines[1:], 2):
-        if len(fields) != len(names):
-            raise DatasheetError(f"{path}, line {number}: {len(fields)} fields, expected {len(names)}")
-        try:
-            values = [float(field) for field in fields]
-        except ValueError as error:
-            raise DatasheetError(f"{path}, line {number}: {error}") from None
-        if not all(math.isfinite(value) for value in values):
-            raise DatasheetError(f"{path}, line {number}: a value is not finite")
-        for name, value in zip(names, values):
-            columns[name].append(value)
-    return columns
+        return measure.read_table(path, unmeasured=None)
+    except measure.MeasureError as error:
+        raise DatasheetError(str(error)) from None
 
 
 def loop_trace(run):
@@ -629,18 +612,12 @@ def plot_loop(traces, path):
 
 def read_codes(path):
     try:
-        with open(path) as handle:
-            words = handle.read().split()
-    except OSError as error:
-        raise DatasheetError(f"cannot read {path}: {error.strerror}") from None
-    try:
-        codes = np.array([int(word) for word in words], dtype=np.int64)
-    except ValueError as error:
-        raise DatasheetError(f"{path}: {error}") from None
+        codes = spectrum.read_codes(path)
+        spectrum.check_range(codes, BITS)
+    except spectrum.SpectrumError as error:
+        raise DatasheetError(str(error)) from None
     if codes.size < 16:
         raise DatasheetError(f"{path}: {codes.size} codes, too few for a spectrum")
-    if codes.min() < 0 or codes.max() >= 1 << BITS:
-        raise DatasheetError(f"{path}: codes from {codes.min()} to {codes.max()} do not fit {BITS} bits")
     return codes
 
 
@@ -649,12 +626,8 @@ def spectrum_dbfs(codes, bits=BITS):
 
     Returns the bin frequencies as fractions of the sample rate and the levels; DC is left out."""
     samples = np.asarray(codes, dtype=float)
-    samples = samples - samples.mean()
+    power = spectrum.power_spectrum(samples - samples.mean())
     points = samples.size
-    power = np.abs(np.fft.rfft(samples)) ** 2 / points ** 2
-    power[1:] *= 2
-    if points % 2 == 0:
-        power[-1] /= 2
     full_scale = (2 ** (bits - 1)) ** 2 / 2
     levels = 10 * np.log10(np.maximum(power[1:], 1e-30) / full_scale)
     return np.arange(1, power.size) / points, levels

@@ -88,6 +88,13 @@ def test_missing_file_fails(tmp_path):
         measure.read_table(str(tmp_path / "absent.dat"))
 
 
+def test_table_without_bound_takes_large_values_but_not_nan(tmp_path):
+    table = measure.read_table(write(tmp_path, " frequency mag\n 1e9 0.5\n 1e10 0.1\n"), unmeasured=None)
+    assert table["frequency"] == [1e9, 1e10]
+    with pytest.raises(measure.MeasureError):
+        measure.read_table(write(tmp_path, " frequency mag\n 1e9 nan\n"), unmeasured=None)
+
+
 # SAMPLING
 
 def test_value_at_interpolates_between_points():
