@@ -107,7 +107,7 @@ bench gave 8.7 ns in the first cycle at tt and 6.2 to 6.7 ns in the next two.
 Where it stands
 ---------------
 
-In the clean-clone CI run on commit 30fadef, on the extracted opamp, the figure is 12.4 ns at tt, 11.1 ns
+In the clean-clone CI run on commit cfe65b8, on the extracted opamp, the figure is 12.4 ns at tt, 11.1 ns
 at ss_cold, 30.5 ns at ff_cold and 30.7 ns at ss_hot, and 11.6 to 13.8 ns over ten mismatch samples
 at tt. The schematic gave 8.7, 8.9, 38.4 and 30.4 ns. The wake deck now limits its step to 0.1 ns
 in place of 0.05 ns, which moved the tt figure from 12.52 to 12.42 ns and halved its run time. The supply

@@ -75,7 +75,7 @@ noise would exceed 0.5 mV somewhere on the ramp.
 Figures
 -------
 
-From the clean-clone CI run on commit 30fadef, at tt, with the extracted opamp in every block
+From the clean-clone CI run on commit cfe65b8, at tt, with the extracted opamp in every block
 simulation:
 
 .. list-table::

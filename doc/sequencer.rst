@@ -140,7 +140,7 @@ gives 43 cells, 19 of them flops, and the routed block holds 897 um2 of cells wi
 Results
 -------
 
-The figures come from the clean-clone CI run on commit 30fadef (``signoff run``), and the same
+The figures come from the clean-clone CI run on commit cfe65b8 (``signoff run``), and the same
 figures came from ``signoff sim`` of each bench on the commits that added them. The bench figures are
 RTL simulations around the real-number model. The flow figures are from the routed layout with
 extracted parasitics, timed at the slow and fast corners with the 5% derate.
@@ -167,5 +167,5 @@ instead of the step that has just ended. Each slot then takes the decisions of t
 step, and the decisions of the last step are lost. We applied it to the clone of commit 8b7bc36 and
 ran ``signoff sim signoff/nyapipe.toml sequencer --corner tt`` there. The bench reported
 ``failures = 10`` (one register mismatch per input), so the sequencer_bench row was missed, and the
-reset test still passed. In the CI run on commit 30fadef, signoff's own fault check applied the patch
+reset test still passed. In the CI run on commit cfe65b8, signoff's own fault check applied the patch
 and found sequencer_bench missed.
