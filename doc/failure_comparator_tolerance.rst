@@ -19,9 +19,10 @@ What the runs showed
 - The same 32-cycle ramp with ``.option reltol=1e-4`` decided -0.1332 V as code 0, as it should.
   The agreement became 0.086 mV.
 
-The top plates float from their reset to the decision. At the default tolerance and steps of up to
-1 ns their charge drifts by several mV, which the comparator bench already avoids by tightening the
-tolerance.
+So the error comes from the simulation, not the circuit: the same comparator decides right with a
+tighter tolerance or shorter steps. The top plates float from their reset to the decision, and the
+comparator bench already tightens the tolerance because their charge drifts at the default one. The
+ramp run did not save the top plates, so the drift on this ramp has not been seen directly.
 
 Fix
 ---
