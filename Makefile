@@ -7,11 +7,11 @@ PARAMS ?= build/signoff/nyapipe/spec/pipeline/tt/parameters.json
 	sequencer flow datasheet
 
 # Stage bench at one corner, printing its figures
-sim:
+sim: layout
 	signoff sim $(CONFIG) stage --corner $(CORNER)
 
 # One bench at one corner: make bench BENCH=loop CORNER=ss_cold
-bench:
+bench: layout
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 unit:
@@ -53,10 +53,10 @@ clean:
 	rm -rf build
 
 # Benches that no row uses, at every corner
-switch:
+switch: layout
 	signoff sim $(CONFIG) switch --corner tt,ss_hot,ss_cold,ff_cold
 
-logic-check:
+logic-check: layout
 	signoff sim $(CONFIG) logic_check --corner tt,ss_hot,ss_cold,ff_cold
 
 # Each block's shortest bench at the crossings beyond the locked corners

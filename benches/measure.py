@@ -14,10 +14,9 @@ UNMEASURED = 1e8  # no waveform of these benches comes near it
 PERIOD_S = 200e-9
 SAMPLE_S = 97e-9  # phi1e falls
 DECIDE_S = 197e-9
-# The residue is read 0.1 ns before phi2e starts to fall. At the 50 % point of that edge the next
-# stage's top-plate switch is half open, and its charge puts a glitch of up to 0.9 mV on the outputs
-# for about 0.3 ns.
-READ_S = 197.8e-9
+# The residue is read across the next stage's capacitors, after their top plates opened at 198.0 ns
+# and before their bottom plates open at 198.5 ns. That is the charge the next stage converts.
+RESIDUE_S = 198.35e-9
 
 # First converted cycle and number of cycles, as each deck lays out its input
 WINDOWS = {
@@ -28,6 +27,10 @@ WINDOWS = {
 }
 
 STAGE_COLUMNS = ("time", "v(vinp)", "v(vinn)", "v(voutp)", "v(voutn)", "v(dhi)", "v(dlo)")
+
+# Top plates of the next stage, then the bottom plates of its Cs and Cf on each side
+NEXT_STAGE_COLUMNS = ("v(nsump)", "v(nsumn)", "v(xnnet.samplep)", "v(xnnet.samplen)",
+                      "v(xnnet.feedbackp)", "v(xnnet.feedbackn)")
 
 
 class MeasureError(Exception):
@@ -115,8 +118,10 @@ def check_time(time):
 def sample_cycles(table, vdd, first, count):
     """Per converted cycle: (vin, dhi, dlo, residue, output common mode) from the stage waveforms.
 
-    vin is taken as phi1e falls, the decisions 1 ns before and the residue as phi2e falls."""
-    for name in STAGE_COLUMNS:
+    vin is taken as phi1e falls and the decisions 1 ns before phi2e falls. The residue is the
+    differential voltage held across the next stage's capacitors, and the output common mode is
+    read at the same moment."""
+    for name in STAGE_COLUMNS + NEXT_STAGE_COLUMNS:
         if name not in table:
             raise MeasureError(f"column {name} missing")
     if count < 1:
@@ -130,12 +135,16 @@ def sample_cycles(table, vdd, first, count):
     cycles = []
     for cycle in range(first, first + count):
         start = cycle * PERIOD_S
-        sample, decide, read = start + SAMPLE_S, start + DECIDE_S, start + READ_S
+        sample, decide, read = start + SAMPLE_S, start + DECIDE_S, start + RESIDUE_S
         vin = at("v(vinp)", sample) - at("v(vinn)", sample)
         dhi = logic_level(at("v(dhi)", decide), vdd)
         dlo = logic_level(at("v(dlo)", decide), vdd)
-        outp, outn = at("v(voutp)", read), at("v(voutn)", read)
-        cycles.append((vin, dhi, dlo, outp - outn, (outp + outn) / 2))
+
+        # Cs equals Cf, so the mean of their bottom plates stands for both
+        positive = (at("v(xnnet.samplep)", read) + at("v(xnnet.feedbackp)", read)) / 2 - at("v(nsump)", read)
+        negative = (at("v(xnnet.samplen)", read) + at("v(xnnet.feedbackn)", read)) / 2 - at("v(nsumn)", read)
+        common = (at("v(voutp)", read) + at("v(voutn)", read)) / 2
+        cycles.append((vin, dhi, dlo, positive - negative, common))
     return cycles
 
 
@@ -148,15 +157,29 @@ def common_mode_error_mv(cycles):
 
 # HELD LINES
 
-def line_name(column):
-    """Figure name of a saved node: v(xdut.xamp.hgn) gives hgn_v."""
+def line_label(column):
+    """Label of a saved node: v(xdut.xamp.hgn) gives hgn."""
     if not (column.startswith("v(") and column.endswith(")")) or len(column) < 4:
         raise MeasureError(f"column {column} is no node voltage")
-    return column[2:-1].split(".")[-1] + "_v"
+    return column[2:-1].split(".")[-1]
+
+
+def line_labels(columns):
+    """Label of each column, which no two columns may share."""
+    labels = {column: line_label(column) for column in columns}
+    if len(set(labels.values())) != len(labels):
+        raise MeasureError("two saved lines give the same label")
+    return labels
+
+
+def line_name(column):
+    """Figure name of a saved node: v(xdut.xamp.hgn) gives hgn_v."""
+    return line_label(column) + "_v"
 
 
 def line_levels(table, first, count):
-    """Every column beyond the stage waveforms, as (figure name, value at each sampling moment)."""
+    """Every column beyond the stage and next-stage waveforms, as (figure name, value at each
+    sampling moment)."""
     time = table.get("time")
     if time is None:
         raise MeasureError("time column missing")
@@ -164,7 +187,7 @@ def line_levels(table, first, count):
     moments = [cycle * PERIOD_S + SAMPLE_S for cycle in range(first, first + count)]
     levels = []
     for column in table:
-        if column in STAGE_COLUMNS:
+        if column in STAGE_COLUMNS or column in NEXT_STAGE_COLUMNS:
             continue
         levels.append((line_name(column), [value_at(time, table[column], moment) for moment in moments]))
     names = [name for name, _ in levels]
@@ -186,12 +209,23 @@ def crossings(time, values, level, rising=True):
 
 
 def settle_time(time, values, start, stop, level, band):
-    """Time from start until values stay within level +- band up to stop."""
-    last = start
-    for t, v in zip(time, values):
+    """Time from start until values stay within level +- band up to stop.
+
+    The entry into the band is interpolated between the last point outside it and the next one, so
+    the figure does not move with the simulator's step."""
+    last = None
+    for index, (t, v) in enumerate(zip(time, values)):
         if start <= t <= stop and abs(v - level) > band:
-            last = t
-    return last - start
+            last = index
+    if last is None:
+        return 0.0
+    following = last + 1
+    if following >= len(time) or time[following] > stop:
+        return time[last] - start
+    outside = abs(values[last] - level) - band
+    inside = abs(values[following] - level) - band
+    share = outside / (outside - inside)
+    return time[last] + (time[following] - time[last]) * share - start
 
 
 def wake_times(table, vdd, lines, current="idd", enable="v(en)", settle_window=20e-9,
@@ -254,6 +288,30 @@ def release_errors(table, vdd, lines, enable="v(en)", hold="v(hold)", end_margin
     return worst
 
 
+def edge_drifts(table, vdd, lines, enable="v(en)", before=1e-9):
+    """Worst change of each held line's level at the enable's rising edge between consecutive
+    on-phases.
+
+    Each level is read before the edge, whose own kick would move with the simulator's step. The
+    first on-phase starts from the bench's initial state, so the pairs begin with the second and
+    third."""
+    time = table.get("time")
+    if time is None or enable not in table:
+        raise MeasureError("time or enable column missing")
+    for name in lines:
+        if name not in table:
+            raise MeasureError(f"column {name} missing")
+    check_time(time)
+    rises = [rise for rise, _ in on_phases(time, table[enable], vdd)]
+    if len(rises) < 3:
+        raise MeasureError(f"{len(rises)} on-phases, the drift needs at least 3")
+    worst = {}
+    for name in lines:
+        levels = [value_at(time, table[name], rise - before) for rise in rises[1:]]
+        worst[name] = max(abs(later - earlier) for earlier, later in zip(levels, levels[1:]))
+    return worst
+
+
 def main(argv):
     known = list(WINDOWS) + ["wake"]
     if len(argv) < 2 or argv[1] not in known:
@@ -269,12 +327,14 @@ def main(argv):
     if argv[1] == "wake":
         table = read_table(os.path.join(folder, "wake.dat"))
         lines = [name for name in table if name not in ("time", "idd", "v(en)", "v(hold)")]
+        labels = line_labels(lines)
         times = wake_times(table, vdd, lines)
         print(f"time_ns = {max(times) * 1e9:.3f}")
-        errors = release_errors(table, vdd, lines)
-        for name, error in errors.items():
-            label = name.replace("v(", "").replace(")", "").split(".")[-1]
-            print(f"release_{label}_mv = {error * 1e3:.3f}")
+        print(f"first_time_ns = {times[0] * 1e9:.3f}")
+        for name, error in release_errors(table, vdd, lines).items():
+            print(f"release_{labels[name]}_mv = {error * 1e3:.3f}")
+        for name, drift in edge_drifts(table, vdd, lines).items():
+            print(f"drift_{labels[name]}_mv = {drift * 1e3:.3f}")
         return 0
 
     first, count = WINDOWS[argv[1]]

@@ -14,13 +14,16 @@ vflo flo0 0 pwl(0 0 2049.5n 0 2050.5n {vdd})
 vvinp vinp0 0 pwl(0 1.0 1749.5n 1.0 1750.5n 0.9 2409.5n 0.9 2410.5n 1.0)
 vvinn vinn0 0 pwl(0 0.8 1749.5n 0.8 1750.5n 0.9 2409.5n 0.9 2410.5n 0.8)
 
+.param clock_start=0
 .include benches/stage_fixture.sp
 
 .control
 save i(vdd0) v(vdd) v(voutp) v(voutn)
-tran 1n 3200n
++ v(nsump) v(nsumn) v(xnnet.samplep) v(xnnet.samplen) v(xnnet.feedbackp) v(xnnet.feedbackn)
+tran 1n 3200n 0 2n
 let pdd = -i(vdd0) * v(vdd)
-let resd = v(voutp) - v(voutn)
+* residue held across the next stage's capacitors, between its top-plate and bottom-plate edges
+let resd = (v(xnnet.samplep) + v(xnnet.feedbackp)) / 2 - v(nsump) - (v(xnnet.samplen) + v(xnnet.feedbackn)) / 2 + v(nsumn)
 let outcm = (v(voutp) + v(voutn)) / 2
 
 * POWER
@@ -40,9 +43,9 @@ echo "hold_cm_mv = $&hold_cm_mv"
 
 * FORCED CODES
 * the residue of a zero input must be -D * 0.6 V for D = -1, 0 and +1
-meas tran forced_minus find resd at=1998n
-meas tran forced_zero find resd at=2198n
-meas tran forced_plus find resd at=2398n
+meas tran forced_minus find resd at=1998.35n
+meas tran forced_zero find resd at=2198.35n
+meas tran forced_plus find resd at=2398.35n
 let error_minus = abs(forced_minus - 0.6) * 1000
 let error_zero = abs(forced_zero) * 1000
 let error_plus = abs(forced_plus + 0.6) * 1000

@@ -26,13 +26,15 @@ vvinn vinn0 0 pwl(0n 0.90000 150n 0.90000 151n 1.20000 350n 1.20000 351n 0.60000
 + 0.82400 4350n 0.82400 4351n 0.97400 4550n 0.97400 4551n 0.82600 4750n 0.82600 4751n 0.80000
 + )
 
+.param clock_start=0
 .include benches/stage_fixture.sp
 
 .control
 save v(vinp) v(vinn) v(voutp) v(voutn) v(dhi) v(dlo)
++ v(nsump) v(nsumn) v(xnnet.samplep) v(xnnet.samplen) v(xnnet.feedbackp) v(xnnet.feedbackn)
 + v(xdut.nbias) v(xdut.ncas) v(xdut.pbias) v(xdut.pcas) v(xdut.hcm)
 + v(xdut.xamp.hgn) v(xdut.xamp.hgp) v(xdut.xamp.vbn) v(xdut.xamp.vbp)
-tran 1n 5000n
+tran 1n 5000n 0 2n
 
 * WAVEFORMS
 * measure.py samples each cycle from these, and prints the bias and held lines at every sampling moment
@@ -40,6 +42,7 @@ set wr_singlescale
 set wr_vecnames
 set numdgt=12
 wrdata stage.dat v(vinp) v(vinn) v(voutp) v(voutn) v(dhi) v(dlo)
++ v(nsump) v(nsumn) v(xnnet.samplep) v(xnnet.samplen) v(xnnet.feedbackp) v(xnnet.feedbackn)
 + v(xdut.nbias) v(xdut.ncas) v(xdut.pbias) v(xdut.pcas) v(xdut.hcm)
 + v(xdut.xamp.hgn) v(xdut.xamp.hgp) v(xdut.xamp.vbn) v(xdut.xamp.vbp)
 .endc

@@ -1,6 +1,6 @@
 mdac_stage conversion after the supply ramps from zero in 10 us
-* the clocks run from the start; cycles 55 to 57 are converted 1 us after the ramp ends, once bias,
-* replica and held lines have settled
+* the clocks stand still during the ramp and start with cycle 50 as it ends; cycles 55 to 57 are converted
+* 1 us after the ramp ends, once bias, replica and held lines have settled
 
 vdd0 vdd 0 pwl(0 0 10u {vdd})
 vthold thold0 0 0
@@ -13,16 +13,17 @@ vflo flo0 0 0
 vvinp vinp0 0 pwl(0 0.9 10950n 0.9 10951n 1.125 11150n 1.125 11151n 0.775 11350n 0.775 11351n 0.925)
 vvinn vinn0 0 pwl(0 0.9 10950n 0.9 10951n 0.675 11150n 0.675 11151n 1.025 11350n 1.025 11351n 0.875)
 
+* The fast ramp runs its clocks through the ramp. Here they start only at 10 us, because 50 idle cycles
+* of clock edges cost most of the run and the bias and replica start alike with the switches at rest.
+.param clock_start=10u
 .include benches/stage_fixture.sp
-
-* KLU takes about a quarter off the run time of this long transient
-.options klu
 
 .control
 save v(vinp) v(vinn) v(voutp) v(voutn) v(dhi) v(dlo)
++ v(nsump) v(nsumn) v(xnnet.samplep) v(xnnet.samplen) v(xnnet.feedbackp) v(xnnet.feedbackn)
 + v(xdut.nbias) v(xdut.ncas) v(xdut.pbias) v(xdut.pcas) v(xdut.hcm)
 + v(xdut.xamp.hgn) v(xdut.xamp.hgp) v(xdut.xamp.vbn) v(xdut.xamp.vbp)
-tran 1n 11600n
+tran 1n 11600n 0 2n
 
 * WAVEFORMS
 * measure.py samples each cycle from these, and prints the bias and held lines at every sampling moment
@@ -30,6 +31,7 @@ set wr_singlescale
 set wr_vecnames
 set numdgt=12
 wrdata startup_stage_slow.dat v(vinp) v(vinn) v(voutp) v(voutn) v(dhi) v(dlo)
++ v(nsump) v(nsumn) v(xnnet.samplep) v(xnnet.samplen) v(xnnet.feedbackp) v(xnnet.feedbackn)
 + v(xdut.nbias) v(xdut.ncas) v(xdut.pbias) v(xdut.pcas) v(xdut.hcm)
 + v(xdut.xamp.hgn) v(xdut.xamp.hgp) v(xdut.xamp.vbn) v(xdut.xamp.vbp)
 .endc

@@ -41,11 +41,13 @@ vvinn vinn0 0 pwl(0n 0.9000 150n 0.9000 151n 0.6050 350n 0.6050 351n 1.1950 550n
 + 0.6050 4351n 1.1950 4550n 1.1950 4551n 1.1950 4750n 1.1950 4751n 0.6050
 + )
 
+.param clock_start=0
 .include benches/stage_fixture.sp
 
 .control
 save v(vinp) v(vinn) v(voutp) v(voutn) v(dhi) v(dlo)
-tran 1n 5000n
++ v(nsump) v(nsumn) v(xnnet.samplep) v(xnnet.samplen) v(xnnet.feedbackp) v(xnnet.feedbackn)
+tran 1n 5000n 0 2n
 
 * WAVEFORMS
 * measure.py samples each cycle from these
@@ -53,5 +55,6 @@ set wr_singlescale
 set wr_vecnames
 set numdgt=12
 wrdata supply.dat v(vinp) v(vinn) v(voutp) v(voutn) v(dhi) v(dlo)
++ v(nsump) v(nsumn) v(xnnet.samplep) v(xnnet.samplen) v(xnnet.feedbackp) v(xnnet.feedbackn)
 .endc
 .end

@@ -66,14 +66,28 @@ xamp sumn sump voutp voutn cmc hcm vcm nbias ncas pbias pcas en enb hold holdb r
 xnnet voutp voutn nsump nsumn vcm vcm vrefp vcm vrefn c2 c2b c2 c2b c1 c1b lo hi c1 c1b lo hi vdd 0 mdac_net
 xnchi voutp voutn vrefp vrefn vcm c2 c2b c2 c2b c1 c1b nqhi vdd 0 cdcomp
 xnclo voutp voutn vrefn vrefp vcm c2 c2b c2 c2b c1 c1b nqlo vdd 0 cdcomp
-rnsump nsump vcm 100meg
-rnsumn nsumn vcm 100meg
+
+* INITIAL STATE
+* Both networks and the next stage's comparators start at the levels that a cycle with a zero residue
+* leaves at the cycle boundary, as in the stage testbenches, so the first wake starts from a real off
+* state and not from the floating plates of the DC solution.
+.ic v(sump)=0.906 v(sumn)=0.906
++ v(xnet.samplep)=0.910 v(xnet.samplen)=0.910 v(xnet.feedbackp)=0.907 v(xnet.feedbackn)=0.907
++ v(nsump)=0.910 v(nsumn)=0.910
++ v(xnnet.samplep)=0.901 v(xnnet.samplen)=0.901 v(xnnet.feedbackp)=0.901 v(xnnet.feedbackn)=0.901
++ v(xnchi.topp)=0.902 v(xnchi.topn)=0.919 v(xnchi.botinp)=0.896 v(xnchi.botinn)=0.910
++ v(xnchi.botrefp)=0.598 v(xnchi.botrefn)=1.228
++ v(xnclo.topp)=0.919 v(xnclo.topn)=0.902 v(xnclo.botinp)=0.910 v(xnclo.botinn)=0.896
++ v(xnclo.botrefp)=1.228 v(xnclo.botrefn)=0.598
+
+* SOLVER
+.options klu
 
 .control
 save i(vddfc0) v(en) v(hold) v(cmc) v(xamp.ngp) v(xamp.ngn) v(xamp.pgp) v(xamp.pgn) v(xamp.vbn) v(xamp.vbp) v(hcm)
-* A step of at most 0.1 ns places the wake time within 0.1 ns of a 0.05 ns run (12.42 against
-* 12.52 ns at tt) at half its CPU time.
-tran 0.05n 1000n 0 0.1n
+* measure.py interpolates each line's entry into its band, so steps of up to 0.5 ns keep every wake
+* within 0.04 ns of 0.1 ns steps (12.45 against 12.48 ns at tt) at a third of the run time.
+tran 0.05n 1000n 0 0.5n
 let idd = -i(vddfc0)
 meas tran off_a avg idd from=230n to=290n
 meas tran on_a avg idd from=300n to=390n
@@ -84,6 +98,7 @@ echo "fc_on_ua = $&fc_on_ua"
 set wr_singlescale
 set wr_vecnames
 option numdgt=8
-wrdata wake.dat v(en) v(hold) idd v(cmc) v(xamp.ngp) v(xamp.ngn) v(xamp.pgp) v(xamp.pgn)
+wrdata wake.dat v(en) v(hold) idd v(cmc) v(hcm) v(xamp.ngp) v(xamp.ngn) v(xamp.pgp) v(xamp.pgn)
++ v(xamp.vbn) v(xamp.vbp)
 .endc
 .end

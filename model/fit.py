@@ -17,6 +17,7 @@ VREF_V = measure.VREF_V
 # Inputs of model/transfer.sp, cycles 1 to 7
 TRANSFER_CYCLES = (1, 7)
 AMPLIFY_S = 99e-9  # phi2 rises
+SETTLE_END_S = 197.8e-9  # before the next stage samples, whose switch glitch is no part of settling
 
 # Settling is fitted where the distance to the final value lies between these shares of the step:
 # below the upper one the slewing is over, above the lower one the simulator's tolerance is far away.
@@ -99,7 +100,7 @@ def settling_of(table, first, count):
     time = table["time"]
     output = [p - n for p, n in zip(table["v(voutp)"], table["v(voutn)"])]
     starts = [(cycle * measure.PERIOD_S) + AMPLIFY_S for cycle in range(first, first + count)]
-    reads = [(cycle * measure.PERIOD_S) + measure.READ_S for cycle in range(first, first + count)]
+    reads = [(cycle * measure.PERIOD_S) + SETTLE_END_S for cycle in range(first, first + count)]
     return fit_settling(time, output, starts, reads)
 
 

@@ -11,6 +11,7 @@ vflo flo0 0 0
 vvinp vinp0 0 pwl(0n 0.56691 5000n 1.20821)
 vvinn vinn0 0 pwl(0n 1.23309 5000n 0.59179)
 
+.param clock_start=0
 .include benches/stage_fixture.sp
 
 * The comparators' top plates float from their reset to the decision. At the default tolerance their
@@ -19,10 +20,12 @@ vvinn vinn0 0 pwl(0n 1.23309 5000n 0.59179)
 
 .control
 save v(vinp) v(vinn) v(voutp) v(voutn) v(dhi) v(dlo)
-tran 1n 5000n
++ v(nsump) v(nsumn) v(xnnet.samplep) v(xnnet.samplen) v(xnnet.feedbackp) v(xnnet.feedbackn)
+tran 1n 5000n 0 2n
 set wr_singlescale
 set wr_vecnames
 set numdgt=12
 wrdata ramp.dat v(vinp) v(vinn) v(voutp) v(voutn) v(dhi) v(dlo)
++ v(nsump) v(nsumn) v(xnnet.samplep) v(xnnet.samplen) v(xnnet.feedbackp) v(xnnet.feedbackn)
 .endc
 .end

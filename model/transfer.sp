@@ -14,14 +14,17 @@ vvinp vinp0 0 pwl(0n 0.900 150n 0.900 151n 0.625 350n 0.625 351n 0.800 550n 0.80
 vvinn vinn0 0 pwl(0n 0.900 150n 0.900 151n 1.175 350n 1.175 351n 1.000 550n 1.000 551n 0.960
 + 750n 0.960 751n 0.900 950n 0.900 951n 0.840 1150n 0.840 1151n 0.800 1350n 0.800 1351n 0.625)
 
+.param clock_start=0
 .include benches/stage_fixture.sp
 
 .control
 save v(vinp) v(vinn) v(voutp) v(voutn) v(dhi) v(dlo)
-tran 1n 1600n
++ v(nsump) v(nsumn) v(xnnet.samplep) v(xnnet.samplen) v(xnnet.feedbackp) v(xnnet.feedbackn)
+tran 1n 1600n 0 2n
 set wr_singlescale
 set wr_vecnames
 set numdgt=12
 wrdata transfer.dat v(vinp) v(vinn) v(voutp) v(voutn) v(dhi) v(dlo)
++ v(nsump) v(nsumn) v(xnnet.samplep) v(xnnet.samplen) v(xnnet.feedbackp) v(xnnet.feedbackn)
 .endc
 .end

@@ -245,12 +245,18 @@ def test_run_without_cells_fails(tmp_path, config):
 # RESIDUE RAMP
 
 def write_ramp(folder, cycles):
-    """A ramp table that holds each cycle's levels flat over the whole period."""
-    lines = ["time v(vinp) v(vinn) v(voutp) v(voutn) v(dhi) v(dlo)"]
+    """A ramp table that holds each cycle's input, decisions and outputs flat over the whole period.
+
+    The outputs carry a residue 0.1 V off. The next stage's capacitors hold the residue only at
+    198.2 and 198.5 ns of the cycle and 1 V elsewhere."""
+    lines = ["time v(vinp) v(vinn) v(voutp) v(voutn) v(dhi) v(dlo) v(nsump) v(nsumn) v(xnnet.samplep) "
+             "v(xnnet.samplen) v(xnnet.feedbackp) v(xnnet.feedbackn)"]
     for index, (vin, dhi, dlo, residue) in enumerate(cycles, 1):
-        for moment in (index * 200e-9, index * 200e-9 + 199.9e-9):
-            lines.append(f"{moment:.6e} {0.9 + vin / 2} {0.9 - vin / 2} {0.9 + residue / 2} "
-                         f"{0.9 - residue / 2} {1.8 * dhi} {1.8 * dlo}")
+        for offset in (0.0, 198.2e-9, 198.5e-9, 199.9e-9):
+            held = residue if 198e-9 < offset < 199e-9 else 1.0
+            lines.append(f"{index * 200e-9 + offset:.6e} {0.9 + vin / 2} {0.9 - vin / 2} "
+                         f"{0.9 + (residue + 0.1) / 2} {0.9 - (residue + 0.1) / 2} {1.8 * dhi} {1.8 * dlo} "
+                         f"0.62 0.58 {0.92 + held / 2} {0.88 - held / 2} {0.92 + held / 2} {0.88 - held / 2}")
     (folder / "ramp.dat").write_text("\n".join(lines) + "\n")
 
 

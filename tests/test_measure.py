@@ -112,19 +112,27 @@ def test_value_outside_the_run_fails(moment):
         measure.value_at([0.0, 1.0, 3.0], [1.0, 3.0, -1.0], moment)
 
 
+def holding(phase):
+    """Whether the next stage holds the residue at this time into the cycle."""
+    return 198.15e-9 <= phase <= 198.55e-9
+
+
 def stage_waveforms(cycles, first=1, lines=None):
     """Waveforms of a stage run, each cycle given as (vin, dhi, dlo, residue, common mode).
 
-    Each quantity holds its value only in a window of 1 ns around the moment at which it must be
-    read, and something else outside it: the decisions sit at mid rail, which no sample accepts."""
+    Each quantity holds its value only in a window around the moment at which it must be read, and
+    something else outside it: the decisions sit at mid rail, which no sample accepts. The next
+    stage's capacitors hold the residue only around 198.35 ns, and the outputs carry one that is
+    100 mV off."""
     period = measure.PERIOD_S
     time = [0.0]
     for cycle in range(first, first + len(cycles)):
         start = cycle * period
-        for offset in (90e-9, 96.6e-9, 97.4e-9, 196.6e-9, 197.4e-9, 197.6e-9, 198.4e-9, 199e-9):
+        for offset in (90e-9, 96.6e-9, 97.4e-9, 196.6e-9, 197.4e-9, 197.6e-9, 198.2e-9, 198.5e-9, 198.7e-9,
+                       199e-9):
             time.append(start + offset)
     time.append((first + len(cycles)) * period + 50e-9)
-    table = {name: [] for name in measure.STAGE_COLUMNS}
+    table = {name: [] for name in measure.STAGE_COLUMNS + measure.NEXT_STAGE_COLUMNS}
     for name in lines or {}:
         table[name] = []
     for t in time:
@@ -133,14 +141,24 @@ def stage_waveforms(cycles, first=1, lines=None):
         phase = t - cycle * period
         sampling = 96e-9 <= phase <= 98e-9
         deciding = 196e-9 <= phase <= 197.5e-9
-        reading = 197.5e-9 <= phase <= 198.5e-9
+        held = holding(phase)
         table["time"].append(t)
         table["v(vinp)"].append(0.9 + (vin / 2 if sampling else 0.3))
         table["v(vinn)"].append(0.9 - (vin / 2 if sampling else 0.3))
         table["v(dhi)"].append(1.8 * dhi if deciding else 0.9)
         table["v(dlo)"].append(1.8 * dlo if deciding else 0.9)
-        table["v(voutp)"].append((common + residue / 2) if reading else 1.5)
-        table["v(voutn)"].append((common - residue / 2) if reading else 0.2)
+        table["v(voutp)"].append((common + (residue + 0.1) / 2) if held else 1.5)
+        table["v(voutn)"].append((common - (residue + 0.1) / 2) if held else 0.2)
+
+        # top plates apart by 30 mV, and each side's Cs and Cf apart by 40 or 20 mV
+        top_p, top_n = (0.61, 0.58) if held else (0.9, 0.9)
+        bottom_p, bottom_n = (top_p + residue / 2 + 0.3, top_n - residue / 2 + 0.3) if held else (1.7, 0.1)
+        table["v(nsump)"].append(top_p)
+        table["v(nsumn)"].append(top_n)
+        table["v(xnnet.samplep)"].append(bottom_p + 0.02)
+        table["v(xnnet.feedbackp)"].append(bottom_p - 0.02)
+        table["v(xnnet.samplen)"].append(bottom_n + 0.01)
+        table["v(xnnet.feedbackn)"].append(bottom_n - 0.01)
         for name, levels in (lines or {}).items():
             table[name].append(levels[cycle - first] if sampling else 0.0)
     return table
@@ -157,6 +175,20 @@ def test_sampling_reads_each_quantity_at_its_moment():
         assert got[4] == pytest.approx(common, abs=1e-9)
 
 
+def test_residue_is_the_voltage_across_the_next_stage_capacitors():
+    # 0.30 V across the positive side and 0.20 V across the negative side give 0.10 V
+    table = stage_waveforms([(0.1, 0, 1, 0.2, 0.9)])
+    plates = {"v(nsump)": 0.70, "v(xnnet.samplep)": 1.10, "v(xnnet.feedbackp)": 0.90,
+              "v(nsumn)": 0.50, "v(xnnet.samplen)": 0.60, "v(xnnet.feedbackn)": 0.80}
+    for index, t in enumerate(table["time"]):
+        if holding(t - measure.PERIOD_S):
+            for name, level in plates.items():
+                table[name][index] = level
+    (vin, dhi, dlo, residue, common), = measure.sample_cycles(table, 1.8, 1, 1)
+    assert residue == pytest.approx(0.10, abs=1e-9)
+    assert common == pytest.approx(0.9, abs=1e-9)
+
+
 def test_sampling_a_cycle_early_fails():
     table = stage_waveforms([(0.1, 0, 1, 0.2, 0.9)], first=5)
     with pytest.raises(measure.MeasureError):
@@ -169,7 +201,7 @@ def test_sampling_past_the_run_fails():
         measure.sample_cycles(table, 1.8, 1, 3)
 
 
-@pytest.mark.parametrize("column", measure.STAGE_COLUMNS)
+@pytest.mark.parametrize("column", measure.STAGE_COLUMNS + measure.NEXT_STAGE_COLUMNS)
 def test_sampling_needs_every_column(column):
     table = stage_waveforms([(0.1, 0, 1, 0.2, 0.9)])
     del table[column]
@@ -207,6 +239,11 @@ def test_lines_are_read_at_the_sampling_moments():
     assert levels["hgn_v"] == pytest.approx([1.1, 1.2], abs=1e-9)
 
 
+def test_lines_leave_out_the_stage_and_next_stage_waveforms():
+    table = stage_waveforms([(0.1, 0, 1, 0.2, 0.9)], lines={"v(xdut.hcm)": [0.61]})
+    assert [name for name, _ in measure.line_levels(table, 1, 1)] == ["hcm_v"]
+
+
 def test_lines_with_one_name_fail():
     table = stage_waveforms([(0.1, 0, 1, 0.2, 0.9)],
                             lines={"v(xdut.hcm)": [0.6], "v(xdut.xamp.hcm)": [0.6]})
@@ -242,6 +279,30 @@ def wake_table(delay_current, delay_line, line_offset=0.05):
             current.append(50e-6)
             line.append(0.9 + line_offset)
     return {"time": time, "v(en)": enable, "idd": current, "v(cmc)": line}
+
+
+def test_settle_time_interpolates_the_entry_into_the_band():
+    # an error falling linearly from 50 mV at 0 to zero at 10 ns enters a 5 mV band at 9 ns
+    for step in (0.1e-9, 2e-9, 3e-9):
+        time = [i * step for i in range(int(12e-9 / step) + 1)]
+        values = [0.9 + 0.05 * max(0.0, 1 - t / 10e-9) for t in time]
+        assert measure.settle_time(time, values, 0.0, 12e-9, 0.9, 5e-3) == pytest.approx(9e-9, abs=1e-13)
+
+
+def test_settle_time_reads_a_line_from_below_alike():
+    time = [i * 2e-9 for i in range(7)]
+    values = [0.9 - 0.05 * max(0.0, 1 - t / 10e-9) for t in time]
+    assert measure.settle_time(time, values, 0.0, 12e-9, 0.9, 5e-3) == pytest.approx(9e-9, abs=1e-13)
+
+
+def test_settle_time_of_a_line_always_inside_is_zero():
+    assert measure.settle_time([0.0, 1e-9, 2e-9], [0.9, 0.901, 0.9], 0.0, 2e-9, 0.9, 5e-3) == 0.0
+
+
+def test_settle_time_keeps_the_last_point_when_the_window_ends_outside():
+    time = [0.0, 1e-9, 2e-9, 3e-9]
+    values = [0.95, 0.95, 0.95, 0.9]
+    assert measure.settle_time(time, values, 0.0, 2e-9, 0.9, 5e-3) == pytest.approx(2e-9)
 
 
 def test_wake_takes_the_later_of_current_and_line():
@@ -306,6 +367,70 @@ def test_release_error_needs_its_columns():
         measure.release_errors(table, 1.8, ["v(ngp)"])
 
 
+def phase_table(settle_ns, edge_levels, line="v(xamp.cmc)"):
+    """On-phases of 99 ns from 100 ns every 200 ns with the hold released 2 ns after the enable.
+
+    The line sits at the phase's edge level from the end of the previous phase to 0.5 ns after the
+    enable, then 20 mV above 0.8 V until settle_ns into the phase, then at 0.8 V."""
+    time, enable, hold, current, levels = [], [], [], [], []
+    step = 0.1e-9
+    for i in range(int(len(settle_ns) * 200e-9 / step) + 1):
+        t = i * step
+        index = min(int(t // 200e-9), len(settle_ns) - 1)
+        since = t - index * 200e-9 - 100e-9
+        on = 0 <= since < 99e-9
+        time.append(t)
+        enable.append(1.8 if on else 0.0)
+        hold.append(0.0 if on and since >= 2e-9 else 1.8)
+        current.append(400e-6 if on else 1e-6)
+        if since < 0.5e-9:
+            levels.append(edge_levels[index])
+        else:
+            levels.append(0.82 if since < settle_ns[index] * 1e-9 else 0.8)
+    return {"time": time, "v(en)": enable, "v(hold)": hold, "idd": current, line: levels}
+
+
+def test_drift_is_the_worst_change_at_the_enable_edge_in_either_order():
+    # the first phase starts 300 mV away, which no drift may count
+    for levels in ([0.5, 0.800, 0.803, 0.796], [0.5, 0.796, 0.803, 0.800]):
+        table = phase_table([4.0] * 4, levels)
+        drifts = measure.edge_drifts(table, 1.8, ["v(xamp.cmc)"])
+        assert drifts["v(xamp.cmc)"] == pytest.approx(0.007, abs=1e-9)
+
+
+def test_drift_of_three_phases_is_their_one_pair():
+    table = phase_table([4.0] * 3, [0.5, 0.800, 0.8025])
+    assert measure.edge_drifts(table, 1.8, ["v(xamp.cmc)"])["v(xamp.cmc)"] == pytest.approx(0.0025, abs=1e-9)
+
+
+def test_drift_is_read_before_the_kick_of_the_edge():
+    table = phase_table([4.0] * 3, [0.5, 0.800, 0.802])
+    for index, t in enumerate(table["time"]):
+        if 299.7e-9 <= t <= 300.5e-9:
+            table["v(xamp.cmc)"][index] += 0.03
+    assert measure.edge_drifts(table, 1.8, ["v(xamp.cmc)"])["v(xamp.cmc)"] == pytest.approx(0.002, abs=1e-9)
+
+
+def test_drift_needs_three_phases():
+    with pytest.raises(measure.MeasureError):
+        measure.edge_drifts(phase_table([4.0] * 2, [0.5, 0.8]), 1.8, ["v(xamp.cmc)"])
+
+
+def test_drift_needs_its_columns():
+    table = phase_table([4.0] * 3, [0.5, 0.8, 0.8])
+    with pytest.raises(measure.MeasureError):
+        measure.edge_drifts(table, 1.8, ["v(absent)"])
+    del table["v(en)"]
+    with pytest.raises(measure.MeasureError):
+        measure.edge_drifts(table, 1.8, ["v(xamp.cmc)"])
+
+
+def test_labels_are_the_last_part_of_the_node():
+    assert measure.line_labels(["v(hcm)", "v(xamp.vbn)"]) == {"v(hcm)": "hcm", "v(xamp.vbn)": "vbn"}
+    with pytest.raises(measure.MeasureError):
+        measure.line_labels(["v(hcm)", "v(xamp.hcm)"])
+
+
 def test_crossings_keep_direction():
     time = [0, 1, 2, 3]
     values = [0, 2, 0, 2]
@@ -365,3 +490,30 @@ def test_main_fails_without_its_data_file(monkeypatch, tmp_path):
     monkeypatch.setenv("SIGNOFF_VDD", "1.8")
     with pytest.raises(measure.MeasureError):
         measure.main(["measure.py", "startup_stage_slow"])
+
+
+def test_main_prints_the_wake_figures(monkeypatch, tmp_path, capsys):
+    table = phase_table([4.0, 9.0, 6.0, 5.0], [0.5, 0.800, 0.803, 0.796])
+    table["v(hcm)"] = [0.6] * len(table["time"])
+    write_waveforms(tmp_path, "wake.dat", table)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    assert measure.main(["measure.py", "wake"]) == 0
+    figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert set(figures) == {"time_ns", "first_time_ns", "release_cmc_mv", "release_hcm_mv", "drift_cmc_mv",
+                            "drift_hcm_mv"}
+    assert float(figures["time_ns"]) == pytest.approx(9.0, abs=0.15)
+    assert float(figures["first_time_ns"]) == pytest.approx(4.0, abs=0.15)
+    assert float(figures["release_cmc_mv"]) == pytest.approx(20.0, abs=0.01)
+    assert float(figures["drift_cmc_mv"]) == pytest.approx(7.0, abs=0.001)
+    assert float(figures["drift_hcm_mv"]) == pytest.approx(0.0, abs=0.001)
+
+
+def test_main_fails_on_wake_lines_with_one_label(monkeypatch, tmp_path):
+    table = phase_table([4.0] * 3, [0.5, 0.8, 0.8])
+    table["v(cmc)"] = table["v(xamp.cmc)"]
+    write_waveforms(tmp_path, "wake.dat", table)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    with pytest.raises(measure.MeasureError):
+        measure.main(["measure.py", "wake"])

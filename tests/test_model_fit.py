@@ -86,6 +86,20 @@ def test_settling_fit_fails_without_a_large_step():
         fit.fit_settling(time, output, starts, [start + 98.8e-9 for start in starts])
 
 
+def test_settling_is_fitted_before_the_next_stage_samples():
+    # the next stage's sampling switch kicks the output by 50 mV from 198.0 ns of the cycle
+    time, output = [], []
+    for start in (299e-9, 499e-9):
+        wave_time, wave_output = settling_wave(2.0, 5.0, 0.4, [start])
+        time += wave_time + [start + 99e-9 + step * 0.1e-9 for step in range(5)]
+        output += wave_output + [0.45] * 5
+    table = {"time": time, "v(voutp)": [0.9 + value / 2 for value in output],
+             "v(voutn)": [0.9 - value / 2 for value in output]}
+    found = fit.settling_of(table, 1, 2)
+    assert found["TAU_NS"] == pytest.approx(5.0, rel=0.01)
+    assert found["DELAY_NS"] == pytest.approx(2.0, abs=0.1)
+
+
 # THRESHOLDS AND NOISE
 
 def test_thresholds_in_volts():
