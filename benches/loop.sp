@@ -11,6 +11,11 @@ vtn ain_n sumn dc 0 ac 0
 vtc cmc_a cmc_f dc 0 ac 0
 itc 0 cmc_a dc 0 ac 0
 
+* At ss_cold the direct solution fails and gmin stepping fails after it before source stepping
+* succeeds, for every operating point of the deck. Going straight to source stepping finds the same
+* outputs (-1.13 mV) in a third of the time.
+.options gminsteps=0
+
 .control
 save v(voutp) v(voutn) v(sump) v(sumn) v(ain_p) v(ain_n) v(cmc_a) v(cmc_f) i(vtc)
 op

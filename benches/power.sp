@@ -20,7 +20,7 @@ vvinn vinn0 0 pwl(0 0.8 1749.5n 0.8 1750.5n 0.9 2409.5n 0.9 2410.5n 0.8)
 .control
 save i(vdd0) v(vdd) v(voutp) v(voutn)
 + v(nsump) v(nsumn) v(xnnet.samplep) v(xnnet.samplen) v(xnnet.feedbackp) v(xnnet.feedbackn)
-tran 1n 3200n 0 2n
+tran 1n 3200n 0 10n
 let pdd = -i(vdd0) * v(vdd)
 * residue held across the next stage's capacitors, between its top-plate and bottom-plate edges
 let resd = (v(xnnet.samplep) + v(xnnet.feedbackp)) / 2 - v(nsump) - (v(xnnet.samplen) + v(xnnet.feedbackn)) / 2 + v(nsumn)

@@ -34,7 +34,7 @@ save v(vinp) v(vinn) v(voutp) v(voutn) v(dhi) v(dlo)
 + v(nsump) v(nsumn) v(xnnet.samplep) v(xnnet.samplen) v(xnnet.feedbackp) v(xnnet.feedbackn)
 + v(xdut.nbias) v(xdut.ncas) v(xdut.pbias) v(xdut.pcas) v(xdut.hcm)
 + v(xdut.xamp.hgn) v(xdut.xamp.hgp) v(xdut.xamp.vbn) v(xdut.xamp.vbp)
-tran 1n 5000n 0 2n
+tran 1n 5000n 0 10n
 
 * WAVEFORMS
 * measure.py samples each cycle from these, and prints the bias and held lines at every sampling moment

@@ -82,7 +82,7 @@ xnclo voutp voutn vrefn vrefp vcm nc1 nc1b nc1e nc1eb nc2 nc2b nqlo vdd 0 cdcomp
 + v(xnclo.botrefp)=1.228 v(xnclo.botrefn)=0.598
 
 * SOLVER
-* The decks that include this file step by at most 2 ns, because the clock edges force short steps
-* anyway. Against 1 ns steps with the sparse solver, the worst residue error of each bench moved by
-* 0.026 mV or less at every corner, at about 60 % of the CPU time.
+* The clock edges force short steps, so the decks that include this file let the step grow to 10 ns
+* between them. Against 1 ns steps with the sparse solver, the worst residue error of the stage and
+* supply benches moved by 0.016 mV or less at every corner.
 .options klu

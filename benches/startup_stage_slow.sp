@@ -23,7 +23,9 @@ save v(vinp) v(vinn) v(voutp) v(voutn) v(dhi) v(dlo)
 + v(nsump) v(nsumn) v(xnnet.samplep) v(xnnet.samplen) v(xnnet.feedbackp) v(xnnet.feedbackn)
 + v(xdut.nbias) v(xdut.ncas) v(xdut.pbias) v(xdut.pcas) v(xdut.hcm)
 + v(xdut.xamp.hgn) v(xdut.xamp.hgp) v(xdut.xamp.vbn) v(xdut.xamp.vbp)
-tran 1n 11600n 0 2n
+* Steps of up to 10 ns cross the 10 us ramp in a thousand points. At ff_cold they moved the figure by
+* +0.0095 LSB against 2 ns steps and +0.0035 LSB against 1 ns steps with the clocks running.
+tran 1n 11600n 0 10n
 
 * WAVEFORMS
 * measure.py samples each cycle from these, and prints the bias and held lines at every sampling moment

@@ -47,7 +47,7 @@ vvinn vinn0 0 pwl(0n 0.9000 150n 0.9000 151n 0.6050 350n 0.6050 351n 1.1950 550n
 .control
 save v(vinp) v(vinn) v(voutp) v(voutn) v(dhi) v(dlo)
 + v(nsump) v(nsumn) v(xnnet.samplep) v(xnnet.samplen) v(xnnet.feedbackp) v(xnnet.feedbackn)
-tran 1n 5000n 0 2n
+tran 1n 5000n 0 10n
 
 * WAVEFORMS
 * measure.py samples each cycle from these

@@ -86,8 +86,9 @@ xnclo voutp voutn vrefn vrefp vcm c2 c2b c2 c2b c1 c1b nqlo vdd 0 cdcomp
 .control
 save i(vddfc0) v(en) v(hold) v(cmc) v(xamp.ngp) v(xamp.ngn) v(xamp.pgp) v(xamp.pgn) v(xamp.vbn) v(xamp.vbp) v(hcm)
 * measure.py interpolates each line's entry into its band, so steps of up to 0.5 ns keep every wake
-* within 0.04 ns of 0.1 ns steps (12.45 against 12.48 ns at tt) at a third of the run time.
-tran 0.05n 1000n 0 0.5n
+* within 0.04 ns of 0.1 ns steps (12.45 against 12.48 ns at tt) at a third of the run time. The run
+* ends 2 ns after the fifth on-phase, so that this phase is judged too.
+tran 0.05n 1002n 0 0.5n
 let idd = -i(vddfc0)
 meas tran off_a avg idd from=230n to=290n
 meas tran on_a avg idd from=300n to=390n

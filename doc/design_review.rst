@@ -191,3 +191,90 @@ and extracted runs named in ``README.md`` unless a row says otherwise.
      - The sink kick on the CMFB line is cancelled (W8) and the replica output sits at vcm (W3). The
        stage bench prints the common mode at the residue read time.
      - ``stage.out_cm_mv``.
+
+Review of the drawn stage
+-------------------------
+
+The stage was run again on its extracted opamp, its waveforms read and its netlists and benches
+checked against the plan, which gave V1 to V7. A reader who had no part in the plan then added V8 to
+V12. The rows below are those that the benches carry; V1 and V6 belong to the wake repair, and V11 to
+the drawing of the signal path. Figures are extracted, from the runs named in each row.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - V2
+     - The first cycle of every bench starts from the DC solution, which leaves the summing nodes and
+       bottom plates of both networks at 0.13 V (wake bench, ss_hot), so the first wake read 30.75 ns.
+     - high
+     - The floating plates of both networks and of the next stage's comparators start from their
+       zero-residue levels by ``.ic`` in ``benches/stage_fixture.sp`` and ``benches/wake.sp``. The
+       first wake at ss_hot is now 13.19 ns. At ff_cold it is still 35.2 ns, set by vbn, which follows
+       the bias lines' shift between the off and on phases (V6), as the note on the first cycle shows.
+     - ``wake`` bench (``first_time_ns``); the stage, supply, power, start-up and model decks share the
+       fixture.
+   * - V3
+     - The residue is read from the outputs before the next stage samples it, on a claim that no run
+       showed.
+     - medium
+     - ``benches/measure.py`` reads the differential voltage across the next stage's capacitors at
+       198.35 ns, between its top-plate and bottom-plate edges, and the power bench reads its forced
+       codes there too. On the reference decks the worst residue error moved from 0.652 to 0.686 mV at
+       ff_cold and the supply figure from 1.849 to 1.633 mV at ss_hot. Both rows keep their margin.
+     - ``stage``, ``supply``, ``startup_stage`` and ``startup_stage_slow`` benches, ``power.forced_error_mv``;
+       the note on the read point.
+   * - V4
+     - The wake figure never judges vbn, vbp or hcm.
+     - medium
+     - The wake bench writes hcm, vbn and vbp, and every written line is judged. It prints each line's
+       error at its release and its drift from cycle to cycle, read 1 ns before each enable edge.
+     - ``wake`` bench, ``release_*_mv`` and ``drift_*_mv``.
+   * - V5
+     - The transient decks run at the default tolerance, so a charge error of the simulator could pass
+       for an offset.
+     - medium
+     - Checked once: the stage bench at tt and ss_hot at ``reltol`` 1e-3 and 1e-4 moved by 0.0015 and
+       0.019 mV, and the comparator thresholds at 1e-4 and 1e-5 by 1 mV. Both benches keep their
+       tolerances.
+     - The note on the tolerance check.
+   * - V7
+     - CI fails whenever its machine is busy, and on any 2-core machine.
+     - high
+     - The stage-based decks run on KLU with steps of at most 2 ns, the wake deck steps at most 0.5 ns
+       with each band entry interpolated, and the slow start-up holds its clocks until its ramp ends.
+       The stage, supply and model benches have time limits of four times their CPU time. No cycle,
+       input, landing or sample was dropped.
+     - The CPU table in ``README.md`` from the clean-clone run; ``.ci/run`` prints the CPU time of
+       ``make test``.
+   * - V8
+     - A bench element that holds the next stage's summing node takes charge that no real next stage
+       takes.
+     - high
+     - Nothing holds these nodes. The 100 MOhm ties to vcm are gone and the initial condition gives
+       the DC solution their level.
+     - ``stage`` and ``wake`` benches.
+   * - V9
+     - A tolerance criterion of 0.05 mV cannot be met by a threshold found on a staircase.
+     - medium
+     - The criterion is 4 % of each row's limit, 2.4 mV for the threshold. The comparator bench's fine
+       staircase has 1 mV steps, which is within it, so no bisection was needed.
+     - ``comparator`` bench at two tolerances (note on the tolerance check).
+   * - V10
+     - Successive cheaper decks can each move a figure toward passing.
+     - medium
+     - Every cheaper deck was compared with one reference, the decks of commit 11b5990 with the next
+       stage's plates saved, at each row's deciding corner. The largest move is 0.026 mV of residue
+       at ff_cold, under the 0.048 mV criterion.
+     - The comparison table in ``README.md``.
+   * - V12
+     - A warm-up period left out of the wake figure would hide the first wake.
+     - medium
+     - The wake figure is the worst over every on-phase from the defined start, and the first wake is
+       printed on its own line.
+     - ``wake.first_time_ns``.

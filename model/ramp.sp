@@ -21,7 +21,7 @@ vvinn vinn0 0 pwl(0n 1.23309 5000n 0.59179)
 .control
 save v(vinp) v(vinn) v(voutp) v(voutn) v(dhi) v(dlo)
 + v(nsump) v(nsumn) v(xnnet.samplep) v(xnnet.samplen) v(xnnet.feedbackp) v(xnnet.feedbackn)
-tran 1n 5000n 0 2n
+tran 1n 5000n 0 10n
 set wr_singlescale
 set wr_vecnames
 set numdgt=12

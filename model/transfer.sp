@@ -20,6 +20,7 @@ vvinn vinn0 0 pwl(0n 0.900 150n 0.900 151n 1.175 350n 1.175 351n 1.000 550n 1.00
 .control
 save v(vinp) v(vinn) v(voutp) v(voutn) v(dhi) v(dlo)
 + v(nsump) v(nsumn) v(xnnet.samplep) v(xnnet.samplen) v(xnnet.feedbackp) v(xnnet.feedbackn)
+* The settling fit needs a few points a time constant, so steps stay at 2 ns here.
 tran 1n 1600n 0 2n
 set wr_singlescale
 set wr_vecnames
