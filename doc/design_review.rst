@@ -197,8 +197,9 @@ Review of the drawn stage
 
 The stage was run again on its extracted opamp, its waveforms read and its netlists and benches
 checked against the plan, which gave V1 to V7. A reader who had no part in the plan then added V8 to
-V12. The rows below are those that the benches carry; V1 and V6 belong to the wake repair, and V11 to
-the drawing of the signal path. Figures are extracted, from the runs named in each row.
+V12. The rows below are those that the benches carry. V1 and V6 belong to the wake repair, and V11 to
+the drawing of the signal path. Figures are extracted and come from the runs that ``README.md`` and
+the notes on the read point, the first cycle and the tolerance check name.
 
 .. list-table::
    :header-rows: 1
@@ -241,7 +242,7 @@ the drawing of the signal path. Figures are extracted, from the runs named in ea
      - medium
      - Checked once: the stage bench at tt and ss_hot at ``reltol`` 1e-3 and 1e-4 moved by 0.0015 and
        0.019 mV, and the comparator thresholds at 1e-4 and 1e-5 by 1 mV. Both benches keep their
-       tolerances.
+       tolerances. The model's ramp keeps 1e-4, because at the default 2 of its 24 decisions change.
      - The note on the tolerance check.
    * - V7
      - CI fails whenever its machine is busy, and on any 2-core machine.
@@ -249,7 +250,9 @@ the drawing of the signal path. Figures are extracted, from the runs named in ea
      - The stage-based decks run on KLU with steps of at most 2 ns, the wake deck steps at most 0.5 ns
        with each band entry interpolated, and the slow start-up holds its clocks until its ramp ends.
        The stage, supply and model benches have time limits of four times their CPU time. No cycle,
-       input, landing or sample was dropped.
+       input, landing or sample was dropped. ``make test`` took 124.4 CPU-minutes in the clean-clone
+       run on commit 2f47cb4 (from 188 to 243 before), so the 120 CPU-minute budget is still missed by
+       4 % and stays open.
      - The CPU table in ``README.md`` from the clean-clone run; ``.ci/run`` prints the CPU time of
        ``make test``.
    * - V8
@@ -269,7 +272,7 @@ the drawing of the signal path. Figures are extracted, from the runs named in ea
      - Successive cheaper decks can each move a figure toward passing.
      - medium
      - Every cheaper deck was compared with one reference, the decks of commit 11b5990 with the next
-       stage's plates saved, at each row's deciding corner. The largest move is 0.026 mV of residue
+       stage's plates saved, at each row's deciding corner. The largest move is +0.015 mV of residue
        at ff_cold, under the 0.048 mV criterion.
      - The comparison table in ``README.md``.
    * - V12

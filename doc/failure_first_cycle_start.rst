@@ -8,8 +8,8 @@ solution, in which every switch is open and every capacitor plate between switch
 What the run showed
 -------------------
 
-The wake bench at ss_hot on the deck as it stood (sparse solver, 0.1 ns steps, extracted opamp)
-prints its DC solution in its log. The summing nodes and the bottom plates of both networks sit at
+The wake bench at ss_hot on the deck of commit 11b5990 (sparse solver, 0.1 ns steps, extracted opamp),
+run with ``signoff sim`` outside CI, prints its DC solution in its log. The summing nodes and the bottom plates of both networks sit at
 0.130 V, while the next stage's summing nodes sit at 0.896 V. At the first edge of phi1 the next
 stage's bottom plates are driven to vcm, 0.77 V up, and its floating summing nodes follow them to about
 1.66 V. At the first phi2 these nodes are reset to vcm through the next stage's top-plate switches,
@@ -31,11 +31,11 @@ still the worst over every on-phase, with the first printed on its own line (``w
 Result
 ------
 
-With the same extracted opamp, the first wake at ss_hot is 13.19 ns against 12.32, 11.81 and 11.71 ns
-in the later cycles, and at tt 12.45 against 10.27 to 10.78 ns.
+With the same extracted opamp, on the deck of commit 2f47cb4, the first wake at ss_hot is 13.19 ns
+against 11.7 to 12.3 ns in the later cycles, and at tt 12.45 against 10.2 to 10.8 ns.
 
 At ff_cold the first wake is still 35.2 ns, against 9.1 to 9.3 ns later. The saved lines of a 600 ns
-run at ff_cold show why. The bench starts from the DC solution of an opamp that has been off for
+run of the same deck at ff_cold, with more nodes saved, show why. The bench starts from the DC solution of an opamp that has been off for
 long, in which ncas is 0.9716 V. In the first on-phase ncas slides to 0.9602 V and vbn from
 0.1999 V to 0.1930 V over the whole 100 ns. vbn stays more than 5 mV from its level at the end of
 the phase until 132 ns (35.2 ns after the enable), and the NMOS booster outputs, which follow it,

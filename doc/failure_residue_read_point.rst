@@ -13,9 +13,10 @@ What the earlier read points got wrong
 
 The benches first read the outputs at 198.0 ns, the 50 % point of the next stage's top-plate edge, and
 then at 197.8 ns, on the claim that the glitch at 198.0 ns is the next stage's own charge and no error
-of this stage. No run had shown what the next stage keeps. The stage bench at ss_hot on the deck as it
-stood (sparse solver, 1 ns steps, extracted opamp) gives these differential errors against
-2 Vin - D Vref, in mV, with the six plate voltages saved:
+of this stage. No run had shown what the next stage keeps. The stage bench at ss_hot on the deck of
+commit 11b5990 (sparse solver, 1 ns steps, extracted opamp), with the six plate voltages added to its
+saved nodes and run with ``signoff sim`` outside CI, gives these differential errors against
+2 Vin - D Vref, in mV:
 
 =======================  ========  ========  =========  ================  ================
 cycle                    outputs   outputs   outputs    held, 198.35 ns   held, 198.45 ns

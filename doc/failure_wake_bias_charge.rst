@@ -122,3 +122,13 @@ time constant, which is longest at ss_hot and ff_cold.
 Three ways remain that we have not tried: boosters fast enough to settle a phi2 kick within 3 ns
 (about twice their present current), smaller switch charge at phi2 (the flip and reset switches are
 sized for ss_cold), or a charge-cancelling device that tracks the cascode's gate charge over corners.
+
+Judged from a defined start
+---------------------------
+
+From commit 2f47cb4 on, the bench starts its floating plates from their zero-residue levels, judges
+hcm, vbn and vbp as well, interpolates each line's entry into its band and ends after the fifth
+on-phase, so it judges five wakes (the note on the first cycle). In the clean-clone run on that
+commit the figure is 12.4 ns at tt, 13.2 ns at ss_hot, 11.9 ns at ss_cold and 35.2 ns at ff_cold.
+The first wake is the slowest at every corner. At ff_cold it comes from vbn and the NMOS booster
+outputs, which follow the slow shift of the bias lines between the off and on phases. The later wakes take 9.1 to 12.3 ns, set by the NMOS booster outputs as described above.

@@ -75,8 +75,8 @@ noise would exceed 0.5 mV somewhere on the ramp.
 Figures
 -------
 
-From the clean-clone CI run on commit cfe65b8, at tt, with the extracted opamp in every block
-simulation:
+From the clean-clone CI run on commit 2f47cb4, at tt, with the extracted opamp in every block
+simulation and the transistor residue read across the next stage's capacitors:
 
 .. list-table::
    :header-rows: 1
@@ -84,21 +84,21 @@ simulation:
    * - Figure
      - Value
    * - GAIN, DAC_GAIN
-     - 1.9998, 0.99989
+     - 2.0001, 1.00002
    * - OFFSET
-     - 0.517 mV
+     - 0.518 mV
    * - THRESHOLD_HI, THRESHOLD_LO
      - +150.5 mV, -150.5 mV
    * - DELAY_NS, TAU_NS
-     - 3.84 ns, 5.13 ns
+     - 3.89 ns, 5.09 ns
    * - worst misfit of the seven transfer points
-     - 0.012 mV
+     - 0.017 mV
    * - worst residue error over the ramp, transistor stage and model
-     - 0.50 mV and 0.55 mV
+     - 0.47 mV and 0.54 mV
    * - model_agreement
-     - 0.106 mV (at most 0.5 mV)
+     - 0.123 mV (at most 0.5 mV)
 
-The model's error is 0.05 to 0.11 mV larger than the transistors' at every input of the ramp (see the
+The model's error is 0.03 to 0.12 mV larger than the transistors' at every input of the ramp (see the
 residue plot of the datasheet). The transfer points hold each input for a whole cycle while the ramp
 moves by 51 mV a cycle, but no run has been made to show whether that is the cause.
 

@@ -8,9 +8,11 @@ tolerance that they use and once at a tolerance ten times tighter, and take a fi
 the simulator when it moves by less than 4 % of its row's limit (0.048 mV of residue, 2.4 mV of
 threshold).
 
-The stage bench ran on the decks of this change (KLU, steps of at most 2 ns, the residue held by the
-next stage) with the extracted opamp, at the default ``reltol`` of 1e-3 and at 1e-4. The comparator
-bench ran at its ``reltol`` of 1e-4 and at 1e-5, at nominal mismatch.
+The stage bench ran with ``signoff sim`` outside CI on the decks of commit 3149159 (KLU, steps of at
+most 2 ns, the residue held by the next stage) with the extracted opamp, at the default ``reltol`` of
+1e-3 and at 1e-4. The comparator bench ran at its ``reltol`` of 1e-4 and at 1e-5, at nominal
+mismatch. The present decks let the step grow to 10 ns, which moved the stage figures by 0.016 mV or
+less, and were not run again at the tighter tolerance.
 
 ======================================  ==========  ==========  ========  =============
 figure                                  used        tighter     move      criterion
@@ -36,3 +38,9 @@ Decisions within 2 mV of a threshold still change with the tolerance. At ss_hot 
 -1, 0, 0 and +1 at 1e-4. The residue is right for the code taken in both runs, as the redundancy of
 the stage allows, so the stage bench is no measure of the thresholds to within a few mV. The
 comparator bench is.
+
+The model's ramp deck runs at ``reltol`` 1e-4 (see the note on comparator decisions). Run once at the
+default tolerance on the deck of commit 2f47cb4, outside CI, it moved model_agreement by only
+-0.009 mV, but 2 of its 24 decisions changed: +128 mV was taken as code +1 and +180 mV as code 0. So
+the ramp keeps its tighter tolerance. The stage bench, whose inputs are held for a whole cycle, showed
+no such change more than 2 mV from a threshold.
