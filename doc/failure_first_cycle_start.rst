@@ -32,7 +32,7 @@ Result
 ------
 
 With the same extracted opamp, on the deck of commit 2f47cb4, the first wake at ss_hot is 13.19 ns
-against 11.7 to 12.3 ns in the later cycles, and at tt 12.45 against 10.2 to 10.8 ns.
+against 11.7 to 12.3 ns in the later cycles, and at tt 12.45 against 10.3 to 10.8 ns.
 
 At ff_cold the first wake is still 35.2 ns, against 9.1 to 9.3 ns later. The saved lines of a 600 ns
 run of the same deck at ff_cold, with more nodes saved, show why. The bench starts from the DC solution of an opamp that has been off for

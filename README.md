@@ -144,7 +144,7 @@ does all of this from a clean clone, builds the datasheet and prints the CPU tim
 with all its children. The clean-clone run on commit 2f47cb4 took 1403 s on this 8-core machine,
 and `make test` took 124.4 CPU-minutes, 4 % over the 120 CPU-minutes in which a 2-core machine ends
 within CI's 120 minutes. That budget is not met yet (see the open items). Every single run stays
-within a quarter of its time limit: the longest take 7.9 CPU-minutes (stage and supply at ff_cold,
+within a quarter of its time limit: the longest take 7.9 and 7.6 CPU-minutes (stage and supply at ff_cold,
 limit 40 minutes) and 11.9 CPU-minutes (the model bench, limit 60 minutes).
 
 The CPU time of each bench in that run, summed over its runs, was read from /proc every 2 s by a
@@ -165,7 +165,7 @@ watcher outside the project, so each run reads low by up to 2 s:
 | noise | 4 | 2.2 | 0.6 | 30 min |
 | boost, replica, startup, flow, sequencer | 13 | 0.9 | 0.3 | 30 min (flow 10 min) |
 | planted faults | 5 | 2.1 | | |
-| unit tests, DRC, LVS, extraction and the commands themselves | | about 5 | | |
+| unit tests, DRC, LVS, extraction and the commands themselves | | about 6 | | |
 
 ### Cheaper decks and their reference
 
