@@ -13,7 +13,7 @@ itc 0 cmc_a dc 0 ac 0
 
 * At ss_cold the direct solution fails and gmin stepping fails after it before source stepping
 * succeeds, for every operating point of the deck. Going straight to source stepping finds the same
-* outputs (-1.13 mV) in a third of the time.
+* outputs (-1.13 mV) in 54 s instead of 132 s there, and costs up to 33 s more at the other corners.
 .options gminsteps=0
 
 .control

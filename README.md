@@ -141,30 +141,31 @@ export PATH=$PWD/build/venv/bin:$PATH PYTHON_EXE=$PWD/build/venv/bin/python
 The test command is `make test`. It runs the unit tests, draws the opamp (`make layout`, into
 build/layout) and runs `signoff run` on each configuration in `signoff/`, both at once. `.ci/run`
 does all of this from a clean clone, builds the datasheet and prints the CPU time of `make test`
-with all its children. The clean-clone run on commit 2f47cb4 took 1403 s on this 8-core machine,
-and `make test` took 124.4 CPU-minutes, 4 % over the 120 CPU-minutes in which a 2-core machine ends
-within CI's 120 minutes. That budget is not met yet (see the open items). Every single run stays
-within a quarter of its time limit: the longest take 7.9 and 7.6 CPU-minutes (stage and supply at ff_cold,
-limit 40 minutes) and 11.9 CPU-minutes (the model bench, limit 60 minutes).
+with all its children. The clean-clone run on commit 7443202, alone on this 8-core machine, took
+1367 s, and `make test` took 117.4 CPU-minutes against the 120 in which a 2-core machine ends within
+CI's 120 minutes. The margin is small: the run on 2f47cb4, with the same decks but with other
+simulations on the machine, took 124.4 CPU-minutes. Every single run stays within a quarter of its
+time limit: the longest take 7.3 and 7.1 CPU-minutes (stage and supply at ff_cold, limit 40 minutes)
+and 10.9 CPU-minutes (the model bench, limit 60 minutes).
 
-The CPU time of each bench in that run, summed over its runs, was read from /proc every 2 s by a
-watcher outside the project, so each run reads low by up to 2 s:
+The CPU time of each bench in the run on 7443202, summed over its runs, was read from /proc every 2 s
+by a watcher outside the project, so each run reads low by up to 2 s:
 
 | bench | runs | CPU-minutes | longest run | time limit of a run |
 |---|---|---|---|---|
-| supply | 4 | 22.9 | 7.6 (ff_cold) | 40 min |
-| stage | 4 | 22.0 | 7.9 (ff_cold) | 40 min |
-| wake, with 10 mismatch samples | 14 | 19.6 | 2.3 (ss_cold) | 30 min |
-| startup_stage (100 ns ramp) | 4 | 12.1 | 3.5 (ff_cold) | 30 min |
-| model | 1 | 11.9 | 11.9 (tt) | 60 min |
-| startup_stage_slow (10 us ramp) | 4 | 8.7 | 2.7 (ff_cold) | 30 min |
-| comparator, 30 mismatch samples | 30 | 5.3 | 0.2 | 30 min |
-| power | 1 | 3.4 | 3.4 (tt) | 30 min |
-| loop (nyapipe and prop_amp) | 7 | 4.7 | 1.1 (ff_cold) | 30 min |
-| pipeline | 1 | 2.9 | 2.9 (tt) | 30 min |
-| noise | 4 | 2.2 | 0.6 | 30 min |
-| boost, replica, startup, flow, sequencer | 13 | 0.9 | 0.3 | 30 min (flow 10 min) |
-| planted faults | 5 | 2.1 | | |
+| supply | 4 | 22.3 | 7.1 (ff_cold) | 40 min |
+| stage | 4 | 21.0 | 7.3 (ff_cold) | 40 min |
+| wake, with 10 mismatch samples | 14 | 16.5 | 1.7 (ss_cold) | 30 min |
+| startup_stage (100 ns ramp) | 4 | 11.4 | 3.7 (ff_cold) | 30 min |
+| model | 1 | 10.9 | 10.9 (tt) | 60 min |
+| startup_stage_slow (10 us ramp) | 4 | 9.1 | 2.6 (ff_cold) | 30 min |
+| comparator, 30 mismatch samples | 30 | 6.1 | 0.2 | 30 min |
+| power | 1 | 2.9 | 2.9 (tt) | 30 min |
+| loop (nyapipe and prop_amp) | 7 | 4.0 | 0.8 (ff_cold) | 30 min |
+| pipeline | 1 | 2.6 | 2.6 (tt) | 30 min |
+| noise | 4 | 1.4 | 0.4 | 30 min |
+| boost, replica, startup, flow, sequencer | 13 | 0.8 | 0.3 | 30 min (flow 10 min) |
+| planted faults | 5 | 2.7 | | |
 | unit tests, DRC, LVS, extraction and the commands themselves | | about 6 | | |
 
 ### Cheaper decks and their reference
@@ -197,7 +198,8 @@ extracted opamp. The present figures are those of the clean-clone run on 2f47cb4
 The wake's first cycle moved from 30.75 to 13.19 ns at ss_hot because the bench now starts from a
 defined state, which is a correction of the bench and not a cheaper deck
 (`doc/failure_first_cycle_start.rst`). forced_codes moved from 0.168 to 0.021 mV because it is now
-read where the next stage holds the residue. On the same machine the reference decks took 515 to
+read where the next stage holds the residue. On the same machine, with simulations beside them as in
+the run on 2f47cb4, the reference decks took 515 to
 694 s of CPU for a stage or supply run, 691 s for the slow start-up at ff_cold, 274 s for a wake run
 at tt and 1072 s for the model bench, against 264 to 472 s, 162 s, 64 s and 714 s now. The transient tolerance check is in
 `doc/tolerance_check.rst`.
@@ -227,12 +229,11 @@ which are not drawn yet:
 - wake_mismatch follows it over ten mismatch samples.
 - mdac_net and cdcomp have no layout and no configuration for their locked limits yet.
 
-One budget of the plan is open too. `make test` took 124.4 CPU-minutes in the clean-clone run on
-2f47cb4 against 120, led by the stage and supply benches (45 CPU-minutes), whose runs are set by the
-clock edges and no longer by the step. On 600 ns of the stage deck at tt, a looser truncation-error
-control (`trtol` of 14 and 20 against 7) saved 13 and 20 % but moved the residue by up to 0.035 and
-0.045 mV, device bypass saved about 15 % and moved it by 0.19 mV, and Gear integration was slower, so none
-was taken.
+The CPU budget of `make test` is met with about 2 % to spare. The stage and supply benches take
+45 CPU-minutes, and their runs are set by the clock edges, no longer by the step. On 600 ns of the
+stage deck at tt, a looser truncation-error control (`trtol` of 14 and 20 against 7) saved 13 and
+20 % but moved the residue by up to 0.035 and 0.045 mV, device bypass saved about 15 % and moved it by
+0.19 mV, and Gear integration was slower, so none was taken.
 
 Four faults are planted, each a patch that signoff applies to a copy:
 
