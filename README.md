@@ -198,10 +198,10 @@ extracted opamp. The present figures are those of the clean-clone run on 2f47cb4
 The wake's first cycle moved from 30.75 to 13.19 ns at ss_hot because the bench now starts from a
 defined state, which is a correction of the bench and not a cheaper deck
 (`doc/failure_first_cycle_start.rst`). forced_codes moved from 0.168 to 0.021 mV because it is now
-read where the next stage holds the residue. On the same machine, with simulations beside them as in
-the run on 2f47cb4, the reference decks took 515 to
-694 s of CPU for a stage or supply run, 691 s for the slow start-up at ff_cold, 274 s for a wake run
-at tt and 1072 s for the model bench, against 264 to 472 s, 162 s, 64 s and 714 s now. The transient tolerance check is in
+read where the next stage holds the residue. With other simulations on the machine in both cases,
+the reference decks took 515 to 694 s of CPU for a stage or supply run, 691 s for the slow start-up
+at ff_cold, 274 s for a wake run at tt and 1072 s for the model bench, and the present decks in the
+run on 2f47cb4 took 264 to 472 s, 162 s, 92 s and 714 s. The transient tolerance check is in
 `doc/tolerance_check.rst`.
 
 | target | what it runs |
