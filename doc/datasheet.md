@@ -59,7 +59,7 @@ The corners of the sign-off configuration are:
 
 ## Results
 
-The datasheet was generated on 2026-12-20 at commit 2f47cb4, with a clean tree. Its figures come from these sign-off output folders:
+The datasheet was generated on 2026-12-20 at commit 36cf89e, with a clean tree. Its figures come from these sign-off output folders:
 
 - build/signoff/nyapipe: `signoff run`, verdict SIGNOFF OPEN, written on 2026-12-20, 104 figures
 
