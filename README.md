@@ -141,31 +141,31 @@ export PATH=$PWD/build/venv/bin:$PATH PYTHON_EXE=$PWD/build/venv/bin/python
 The test command is `make test`. It runs the unit tests, draws the opamp (`make layout`, into
 build/layout) and runs `signoff run` on each configuration in `signoff/`, both at once. `.ci/run`
 does all of this from a clean clone, builds the datasheet and prints the CPU time of `make test`
-with all its children. The clean-clone run on commit 7443202, alone on this 8-core machine, took
-1367 s, and `make test` took 117.4 CPU-minutes against the 120 in which a 2-core machine ends within
-CI's 120 minutes. The margin is small: the run on 2f47cb4, with the same decks but with other
-simulations on the machine, took 124.4 CPU-minutes. Every single run stays within a quarter of its
-time limit: the longest take 7.3 and 7.1 CPU-minutes (stage and supply at ff_cold, limit 40 minutes)
-and 10.9 CPU-minutes (the model bench, limit 60 minutes).
+with all its children. Two clean-clone runs of the same decks, each alone on this 8-core machine, on
+commits 7443202 and 7dfba8b, took 1367 and 1404 s, and `make test` took 117.4 and 123.2 CPU-minutes
+against the 120 in which a 2-core machine ends within CI's 120 minutes. The budget is therefore not
+met with any certainty (see the open items). Every single run stays within a quarter of its time
+limit: the longest take 8.2 and 8.1 CPU-minutes (stage and supply at ff_cold, limit 40 minutes) and
+11.3 CPU-minutes (the model bench, limit 60 minutes).
 
-The CPU time of each bench in the run on 7443202, summed over its runs, was read from /proc every 2 s
-by a watcher outside the project, so each run reads low by up to 2 s:
+The CPU time of each bench in those two runs, summed over its runs, was read from /proc every 2 s by
+a watcher outside the project, so each run reads low by up to 2 s:
 
-| bench | runs | CPU-minutes | longest run | time limit of a run |
+| bench | runs | CPU-minutes, 7443202 and 7dfba8b | longest run | time limit of a run |
 |---|---|---|---|---|
-| supply | 4 | 22.3 | 7.1 (ff_cold) | 40 min |
-| stage | 4 | 21.0 | 7.3 (ff_cold) | 40 min |
-| wake, with 10 mismatch samples | 14 | 16.5 | 1.7 (ss_cold) | 30 min |
-| startup_stage (100 ns ramp) | 4 | 11.4 | 3.7 (ff_cold) | 30 min |
-| model | 1 | 10.9 | 10.9 (tt) | 60 min |
-| startup_stage_slow (10 us ramp) | 4 | 9.1 | 2.6 (ff_cold) | 30 min |
-| comparator, 30 mismatch samples | 30 | 6.1 | 0.2 | 30 min |
-| power | 1 | 2.9 | 2.9 (tt) | 30 min |
-| loop (nyapipe and prop_amp) | 7 | 4.0 | 0.8 (ff_cold) | 30 min |
-| pipeline | 1 | 2.6 | 2.6 (tt) | 30 min |
-| noise | 4 | 1.4 | 0.4 | 30 min |
-| boost, replica, startup, flow, sequencer | 13 | 0.8 | 0.3 | 30 min (flow 10 min) |
-| planted faults | 5 | 2.7 | | |
+| supply | 4 | 22.3, 26.0 | 8.1 (ff_cold) | 40 min |
+| stage | 4 | 21.0, 25.0 | 8.2 (ff_cold) | 40 min |
+| wake, with 10 mismatch samples | 14 | 16.5, 15.6 | 1.9 (ss_cold) | 30 min |
+| startup_stage (100 ns ramp) | 4 | 11.4, 10.8 | 3.7 (ff_cold) | 30 min |
+| model | 1 | 10.9, 11.3 | 11.3 (tt) | 60 min |
+| startup_stage_slow (10 us ramp) | 4 | 9.1, 7.9 | 2.6 (ff_cold) | 30 min |
+| comparator, 30 mismatch samples | 30 | 6.1, 5.8 | 0.2 | 30 min |
+| power | 1 | 2.9, 2.9 | 2.9 (tt) | 30 min |
+| loop (nyapipe and prop_amp) | 7 | 4.0, 5.0 | 1.1 (ff_cold) | 30 min |
+| pipeline | 1 | 2.6, 2.5 | 2.6 (tt) | 30 min |
+| noise | 4 | 1.4, 1.7 | 0.5 | 30 min |
+| boost, replica, startup, flow, sequencer | 13 | 0.8, 1.0 | 0.3 | 30 min (flow 10 min) |
+| planted faults | 5 | 2.7, 2.2 | | |
 | unit tests, DRC, LVS, extraction and the commands themselves | | about 6 | | |
 
 ### Cheaper decks and their reference
@@ -216,8 +216,8 @@ run on 2f47cb4 took 264 to 472 s, 162 s, 92 s and 714 s. The transient tolerance
 ## Open items
 
 `signoff/pending` lists what is not met, each with its reason and best figure. Two rows are the
-wake, and two more stand for the drawn capacitor array and comparator, whose limits are locked but
-which are not drawn yet:
+wake, two stand for the drawn capacitor array and comparator, whose limits are locked but which are
+not drawn yet, and one for the CPU budget of `make test`:
 
 - wake is missed at every corner: 12.4 ns at tt, 13.2 ns at ss_hot, 11.9 ns at ss_cold and 35.2 ns at
   ff_cold. The bench starts from a defined off state and judges every on-phase, and the first wake is
@@ -228,12 +228,17 @@ which are not drawn yet:
   attempts, what each run showed, and the ways not yet tried.
 - wake_mismatch follows it over ten mismatch samples.
 - mdac_net and cdcomp have no layout and no configuration for their locked limits yet.
+- make_test_cpu: see below.
 
-The CPU budget of `make test` is met with about 2 % to spare. The stage and supply benches take
-45 CPU-minutes, and their runs are set by the clock edges, no longer by the step. On 600 ns of the
-stage deck at tt, a looser truncation-error control (`trtol` of 14 and 20 against 7) saved 13 and
-20 % but moved the residue by up to 0.035 and 0.045 mV, device bypass saved about 15 % and moved it by
-0.19 mV, and Gear integration was slower, so none was taken.
+The CPU budget of `make test` is not met with certainty: 117.4 and 123.2 CPU-minutes in two runs of
+the same decks, against 120. The stage and supply benches take 43 to 51 CPU-minutes, and their runs
+are set by the clock edges (about 190 of the 300 steps of a cycle), no longer by the step. On 600 ns
+of the stage deck at tt, a looser truncation-error control (`trtol` of 14 and 20 against 7) saved 13
+and 20 % but moved the residue by up to 0.035 and 0.045 mV, device bypass saved about 15 % and moved
+it by 0.19 mV, and Gear integration was slower. On the present decks `trtol` of 14 saved 6 to 18 %
+on the stage, supply and power runs but slowed both start-up runs, so none was taken. Source stepping
+only at the cold corners (about 1.5 CPU-minutes) and an end to the comparator's coarse staircase once
+both decisions flip (about 1.3) have not been tried.
 
 Four faults are planted, each a patch that signoff applies to a copy:
 
