@@ -250,7 +250,7 @@ the notes on the read point, the first cycle and the tolerance check name.
      - The stage-based decks run on KLU with steps of at most 2 ns, the wake deck steps at most 0.5 ns
        with each band entry interpolated, and the slow start-up holds its clocks until its ramp ends.
        The stage, supply and model benches have time limits of four times their CPU time. No cycle,
-       input, landing or sample was dropped. ``make test`` took 117.4 and 123.2 CPU-minutes in two
+       input, landing or sample was dropped. ``make test`` took 117.4 to 124.5 CPU-minutes in three
        clean-clone runs of the same decks alone on the machine (188 to 243 before), so the budget is
        not met with certainty and stays open.
      - The CPU table in ``README.md`` from the clean-clone run; ``.ci/run`` prints the CPU time of

@@ -141,9 +141,9 @@ export PATH=$PWD/build/venv/bin:$PATH PYTHON_EXE=$PWD/build/venv/bin/python
 The test command is `make test`. It runs the unit tests, draws the opamp (`make layout`, into
 build/layout) and runs `signoff run` on each configuration in `signoff/`, both at once. `.ci/run`
 does all of this from a clean clone, builds the datasheet and prints the CPU time of `make test`
-with all its children. Two clean-clone runs of the same decks, each alone on this 8-core machine, on
-commits 7443202 and 7dfba8b, took 1367 and 1404 s, and `make test` took 117.4 and 123.2 CPU-minutes
-against the 120 in which a 2-core machine ends within CI's 120 minutes. The budget is therefore not
+with all its children. Three clean-clone runs of the same decks, each alone on this 8-core machine,
+on commits 7443202, 7dfba8b and 6059bdd, took 1367, 1404 and 1478 s, and `make test` took 117.4,
+123.2 and 124.5 CPU-minutes against the 120 in which a 2-core machine ends within CI's 120 minutes. The budget is therefore not
 met with any certainty (see the open items). Every single run stays within a quarter of its time
 limit: the longest take 8.2 and 8.1 CPU-minutes (stage and supply at ff_cold, limit 40 minutes) and
 11.3 CPU-minutes (the model bench, limit 60 minutes).
@@ -230,7 +230,7 @@ not drawn yet, and one for the CPU budget of `make test`:
 - mdac_net and cdcomp have no layout and no configuration for their locked limits yet.
 - make_test_cpu: see below.
 
-The CPU budget of `make test` is not met with certainty: 117.4 and 123.2 CPU-minutes in two runs of
+The CPU budget of `make test` is not met with certainty: 117.4 to 124.5 CPU-minutes in three runs of
 the same decks, against 120. The stage and supply benches take 43 to 51 CPU-minutes, and their runs
 are set by the clock edges (about 190 of the 300 steps of a cycle), no longer by the step. On 600 ns
 of the stage deck at tt, a looser truncation-error control (`trtol` of 14 and 20 against 7) saved 13
