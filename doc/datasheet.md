@@ -59,7 +59,7 @@ The corners of the sign-off configuration are:
 
 ## Results
 
-The datasheet was generated on 2026-12-20 at commit bca2ea0, with a clean tree. Its figures come from these sign-off output folders:
+The datasheet was generated on 2026-12-20 at commit 9ae6bb0, with a clean tree. Its figures come from these sign-off output folders:
 
 - build/signoff/nyapipe: `signoff run`, verdict SIGNOFF OPEN, written on 2026-12-20, 104 figures
 
@@ -133,7 +133,7 @@ These items of the pending list stand open, and no release is cut while one does
 | wake_mismatch | missed with the wake row it follows, over ten mismatch samples at tt, extracted; the attempts of the note Wake time apply |
 | mdac_net | drawn capacitor array and switches not built yet: no layout and no configuration for the locked limits of the drawn array (amp_phase_margin around it) |
 | cdcomp | drawn comparator not built yet: no layout and no configuration for the locked limits of the drawn comparator (comparator_threshold over 30 mismatch samples) |
-| make_test_cpu | make test took 117.4 and 123.2 CPU-minutes in two clean-clone runs of the same decks (7443202 and 7dfba8b) against 120; stage and supply take 43 to 51, set by their clock edges; the ways tried are in the README's open items |
+| make_test_cpu | make test took 117.4 to 124.5 CPU-minutes in three clean-clone runs of the same decks (7443202, 7dfba8b, 6059bdd) against 120; stage and supply take 43 to 51, set by their clock edges; the ways tried are in the README's open items |
 
 ## Plots
 
