@@ -197,9 +197,10 @@ Review of the drawn stage
 
 The stage was run again on its extracted opamp, its waveforms read and its netlists and benches
 checked against the plan, which gave V1 to V7. A reader who had no part in the plan then added V8 to
-V12. The rows below are those that the benches carry. V1 and V6 belong to the wake repair, and V11 to
-the drawing of the signal path. Figures are extracted and come from the runs that ``README.md`` and
-the notes on the read point, the first cycle and the tolerance check name.
+V12, and the wake bench read again on the repaired benches gave V13. The rows below are those that
+the benches carry. V11 belongs to the drawing of the signal path. Figures are extracted and come from
+the runs that ``README.md`` and the notes on the read point, the first cycle, the tolerance check
+and wake time name.
 
 .. list-table::
    :header-rows: 1
@@ -210,6 +211,18 @@ the notes on the read point, the first cycle and the tolerance check name.
      - Severity
      - Fix
      - Test or run
+   * - V1
+     - The NMOS booster is still off when its hold releases: its mirror gate is clamped to vss while
+       off, so the output device cannot sink at the release and the cascode gate overshoots by 40 to
+       60 mV (schematic, tt and ff_cold).
+     - high
+     - Both boosters are cut at the feet (boost_n) or tops (boost_p) of their mirrors, and each mirror
+       gate is held at the level of the replica's booster while off. The replica's boosters carry the
+       same switches, always on. The later wakes fell from 7.2 to 8.2 ns to 3.8 to 5.4 ns on the
+       schematic, but the extracted wake is still 8.6 to 10.2 ns, set by the NMOS booster outputs
+       after the phi2 edge, so the row stays open.
+     - ``wake`` bench at every corner, extracted; ``boost`` bench; the note on wake time, attempts 10
+       to 12.
    * - V2
      - The first cycle of every bench starts from the DC solution, which leaves the summing nodes and
        bottom plates of both networks at 0.13 V (wake bench, ss_hot), so the first wake read 30.75 ns.
@@ -244,6 +257,16 @@ the notes on the read point, the first cycle and the tolerance check name.
        0.019 mV, and the comparator thresholds at 1e-4 and 1e-5 by 1 mV. Both benches keep their
        tolerances. The model's ramp keeps 1e-4, because at the default 2 of its 24 decisions change.
      - The note on the tolerance check.
+   * - V6
+     - The bias and replica lines carry the duty cycle: pbias is kicked up by 7 to 9 mV at every
+       enable and ncas and vbn follow it, so vbn starts its cycles up to 7 mV apart.
+     - medium
+     - The switched tail, folding sources and booster tails take their gates from local copies of
+       nbias and pbias that are refreshed only while the opamp is off. The charge of each wake stays
+       on the copy and returns at the power-off, so the master lines move by about 1 mV. vbn now
+       drifts by 0.65 to 1.2 mV from cycle to cycle, hcm and cmc by 0.6 mV or less. ngp and ngn still
+       drift by 3.2 to 3.4 mV, from hgn, whose cause no run has shown yet.
+     - ``wake`` bench, ``drift_*`` lines at every corner.
    * - V7
      - CI fails whenever its machine is busy, and on any 2-core machine.
      - high
@@ -253,7 +276,7 @@ the notes on the read point, the first cycle and the tolerance check name.
        input, landing or sample was dropped. ``make test`` took 117.4 to 124.5 CPU-minutes in three
        clean-clone runs of the same decks alone on the machine (188 to 243 before), so the budget is
        not met with certainty and stays open.
-     - The CPU table in ``README.md`` from the clean-clone run; ``.ci/run`` prints the CPU time of
+     - The CPU table in the note on CI time; ``.ci/run`` prints the CPU time of
        ``make test``.
    * - V8
      - A bench element that holds the next stage's summing node takes charge that no real next stage
@@ -274,10 +297,18 @@ the notes on the read point, the first cycle and the tolerance check name.
      - Every cheaper deck was compared with one reference, the decks of commit 11b5990 with the next
        stage's plates saved, at each row's deciding corner. The largest move is +0.015 mV of residue
        at ff_cold, under the 0.048 mV criterion.
-     - The comparison table in ``README.md``.
+     - The comparison table in the note on CI time.
    * - V12
      - A warm-up period left out of the wake figure would hide the first wake.
      - medium
      - The wake figure is the worst over every on-phase from the defined start, and the first wake is
        printed on its own line.
      - ``wake.first_time_ns``.
+   * - V13
+     - The held lines' level depends on how long the opamp was off: from the DC off state vbn sags by
+       7 mV over the first on-phase at ff_cold, so the first wake read 35.2 ns.
+     - high
+     - The local bias lines of V6. Every wake now starts from the same master levels, however long
+       the opamp was off, and the first wake is within 0.1 ns of the slowest at every corner (8.6 ns
+       at ff_cold, extracted). The wake row itself stays open (V1).
+     - ``wake.first_time_ns`` and the ``release_*`` lines at every corner.

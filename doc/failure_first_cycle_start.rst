@@ -42,3 +42,12 @@ the phase until 132 ns (35.2 ns after the enable), and the NMOS booster outputs,
 until 127 ns (30.0 ns). From the second cycle on, both lines start within about 2 mV of their
 periodic levels. This is the duty cycle that the bias and replica lines carry, a fault of the design
 and not of the bench. It belongs to the wake repair and stays in the wake figure.
+
+After the wake repair
+---------------------
+
+The switched tail, folding sources and booster tails now take their gates from local copies of the
+bias lines that are refreshed only while the opamp is off (the note on wake time, attempt 11). In the
+signoff sim runs of commit 41e4068 on the extracted opamp, outside CI, vbn drifts by 0.65 mV from
+cycle to cycle at ff_cold and the first wake there is 8.6 ns, with no later wake slower. At the
+other corners the first wake is the slowest or within 0.11 ns of it.

@@ -2,9 +2,11 @@ Wake time
 =========
 
 The wake figure is the later of the prop_fc supply current within 5 % of its on value and every held
-line (the CMFB control and the four booster outputs) within 5 mV of its final level. It is still
-missed. Nine attempts are recorded here, each measured on the schematic by the wake bench or by a
-copy of it that saves more nodes and runs 2.5 to 3.5 cycles at tt outside CI.
+line and reference (the CMFB control and its hold level, the four booster outputs, vbn and vbp)
+within 5 mV of its level at the end of the phase, worst over five on-phases from a defined off state.
+It is still missed. Twelve attempts are recorded here. The first nine were measured on the schematic
+by the wake bench or by a copy of it that saves more nodes and runs 2.5 to 3.5 cycles at tt outside
+CI, the later ones as their sections say.
 
 Attempt 1: outputs floating to vdd while off
 --------------------------------------------
@@ -104,8 +106,8 @@ depended on the last input, and the replica lines carried a different kick in ev
 outputs held at vcm whenever phi2 is low (see the note on outputs floating while off), the copy of the
 bench gave 8.7 ns in the first cycle at tt and 6.2 to 6.7 ns in the next two.
 
-Where it stands
----------------
+State after attempt 9
+---------------------
 
 In the clean-clone CI run on commit cfe65b8, on the extracted opamp, the figure is 12.4 ns at tt, 11.1 ns
 at ss_cold, 30.5 ns at ff_cold and 30.7 ns at ss_hot, and 11.6 to 13.8 ns over ten mismatch samples
@@ -132,3 +134,98 @@ on-phase, so it judges five wakes (the note on the first cycle). In the clean-cl
 commit the figure is 12.4 ns at tt, 13.2 ns at ss_hot, 11.9 ns at ss_cold and 35.2 ns at ff_cold.
 The first wake is the slowest at every corner. At ff_cold it comes from vbn and the NMOS booster
 outputs, which follow the slow shift of the bias lines between the off and on phases. The later wakes take 9.1 to 12.3 ns, set by the NMOS booster outputs as described above.
+
+What the waveforms of commit 823adb1 show
+-----------------------------------------
+
+We ran the wake deck of commit 823adb1 on the schematic at tt and ff_cold with ``signoff sim
+--schematic`` and then again by hand with the booster, bias and cascode nodes saved, 1002 ns each.
+
+- The NMOS booster is still off when its hold opens (V1 in the design review). Its mirror gate is
+  clamped to 0 V while off, and the falling enb pulls it to -220 mV through the clamp at tt. At
+  ff_cold it reaches 800 mV only 2.5 ns after the enable, against 885 mV on, so the output device
+  cannot sink at the release. The cascode gate then overshoots to 833 mV against 792 mV at ff_cold
+  and to 894 mV against 830 mV at tt, 3 to 3.5 ns after the enable. The PMOS booster's mirror gate
+  sits at 1.54 V (ff_cold) and 1.79 V (tt) while off, against 1.15 and 1.08 V on.
+- pbias is kicked up by 7 to 9 mV at every enable (656.4 to 662.9 mV in the second cycle at
+  ff_cold) and falls back through the off phase. ncas and vbn follow it. From the DC off state
+  ncas slides from 972.6 to 959.9 mV over the first on-phase at ff_cold and vbn from 201.1 to
+  194.1 mV, which is the 35.2 ns first wake (V6 and V13). The kick is the gate charge of the
+  switched folding sources and of the booster tails, all on pbias.
+
+Attempt 10: booster mirrors cut at their feet
+---------------------------------------------
+
+We removed the clamp and cut boost_n's mirror at its foot and boost_p's at its top, with the same
+switches always on in the replica's copies. On the schematic the wake fell from 8.6 to 6.0 ns at
+tt, and the later wakes took 3.4 to 4.5 ns at tt and 2.1 to 3.9 ns at ff_cold. The first wake at
+ff_cold was still 39.1 ns, set by vbn. The saved nodes showed that an open mirror does not keep its
+gate at the on level: the pair, whose tail floats while off, charges boost_n's mirror gate up to
+the tail level (1.44 V at tt) and pulls boost_p's down to it (0.72 V).
+
+Attempt 11: local bias lines and held mirror gates
+--------------------------------------------------
+
+- The tail and folding sources of prop_fc and the tails of each booster take their gates from
+  local copies of nbias and pbias. Each copy is connected to its master only while the opamp is
+  off, through a small switch on enb, and carries 8 pF (prop_fc) or 2.5 pF of MIM and 10 pF of
+  MOS gate (boosters). While on it floats, so the charge that the wake puts on it comes back at
+  the power-off and never reaches the master lines, which the replica and the references share.
+  A long device in parallel ties each copy to its master for the operating point and under
+  test_hold. We first tried this on copies of the deck, with copies of 8 to 60 pF, and found that
+  the master lines stayed within about 1 mV.
+- Each booster's mirror gate is held at the replica booster's mirror level while off, through a
+  small transmission gate on enb.
+- hcm carries 21 pF of MOS gate beside its MIM, because the sinks kick cmc down by 7 to 10 mV at
+  every wake while it is still tied to hcm.
+
+On the schematic (``signoff sim --schematic``, commit 41e4068) the wake is 6.1 ns at tt, 6.4 ns at
+ss_hot, 5.9 ns at ss_cold and 6.3 ns at ff_cold, each set by the first wake, and the later wakes
+take 3.8 to 5.4 ns. The master lines move by less than 1.3 mV at ff_cold (pbias 658.4 to
+660.6 mV over five cycles), and at ff_cold the local copies step by +2.1 mV (nbias copy of
+prop_fc), +2.9 to +5.3 mV (its pbias copy), +5.0 to +5.9 mV (boost_n) and -3.3 to -3.9 mV
+(boost_p) at each wake and are back at the power-off. The NMOS booster outputs are now the last
+line at every corner.
+
+Attempt 12: trials that were not kept
+-------------------------------------
+
+Each trial below was a change to a copy of the attempt 11 schematic deck at tt, and some at
+ff_cold, with more nodes saved. None was taken into the circuits.
+
+- Booster holds released at the enable instead of at phi2: the later wakes at tt rose to 5.5 ns,
+  and the first wake at ff_cold to 10.6 ns.
+- Mirror gates held until phi2 instead of until the enable: 5.6 ns at tt against 6.1 ns, with the
+  PMOS booster outputs slower (2.0 to 3.3 ns against 1.3 to 2.1 ns). The booster's own mirror then
+  loads the replica's mirror node in the window, so we kept the release at the enable.
+- Output-reset PMOS devices narrowed from 26 to 11 or 5 um: the outputs' jump at phi2 fell from
+  24 to 11 mV, but the NMOS booster outputs settled no faster.
+- boost_n at twice its current: 4.1 to 4.6 ns at tt, but 9.3 ns for the first wake at ff_cold,
+  against 6.4 ns.
+
+Where it stands
+---------------
+
+With the signoff sim runs of commit 41e4068 on the extracted opamp, outside CI, the wake is 9.3 ns
+at tt, 10.2 ns at ss_hot, 8.7 ns at ss_cold and 8.6 ns at ff_cold, against 12.4, 13.2, 11.9 and
+35.2 ns before. The first wake is the slowest, or within 0.11 ns of it, at every corner, so the duty cycle
+of the bias lines no longer sets the figure. vbn drifts by 0.65 to 1.2 mV from cycle to cycle, the
+CMFB lines by 0.6 mV or less. The extracted wake is still 2.2 to 4 ns slower than the schematic's.
+
+What sets the figure now, read from the attempt 11 schematic deck at tt (third cycle): at phi2
+rising, 2 ns after the enable, the outputs fall from 924 to 885 mV within 0.5 ns as the flip
+switches, the next stage's capacitors and the end of the output reset act. The NMOS cascode
+sources rise from 249 to 263 mV, and the cascode gates follow them through their gate-source
+capacitance from 842 to 855 mV. The NMOS booster then brings them back within 5 mV of their level
+at about 5 ns after the enable. Its loop is the slowest in the opamp.
+
+Two more faults remain. ngp and ngn drift by 3.2 to 3.4 mV from cycle to cycle, because hgn moves
+by 1.5 to 3 mV a cycle (799.3 to 790.2 mV over five cycles at ff_cold). The first trial of attempt
+12 removed the boosters' fight against their holds in the window and hgn still moved, so its cause
+has not been shown. That the closing of the hold shares the cascode gates' charge with hgn is a
+guess that no run has tested. The PMOS booster outputs are 6.4 to 18.9 mV off at their release,
+extracted, but they settle within about 2 ns.
+
+The ways left are a faster NMOS booster whose offset matches its replica's at every corner (the
+trial at twice the current missed at ff_cold for that reason), a smaller output step at phi2, and
+a finding of hgn's drift.
