@@ -216,13 +216,10 @@ and wake time name.
        off, so the output device cannot sink at the release and the cascode gate overshoots by 40 to
        60 mV (schematic, tt and ff_cold).
      - high
-     - Both boosters are cut at the feet (boost_n) or tops (boost_p) of their mirrors, and each mirror
-       gate is held at the level of the replica's booster while off. The replica's boosters carry the
-       same switches, always on. The later wakes fell from 7.2 to 8.2 ns to 3.8 to 5.4 ns on the
-       schematic, but the extracted wake is still 8.6 to 10.2 ns, set by the NMOS booster outputs
-       after the phi2 edge, so the row stays open.
-     - ``wake`` bench at every corner, extracted; ``boost`` bench; the note on wake time, attempts 10
-       to 12.
+     - Open. Mirrors cut at their feet or tops and held at the replica's mirror level while off
+       brought the later wakes from 7.2 to 8.2 ns to 3.8 to 5.4 ns on the schematic, but that design
+       was taken out with the local bias lines of V6, whose start-up failed.
+     - ``wake`` bench at every corner, extracted; the note on wake time, attempts 10 to 12.
    * - V2
      - The first cycle of every bench starts from the DC solution, which leaves the summing nodes and
        bottom plates of both networks at 0.13 V (wake bench, ss_hot), so the first wake read 30.75 ns.
@@ -261,12 +258,11 @@ and wake time name.
      - The bias and replica lines carry the duty cycle: pbias is kicked up by 7 to 9 mV at every
        enable and ncas and vbn follow it, so vbn starts its cycles up to 7 mV apart.
      - medium
-     - The switched tail, folding sources and booster tails take their gates from local copies of
-       nbias and pbias that are refreshed only while the opamp is off. The charge of each wake stays
-       on the copy and returns at the power-off, so the master lines move by about 1 mV. vbn now
-       drifts by 0.65 to 1.2 mV from cycle to cycle, hcm and cmc by 0.6 mV or less. ngp and ngn still
-       drift by 3.2 to 3.4 mV, from hgn, whose cause no run has shown yet.
-     - ``wake`` bench, ``drift_*`` lines at every corner.
+     - Open. Local copies of nbias and pbias for the switched gates, refreshed only while off, held
+       the master lines within about 1 mV and vbn's drift to 0.65 to 1.2 mV, but their clean-clone
+       run failed startup_function (20.5 LSB at ss_cold) and startup_function_slow (89.6 LSB at tt),
+       so they were taken out. The copies need a defined start.
+     - ``wake`` bench, ``drift_*`` lines; ``startup_stage`` and ``startup_stage_slow`` benches.
    * - V7
      - CI fails whenever its machine is busy, and on any 2-core machine.
      - high
@@ -306,9 +302,8 @@ and wake time name.
      - ``wake.first_time_ns``.
    * - V13
      - The held lines' level depends on how long the opamp was off: from the DC off state vbn sags by
-       7 mV over the first on-phase at ff_cold, so the first wake read 35.2 ns.
+       7 mV over the first on-phase at ff_cold, so the first wake reads 35.2 ns.
      - high
-     - The local bias lines of V6. Every wake now starts from the same master levels, however long
-       the opamp was off, and the first wake is within 0.1 ns of the slowest at every corner (8.6 ns
-       at ff_cold, extracted). The wake row itself stays open (V1).
+     - Open, with V6. With the local bias copies the first wake at ff_cold was 8.6 ns, extracted,
+       and no later wake was slower.
      - ``wake.first_time_ns`` and the ``release_*`` lines at every corner.

@@ -43,11 +43,11 @@ until 127 ns (30.0 ns). From the second cycle on, both lines start within about 
 periodic levels. This is the duty cycle that the bias and replica lines carry, a fault of the design
 and not of the bench. It belongs to the wake repair and stays in the wake figure.
 
-After the wake repair
----------------------
+A repair of the bias lines was tried
+------------------------------------
 
-The switched tail, folding sources and booster tails now take their gates from local copies of the
-bias lines that are refreshed only while the opamp is off (the note on wake time, attempt 11). In the
-signoff sim runs of commit 41e4068 on the extracted opamp, outside CI, vbn drifts by 0.65 mV from
-cycle to cycle at ff_cold and the first wake there is 8.6 ns, with no later wake slower. At the
-other corners the first wake is the slowest or within 0.11 ns of it.
+With the switched devices on local copies of the bias lines, refreshed only while the opamp is off
+(the note on wake time, attempt 11), vbn drifted by 0.65 mV from cycle to cycle at ff_cold and the
+first wake there was 8.6 ns in signoff sim runs of commit 41e4068 on the extracted opamp, outside CI.
+The clean-clone run of that design failed both start-up rows, so it was taken out again and the
+first wake at ff_cold is still 35.2 ns.

@@ -203,29 +203,45 @@ ff_cold, with more nodes saved. None was taken into the circuits.
 - boost_n at twice its current: 4.1 to 4.6 ns at tt, but 9.3 ns for the first wake at ff_cold,
   against 6.4 ns.
 
+Attempt 11 in the clean-clone run, and why it was taken out
+-----------------------------------------------------------
+
+The clean-clone ``.ci/run`` on commit ea2602b (attempt 11) gave a wake of 8.55 to 10.18 ns over the
+four corners and 8.66 to 10.28 ns over the ten mismatch samples, extracted. It failed two rows that
+had been met: startup_function read 20.48 LSB at ss_cold and startup_function_slow 89.63 LSB at tt.
+In the slow run at tt the bias lines at the three conversions were far off (pbias 0.80 to 0.74 V,
+ncas 0.71 to 0.78 V, vbn 25 to 48 mV). The local copies follow their capacitors through the supply
+ramp while their refresh switches and ties are off, and the charge that they hold when the clocks
+start goes into the master lines at the first refresh. Two trials followed, on the same benches:
+
+- Ties 2 um long in place of 8 um: the slow ramp passed at tt and ss_cold (0.245 and 0.198 LSB), the
+  fast ramp still failed at ss_cold (10.27 LSB, with pbias at 0.34 to 0.40 V and hgp at 0.63 to
+  0.65 V at the conversions). The wake moved by less than 0.15 ns.
+- The same with the replica's 8 pF kept on each master line as well: the fast ramp failed at ss_cold,
+  ss_hot and ff_cold (101 to 121 LSB).
+
+Why the fast ramp fails at ss_cold has not been read from its waveforms, so the charge dump is a
+guess for that case. The repair was taken out again, and the circuits are those of commit 823adb1.
+
 Where it stands
 ---------------
 
-With the signoff sim runs of commit 41e4068 on the extracted opamp, outside CI, the wake is 9.3 ns
-at tt, 10.2 ns at ss_hot, 8.7 ns at ss_cold and 8.6 ns at ff_cold, against 12.4, 13.2, 11.9 and
-35.2 ns before. The first wake is the slowest, or within 0.11 ns of it, at every corner, so the duty cycle
-of the bias lines no longer sets the figure. vbn drifts by 0.65 to 1.2 mV from cycle to cycle, the
-CMFB lines by 0.6 mV or less. The extracted wake is still 2.2 to 4 ns slower than the schematic's.
+The circuits are those of commit 823adb1. In its clean-clone run the wake is 12.4 ns at tt, 13.2 ns
+at ss_hot, 11.9 ns at ss_cold and 35.2 ns at ff_cold, extracted, each set by the first wake, and 11.6
+to 13.7 ns over ten mismatch samples. The causes are those read above from its waveforms: the NMOS
+booster's clamped mirror, and the kicks of the switched gates on pbias, which ncas and vbn follow.
 
-What sets the figure now, read from the attempt 11 schematic deck at tt (third cycle): at phi2
-rising, 2 ns after the enable, the outputs fall from 924 to 885 mV within 0.5 ns as the flip
-switches, the next stage's capacitors and the end of the output reset act. The NMOS cascode
-sources rise from 249 to 263 mV, and the cascode gates follow them through their gate-source
-capacitance from 842 to 855 mV. The NMOS booster then brings them back within 5 mV of their level
-at about 5 ns after the enable. Its loop is the slowest in the opamp.
-
-Two more faults remain. ngp and ngn drift by 3.2 to 3.4 mV from cycle to cycle, because hgn moves
-by 1.5 to 3 mV a cycle (799.3 to 790.2 mV over five cycles at ff_cold). The first trial of attempt
-12 removed the boosters' fight against their holds in the window and hgn still moved, so its cause
-has not been shown. That the closing of the hold shares the cascode gates' charge with hgn is a
-guess that no run has tested. The PMOS booster outputs are 6.4 to 18.9 mV off at their release,
-extracted, but they settle within about 2 ns.
-
-The ways left are a faster NMOS booster whose offset matches its replica's at every corner (the
-trial at twice the current missed at ff_cold for that reason), a smaller output step at phi2, and
-a finding of hgn's drift.
+Attempts 10 and 11 show that both can be repaired. The wake fell to 8.6 to 10.2 ns extracted and
+the first wake stopped setting the figure. Before that repair can stay, the local bias copies need a
+defined start: a path that holds each copy at its master through the supply ramp and until the
+bias has settled, or a start-up sequence that keeps the opamp off until then. Beyond that, what set
+the repaired figure, read from the attempt 11 schematic deck at tt (third cycle), is the phi2 edge.
+The outputs fall from 924 to 885 mV within 0.5 ns as the flip switches, the next stage's capacitors
+and the end of the output reset act. The NMOS cascode sources rise from 249 to 263 mV, and the
+cascode gates follow them through their gate-source capacitance from 842 to 855 mV. The NMOS
+booster then brings them back within 5 mV at about 5 ns after the enable. In that design hgn also
+moved by 1.5 to 3 mV a cycle (799.3 to 790.2 mV over five cycles at ff_cold). The first trial of
+attempt 12 removed the boosters' fight against their holds in the window and hgn still moved, so
+its cause has not been shown, and a charge shared with the cascode gates at each hold closing is a
+guess that no run has tested. The extracted wake of the repair was 2.2 to 4 ns slower than its
+schematic, and the drawn booster wiring was not shortened.

@@ -42,9 +42,9 @@ from the sign-off run by `doc/datasheet.py`.
 
 | block | file | content |
 |---|---|---|
-| prop_fc | `circuits/prop_fc.sp` | folded cascode, LVT input pair, power switches at the drains, feet or tops of the tail, sinks and folding sources, output reset, local copies of nbias and pbias refreshed while off |
-| boost_n, boost_p | `circuits/boost_n.sp`, `circuits/boost_p.sp` | single-ended gain-boost amplifiers with tail and mirror switches, mirror gates held at the replica level while off, hold switches (with dummies) on their outputs, and a local bias copy for their tails |
-| replica | `circuits/replica.sp` | one unit of each prop_fc device, with its own boosters and an output held at vcm; holds the cascode gate, sink and booster mirror levels on MIM and MOS capacitors, makes the booster references |
+| prop_fc | `circuits/prop_fc.sp` | folded cascode, LVT input pair, power switches at the drains, feet or tops of the tail, sinks and folding sources, output reset |
+| boost_n, boost_p | `circuits/boost_n.sp`, `circuits/boost_p.sp` | single-ended gain-boost amplifiers with tail switches and hold switches (with dummies) on their outputs |
+| replica | `circuits/replica.sp` | one unit of each prop_fc device, with its own boosters and an output held at vcm; holds the cascode gate and sink levels on MIM and MOS capacitors, makes the booster references |
 | bias_gen | `circuits/bias_gen.sp` | wide-swing cascode bias from iref, with start-up and standby |
 | cmfb | `circuits/cmfb.sp` | passive SC CMFB held at the replica level while off, refresh pair for test_hold |
 | mdac_net | `circuits/mdac_net.sp` | Cs and Cf of 1 pF each from 250 fF MIM units, LVT transmission gates |
@@ -71,8 +71,7 @@ capacitors at 198.35 ns of the cycle, between its top-plate and bottom-plate edg
 on their schematics (`signoff sim ... --schematic`, without wiring estimates), outside CI, on the
 commit before the layout's last routing change. Their stage and supply figures were read from the
 outputs 0.1 ns before the next stage's sampling edge, as the benches did then, and those runs did
-not save the next stage's plates, so they were not read again. The wake row's schematic figure
-comes from `signoff sim --schematic` runs of commit 41e4068, after the wake repair.
+not save the next stage's plates, so they were not read again.
 Corners: tt (1.8 V, 27 C), ss_hot (1.71 V, 105 C), ss_cold (1.71 V, -40 C) and ff_cold (1.89 V,
 -40 C). The noise row runs every corner at 105 C. comparator_threshold is judged on the schematic
 alone, because cdcomp is not drawn.
@@ -89,7 +88,7 @@ alone, because cdcomp is not drawn.
 | boost_phase_margin: gain-boost loops, worst | at least 45 deg | 74.4 deg (ff_cold) | 72.6 deg | 71.9 deg (ff_cold) | met |
 | replica_phase_margin: replica loops, worst | at least 45 deg | 56.3 deg (ss_cold) | 79 deg | 55.9 deg (ss_cold) | met |
 | bias_startup: bias error after start-up from zero | at most 5 % | 3.28 % (ff_cold) | 1.3 % | 3.28 % (ff_cold) | met |
-| wake: opamp wake from off, worst cycle | at most 5 ns | 6.4 ns (ss_hot) | 9.3 ns | 10.2 ns (ss_hot) | missed, pending |
+| wake: opamp wake from off, worst cycle | at most 5 ns | 38.4 ns (ff_cold) | 12.4 ns | 35.2 ns (ff_cold) | missed, pending |
 | noise: input noise at 105 C (.noise plus kT/C estimate) | at most 200 uV rms | 132 uV (ff_cold) | 123 uV | 126 uV (ff_cold) | met |
 | power: average power at 5 MS/s, tt | at most 1.1 mW | not run | 0.787 mW | 0.787 mW (tt) | met |
 | power_saving: saving against test_hold (stretch), tt | at least 20 % | not run | 39.6 % | 39.6 % (tt) | met (stretch) |
@@ -123,9 +122,9 @@ the pipeline bench of the CI run on 30fadef fitted at tt, which equal those of t
 The sequencer and its flow are described in `doc/sequencer.rst`.
 
 The drawn opamp alone (`signoff run signoff/prop_amp.toml` in the same CI run) passes DRC in the
-kit's KLayout deck and Magic's full rules, matches in LVS (159 devices in netgen's count, 20 ports)
-and keeps its amplify-loop phase margin on the extracted netlist at tt, ss_hot and ff_cold. The
-block is 240 x 417 um.
+kit's KLayout deck and Magic's full rules, matches in LVS (114 devices, 20 ports) and keeps its
+amplify-loop phase margin on the extracted netlist at tt, ss_hot and ff_cold. The block is
+240 x 364 um.
 
 ## Set-up and tests
 
@@ -167,14 +166,13 @@ in `doc/ci_time.rst`.
 wake, two stand for the drawn capacitor array and comparator, whose limits are locked but which are
 not drawn yet, and one for the CPU budget of `make test`:
 
-- wake is missed at every corner: 9.3 ns at tt, 10.2 ns at ss_hot, 8.7 ns at ss_cold and 8.6 ns at
-  ff_cold, extracted, in signoff sim runs of commit 41e4068 outside CI (12.4, 13.2, 11.9 and 35.2 ns
-  before). The boosters' mirrors no longer start from a rail, and the switched devices take their
-  gates from local bias copies that are refreshed while off, so the master lines and vbn no longer
-  carry the duty cycle and the first wake is within 0.11 ns of the slowest. The NMOS booster
-  outputs are last: the outputs' step at phi2 lifts the NMOS cascode sources, the cascode gates
-  follow them, and the booster takes about 3 ns to bring them back. The note
-  `doc/failure_wake_bias_charge.rst` keeps twelve attempts, what each run showed, and the ways left.
+- wake is missed at every corner: 12.4 ns at tt, 13.2 ns at ss_hot, 11.9 ns at ss_cold and 35.2 ns at
+  ff_cold. The first wake is the slowest at every corner. At ff_cold it is set by vbn, which follows
+  the bias lines' shift between the off and on phases, and in the later cycles the NMOS booster
+  outputs are last, because the booster's mirror gate is clamped to vss while off. A repair of both
+  causes brought the extracted wake to 8.6 to 10.2 ns in runs outside CI, but its clean-clone run
+  failed both start-up rows, so it was not kept. The note `doc/failure_wake_bias_charge.rst` keeps
+  twelve attempts, what each run showed, and the ways left.
 - wake_mismatch follows it over ten mismatch samples.
 - mdac_net and cdcomp have no layout and no configuration for their locked limits yet.
 - make_test_cpu: see below.
