@@ -144,7 +144,8 @@ does all of this from a clean clone, builds the datasheet and prints the CPU tim
 with all its children. Three clean-clone runs of the same decks, each alone on this 8-core machine,
 on commits 7443202, 7dfba8b and 6059bdd, took 1367, 1404 and 1478 s, and `make test` took 117.4,
 123.2 and 124.5 CPU-minutes against the 120 in which a 2-core machine ends within CI's 120 minutes. The budget is therefore not
-met with any certainty (see the open items). Every single run stays within a quarter of its time
+met with any certainty (see the open items). A fourth run of the same decks, on c41d7f2, took 1519 s
+and 121.9 CPU-minutes. Every single run stays within a quarter of its time
 limit: the longest take 8.2 and 8.1 CPU-minutes (stage and supply at ff_cold, limit 40 minutes) and
 11.3 CPU-minutes (the model bench, limit 60 minutes).
 
