@@ -178,7 +178,7 @@ not drawn yet, and one for the CPU budget of `make test`:
 - mdac_net and cdcomp have no layout and no configuration for their locked limits yet.
 - make_test_cpu: see below.
 
-The CPU budget of `make test` is not met with certainty: 117.4 to 124.5 CPU-minutes in three runs of
+The CPU budget of `make test` is not met with certainty: 117.4 to 124.5 CPU-minutes in four runs of
 the same decks, against 120. The stage and supply benches take 43 to 51 CPU-minutes, and their runs
 are set by the clock edges (about 190 of the 300 steps of a cycle), no longer by the step. On 600 ns
 of the stage deck at tt, a looser truncation-error control (`trtol` of 14 and 20 against 7) saved 13

@@ -59,9 +59,9 @@ The corners of the sign-off configuration are:
 
 ## Results
 
-The datasheet was generated on 2026-12-20 at commit 9ae6bb0, with a clean tree. Its figures come from these sign-off output folders:
+The datasheet was generated on 2026-12-21 at commit c41d7f2, with a clean tree. Its figures come from these sign-off output folders:
 
-- build/signoff/nyapipe: `signoff run`, verdict SIGNOFF OPEN, written on 2026-12-20, 104 figures
+- build/signoff/nyapipe: `signoff run`, verdict SIGNOFF OPEN, written on 2026-12-21, 104 figures
 
 Each figure is the worst over the runs at its corner (every mismatch sample and every condition of the row). A blank cell is a corner that the row does not cover. The status is the one that signoff printed for the row in that folder. signoff reads "on the schematic" whenever any block of a testbench is simulated from its schematic, which holds for every bench here, also those that take the extracted opamp.
 
@@ -129,7 +129,7 @@ These items of the pending list stand open, and no release is cut while one does
 
 | Item | Reason |
 |---|---|
-| wake | missed at every corner, extracted, judged from a defined start over five on-phases: 12.4 ns at tt, 13.2 ns at ss_hot, best 11.9 ns at ss_cold and 35.2 ns at ff_cold, each set by the first wake (later cycles 9.1 to 12.3 ns); vbn and the NMOS booster outputs settle last; nine recorded attempts and the ways left in the note Wake time |
+| wake | missed at every corner, extracted, judged from a defined start over five on-phases: 12.4 ns at tt, 13.2 ns at ss_hot, best 11.9 ns at ss_cold and 35.2 ns at ff_cold, each set by the first wake (later cycles 9.1 to 12.3 ns); vbn and the NMOS booster outputs settle last; twelve recorded attempts in the note Wake time, of which the repair of the booster mirrors and bias lines (8.6 to 10.2 ns extracted) failed both start-up rows and was taken out |
 | wake_mismatch | missed with the wake row it follows, over ten mismatch samples at tt, extracted; the attempts of the note Wake time apply |
 | mdac_net | drawn capacitor array and switches not built yet: no layout and no configuration for the locked limits of the drawn array (amp_phase_margin around it) |
 | cdcomp | drawn comparator not built yet: no layout and no configuration for the locked limits of the drawn comparator (comparator_threshold over 30 mismatch samples) |
