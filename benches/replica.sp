@@ -14,12 +14,13 @@ xbias iref pd nbias ncas pbias pcas vdd 0 bias_gen
 * REPLICA
 xrefs nbias ncas pbias pcas vbn vbp vdd 0 replica_refs
 xhalf vcm nbias pbias hgn hgp hcm xr fr ro vdd 0 replica_half
-xan xr hgn_a vbn pbias vdd 0 replica_amp_n
-xap fr hgp_a vbp nbias vdd 0 replica_amp_p
+xan xr hgn_a vbn hmn pbias vdd 0 replica_amp_n
+xap fr hgp_a vbp hmp nbias vdd 0 replica_amp_p
 xacm ro hcm_a vcm nbias vdd 0 replica_amp_cm
 xchn hgn 0 sky130_fd_pr__cap_mim_m3_1 w=31 l=31
 xchp hgp vdd sky130_fd_pr__cap_mim_m3_1 w=31 l=31
 xchc hcm 0 sky130_fd_pr__cap_mim_m3_1 w=31 l=31
+xcgc 0 hcm 0 0 sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=25
 
 * LOOP BREAKS
 vtn hgn_a hgn dc 0 ac 0

@@ -1,10 +1,22 @@
-.subckt boost_n xnp xnn ngp ngn vbn hgn pbias en enb hold holdb vdd vss
+.subckt boost_n xnp xnn ngp ngn vbn hgn hmn pbias en enb hold holdb start vdd vss
 * one amplifier a side, each holding its NMOS cascode source at vbn
-xap xnp ngp vbn hgn pbias en enb hold holdb vdd vss boost_n_half
-xan xnn ngn vbn hgn pbias en enb hold holdb vdd vss boost_n_half
+xap xnp ngp vbn hgn hmn pbl en enb hold holdb vdd vss boost_n_half
+xan xnn ngn vbn hgn hmn pbl en enb hold holdb vdd vss boost_n_half
+
+* LOCAL BIAS LINE
+* The tails take gate charge at every wake and give it back at every power-off. Their gates sit on a
+* copy of pbias that is refreshed only while off, so that this charge never reaches pbias, which the
+* replica and the references share. The long device ties the copy to pbias for the operating point
+* and under test_hold.
+xrf pbl enb pbias vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xtie pbl vdd pbias vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xsu pbl start pbias vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xcl pbl vdd sky130_fd_pr__cap_mim_m3_1 w=35 l=35
+* about 10 pF of gate, so that each wake moves the copy by a few mV
+xcg vdd pbl vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=12
 .ends boost_n
 
-.subckt boost_n_half sense out ref held pbias en enb hold holdb vdd vss
+.subckt boost_n_half sense out ref held mirror pbias en enb hold holdb vdd vss
 * PMOS pair for a sense node near 0.25 V; the high PMOS threshold lets the output reach the cascode gate
 * The pair's body is vdd, not its tail: a well on the tail node doubles what the tail current must
 * charge at the enable, and the booster then settles after phi2 instead of before it.
@@ -22,11 +34,15 @@ xp2 out sense tail vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 
 
 * MIRROR
 * small, so that its gate charges within the 2 ns before phi2
-xm1 dref dref vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xm2 out dref vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* Clamp the mirror gate while off. Left floating near its threshold, the output device sinks enough
-* from the held line through the off phase to pull the replica level 10 mV low.
-xdc dref enb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xm1 dref dref foot vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xm2 out dref foot vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* Cut the mirror at its foot while off, so that its gate keeps its on level through the off phase and
+* the output device sinks from the first instant. A gate clamped to vss left the booster off at the release.
+xfs foot en vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* While off, the tail discharges into the mirror gate through the pair. The gate is held at the level of
+* the replica's booster instead, so that the mirror starts at its own current.
+xmhn dref enb mirror vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmhp dref en mirror vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * COMPENSATION
 xcc out vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5

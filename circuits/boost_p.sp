@@ -1,10 +1,18 @@
-.subckt boost_p fp fn pgp pgn vbp hgp nbias en enb hold holdb vdd vss
+.subckt boost_p fp fn pgp pgn vbp hgp hmp nbias en enb hold holdb start vdd vss
 * one amplifier a side, each holding its folding node at vbp
-xap fp pgp vbp hgp nbias en enb hold holdb vdd vss boost_p_half
-xan fn pgn vbp hgp nbias en enb hold holdb vdd vss boost_p_half
+xap fp pgp vbp hgp hmp nbl en enb hold holdb vdd vss boost_p_half
+xan fn pgn vbp hgp hmp nbl en enb hold holdb vdd vss boost_p_half
+
+* LOCAL BIAS LINE
+* a copy of nbias refreshed while off, as in boost_n
+xrf nbl enb nbias vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xtie nbl vdd nbias vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xsu nbl start nbias vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xcl nbl vss sky130_fd_pr__cap_mim_m3_1 w=35 l=35
+xcg vss nbl vss vss sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=12
 .ends boost_p
 
-.subckt boost_p_half sense out ref held nbias en enb hold holdb vdd vss
+.subckt boost_p_half sense out ref held mirror nbias en enb hold holdb vdd vss
 * NMOS pair with an LVT mirror: a regular PMOS diode would sit so low that the reference side of the pair drops out of saturation
 
 * TAIL AND POWER SWITCH
@@ -18,8 +26,13 @@ xn1 dref ref tail vss sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 p
 xn2 out sense tail vss sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
 * MIRROR
-xm1 dref dref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=3
-xm2 out dref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=3
+* cut at its top while off, so that its gate keeps its on level and does not rise toward vdd
+xm1 dref dref top vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=3
+xm2 out dref top vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=3
+xts top enb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=2
+* held at the replica's mirror level while off, as in boost_n
+xmhn dref enb mirror vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmhp dref en mirror vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * COMPENSATION
 xcc out vdd sky130_fd_pr__cap_mim_m3_1 w=4 l=4

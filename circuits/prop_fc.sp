@@ -1,4 +1,22 @@
-.subckt prop_fc vip vin vop von cmc ngp ngn pgp pgn xnp xnn fp fn nbias pbias vcm en enb rst rstb vdd vss
+.subckt prop_fc vip vin vop von cmc ngp ngn pgp pgn xnp xnn fp fn nbias pbias vcm en enb rst rstb start vdd vss
+
+* LOCAL BIAS LINES
+* The tail and the folding sources take gate charge at every wake and give it back at every power-off.
+* Their gates sit on copies of nbias and pbias that are refreshed only while off, so that this charge
+* never reaches the master lines, which the replica and the references share, and every wake starts
+* from the same levels however long the opamp was off. The long devices tie each copy to its master
+* for the operating point and under test_hold.
+xrfn nbl enb nbias vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xrfp pbl enb pbias vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xtin nbl vdd nbias vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xtip pbl vdd pbias vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* Through start-up the copies stay on their masters, so that the bias generator's kick pulls them down
+* with pbias. Copies left at their power-up levels dumped 30 pF into the masters at the first refresh.
+xsun nbl start nbias vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsup pbl start pbias vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* 8 pF each; the sources' own gates add about 5 pF on pbl
+xcnl nbl vss sky130_fd_pr__cap_mim_m3_1 w=63 l=63
+xcpl pbl vdd sky130_fd_pr__cap_mim_m3_1 w=63 l=63
 
 * INPUT PAIR
 * moderate inversion, gm 1.44 mS at 74 uA; the amplify loop crosses unity near 21 MHz at tt
@@ -10,7 +28,7 @@ xin2 fp vin tail vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.25 ad=0.58 as=0.58 pd=4
 * TAIL AND POWER SWITCH
 * 148 uA; half-length units keep the gate charge that wake takes from nbias small
 * The switch sits at the drain, so the tail's source never moves and its gate charge stays put at wake.
-xtail tsw nbias vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.5 ad=0.435 as=0.435 pd=3.58 ps=3.58 m=52
+xtail tsw nbl vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.5 ad=0.435 as=0.435 pd=3.58 ps=3.58 m=52
 * drop under 5 mV at 150 uA
 xtsw tail en tsw vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 m=52
 
@@ -20,14 +38,14 @@ xtsw tail en tsw vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 ad=0.2175 as=0.2175 p
 * Sources switched at the drain kick pbias down by about 13 mV at every wake and sources switched at
 * the top kick it up, and the bias generator takes about 200 ns to bring it back. Two thirds of the
 * units are switched at the drain and one third at the top, so the kicks cancel to a few mV.
-xsrcp svp pbias vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 m=17
-xsrcn svn pbias vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 m=17
+xsrcp svp pbl vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 m=17
+xsrcn svn pbl vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 m=17
 * drain switches, drop about 5 mV
 xpswp fp enb svp vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 m=34
 xpswn fn enb svn vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 m=34
 * top switches, wide so that their drop takes little from the gate drive
-xsrtp fp pbias stp vdd sky130_fd_pr__pfet_01v8 w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 m=9
-xsrtn fn pbias stn vdd sky130_fd_pr__pfet_01v8 w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 m=9
+xsrtp fp pbl stp vdd sky130_fd_pr__pfet_01v8 w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 m=9
+xsrtn fn pbl stn vdd sky130_fd_pr__pfet_01v8 w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 m=9
 xptsp stp enb vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 m=27
 xptsn stn enb vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 m=27
 

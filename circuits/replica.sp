@@ -1,4 +1,4 @@
-.subckt replica vcm nbias ncas pbias pcas vbn vbp hgn hgp hcm vdd vss
+.subckt replica vcm nbias ncas pbias pcas vbn vbp hgn hgp hcm hmn hmp start vdd vss
 * a 1/16 copy of one prop_fc half, always on; its cascode gates and sink gate are the levels
 * that the opamp is held at while it is off
 
@@ -9,9 +9,14 @@ xrefs nbias ncas pbias pcas vbn vbp vdd vss replica_refs
 xhalf vcm nbias pbias hgn hgp hcm xr fr ro vdd vss replica_half
 
 * REPLICA LOOPS
-xan xr hgn vbn pbias vdd vss replica_amp_n
-xap fr hgp vbp nbias vdd vss replica_amp_p
+xan xr hgn vbn hmn pbias vdd vss replica_amp_n
+xap fr hgp vbp hmp nbias vdd vss replica_amp_p
 xacm ro hcm vcm nbias vdd vss replica_amp_cm
+
+* START DETECTOR
+* high until ncas is up after power-up or standby
+xsl start vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ a few uA
+xss start ncas vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ outruns the load above 0.7 V
 
 * HOLD CAPACITORS
 * about 2 pF of MIM each, the PMOS level to vdd so that it follows the supply
@@ -23,30 +28,31 @@ xcgn vss hgn vss vss sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps
 xchp hgp vdd sky130_fd_pr__cap_mim_m3_1 w=31 l=31
 xcgp vdd hgp vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=25
 xchc hcm vss sky130_fd_pr__cap_mim_m3_1 w=31 l=31
+* The sinks kick cmc down at every wake while it is still tied to hcm, so hcm carries MOS gate too.
+xcgc vss hcm vss vss sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=25
 
-* BIAS DECOUPLING
-* the tail and folding sources of prop_fc take gate charge from nbias and pbias at every wake;
-* 8 pF on each line keeps the dip near 2 mV
-xdnb nbias vss sky130_fd_pr__cap_mim_m3_1 w=63 l=63
-xdpb pbias vdd sky130_fd_pr__cap_mim_m3_1 w=63 l=63
 .ends replica
 
-.subckt replica_amp_n sense out ref pbias vdd vss
+.subckt replica_amp_n sense out ref dref pbias vdd vss
 * a third of one boost_n half at the same current density, so that both have the same systematic offset
 xtl tail pbias vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
 xp1 dref ref tail vdd sky130_fd_pr__pfet_01v8 w=2.67 l=1 ad=0.77 as=0.77 pd=5.92 ps=5.92
 xp2 out sense tail vdd sky130_fd_pr__pfet_01v8 w=2.67 l=1 ad=0.77 as=0.77 pd=5.92 ps=5.92
-xm1 dref dref vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1.26 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xm2 out dref vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1.26 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xm1 dref dref foot vss sky130_fd_pr__nfet_01v8 w=0.42 l=1.26 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xm2 out dref foot vss sky130_fd_pr__nfet_01v8 w=0.42 l=1.26 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* the booster's foot switch, always on
+xfs foot vdd vss vss sky130_fd_pr__nfet_01v8 w=0.67 l=0.15 ad=0.19 as=0.19 pd=1.92 ps=1.92
 .ends replica_amp_n
 
-.subckt replica_amp_p sense out ref nbias vdd vss
+.subckt replica_amp_p sense out ref dref nbias vdd vss
 * a third of one boost_p half at the same current density
 xtl tail nbias vss vss sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xn1 dref ref tail vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xn2 out sense tail vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xm1 dref dref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xm2 out dref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm1 dref dref top vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm2 out dref top vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* the booster's top switch, always on
+xts top vss vdd vdd sky130_fd_pr__pfet_01v8 w=2.67 l=0.15 ad=0.77 as=0.77 pd=5.92 ps=5.92
 .ends replica_amp_p
 
 .subckt replica_amp_cm out sink vcm nbias vdd vss

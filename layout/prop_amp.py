@@ -31,31 +31,37 @@ ROWS = [
     [("cc", "xfc.xncp", "xfc.xncn", 4, ["xrep.xhalf.xrnc"])],
     [("mirror", [("xfc.xrpn", "xfc.xrnn")], [])],
     # boosters and replica amplifiers, NMOS
-    [("mirror", [("xbn.xap.xdc", "xbn.xan.xdc"), ("xbn.xap.xm1", "xbn.xan.xm1"),
-                 ("xbn.xap.xm2", "xbn.xan.xm2"), ("xbn.xap.xhn", "xbn.xan.xhn"),
-                 ("xbn.xap.xdn", "xbn.xan.xdn")],
-                ["xrep.xan.xm1", "xrep.xan.xm2"])],
+    [("mirror", [("xbn.xap.xmhn", "xbn.xan.xmhn"), ("xbn.xap.xfs", "xbn.xan.xfs"),
+                 ("xbn.xap.xm1", "xbn.xan.xm1"), ("xbn.xap.xm2", "xbn.xan.xm2"),
+                 ("xbn.xap.xhn", "xbn.xan.xhn"), ("xbn.xap.xdn", "xbn.xan.xdn")],
+                ["xrep.xan.xm1", "xrep.xan.xm2", "xrep.xan.xfs"])],
     [("mirror", [("xbp.xap.xtl", "xbp.xan.xtl"), ("xbp.xap.xsw", "xbp.xan.xsw"),
                  ("xbp.xap.xn1", "xbp.xan.xn1"), ("xbp.xap.xn2", "xbp.xan.xn2"),
-                 ("xbp.xap.xhn", "xbp.xan.xhn"), ("xbp.xap.xdn", "xbp.xan.xdn")],
+                 ("xbp.xap.xhn", "xbp.xan.xhn"), ("xbp.xap.xdn", "xbp.xan.xdn"),
+                 ("xbp.xap.xmhn", "xbp.xan.xmhn")],
                 ["xrep.xap.xtl", "xrep.xap.xn1", "xrep.xap.xn2"])],
     ["xrep.xrefs.xbn1", "xrep.xrefs.xbn2", "xrep.xrefs.xbp3", "xrep.xacm.xtl", "xrep.xacm.xn1",
      "xrep.xacm.xn2", "xrep.xacm.xtie"],
+    # refresh, start and tie switches of the local bias lines, and the start detector
+    ["xfc.xtin", "xfc.xsun", "xfc.xrfn", "xbp.xrf", "xbp.xsu", "xbp.xtie", "xrep.xss", "xbn.xtie", "xbn.xsu",
+     "xbn.xrf", "xfc.xrfp", "xfc.xsup", "xfc.xtip"],
     # PMOS
     [("mirror", [("xbn.xap.xsw", "xbn.xan.xsw"), ("xbn.xap.xtl", "xbn.xan.xtl")],
                 ["xrep.xan.xtl"])],
     [("mirror", [("xbn.xap.xp1", "xbn.xan.xp1"), ("xbn.xap.xp2", "xbn.xan.xp2")],
                 ["xrep.xan.xp1", "xrep.xan.xp2"])],
-    [("mirror", [("xbp.xap.xm1", "xbp.xan.xm1"), ("xbp.xap.xm2", "xbp.xan.xm2")],
-                ["xrep.xap.xm1", "xrep.xap.xm2"])],
+    [("mirror", [("xbp.xap.xts", "xbp.xan.xts"), ("xbp.xap.xm1", "xbp.xan.xm1"),
+                 ("xbp.xap.xm2", "xbp.xan.xm2")],
+                ["xrep.xap.xm1", "xrep.xap.xm2", "xrep.xap.xts"])],
     [("mirror", [("xfc.xrpp", "xfc.xrnp"), ("xbn.xap.xhp", "xbn.xan.xhp"), ("xbn.xap.xdp", "xbn.xan.xdp"),
-                 ("xbp.xap.xhp", "xbp.xan.xhp"), ("xbp.xap.xdp", "xbp.xan.xdp")], [])],
+                 ("xbp.xap.xhp", "xbp.xan.xhp"), ("xbp.xap.xdp", "xbp.xan.xdp"),
+                 ("xbn.xap.xmhp", "xbn.xan.xmhp"), ("xbp.xap.xmhp", "xbp.xan.xmhp")], [])],
     [("cc", "xfc.xpcp", "xfc.xpcn", 4, [])],
     [("cc", "xfc.xpcp", "xfc.xpcn", 4, ["xrep.xhalf.xrpc"])],
     [("cc", "xfc.xpcp", "xfc.xpcn", 4, [])],
     [("cc", ("xfc.xpswp", "xfc.xptsp"), ("xfc.xpswn", "xfc.xptsn"), (4, 2), ["xrep.xhalf.xrpsw"])],
     [("cc", ("xfc.xsrcp", "xfc.xsrtp"), ("xfc.xsrcn", "xfc.xsrtn"), (4, 2), ["xrep.xhalf.xrsrc"])],
-    ["xrep.xrefs.xbn3", "xrep.xrefs.xbp1", "xrep.xrefs.xbp2", "xrep.xacm.xm1", "xrep.xacm.xm2"],
+    ["xrep.xrefs.xbn3", "xrep.xrefs.xbp1", "xrep.xrefs.xbp2", "xrep.xacm.xm1", "xrep.xacm.xm2", "xrep.xsl"],
 ]
 
 # Devices spread over several rows, a share of the fingers each time the name comes up
@@ -67,13 +73,14 @@ FINGERS = {"xfc.xrpn": 4, "xfc.xrnn": 4, "xfc.xrpp": 4, "xfc.xrnp": 4}
 # MIM capacitors in a column beside the array on each side, from the bottom up. Each is placed
 # level with the channels of its held net, and its two plates reach their trunks on met4 leads.
 CAPS = [
-    ["xrep.xdnb", "xrep.xrefs.xbncap", "xbn.xap.xcc", "xbp.xap.xcc", "xrep.xchn"],
-    ["xrep.xdpb", "xrep.xrefs.xbpcap", "xbn.xan.xcc", "xbp.xan.xcc", "xrep.xchc", "xrep.xchp"],
+    ["xfc.xcnl", "xrep.xrefs.xbncap", "xbn.xap.xcc", "xbp.xap.xcc", "xbp.xcl", "xrep.xchn", "xbn.xcl"],
+    ["xfc.xcpl", "xrep.xrefs.xbpcap", "xbn.xan.xcc", "xbp.xan.xcc", "xrep.xchc", "xrep.xchp"],
 ]
 
 # MOS capacitors in the same columns, each stacked on the MIM of its held net, in rows of this
 # many fingers
-MOSCAPS = {"xrep.xcgn": "xrep.xchn", "xrep.xcgp": "xrep.xchp"}
+MOSCAPS = {"xrep.xcgn": "xrep.xchn", "xrep.xcgp": "xrep.xchp", "xrep.xcgc": "xrep.xchc",
+           "xbn.xcg": "xbn.xcl", "xbp.xcg": "xbp.xcl"}
 MOSCAP_COLUMNS = 5
 
 # Nets of the two halves: the first of each pair has its trunk on the left, mirrored about the axis
