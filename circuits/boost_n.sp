@@ -9,7 +9,7 @@ xan xnn ngn vbn hgn hmn pbl en enb hold holdb vdd vss boost_n_half
 * replica and the references share. The long device ties the copy to pbias for the operating point
 * and under test_hold.
 xrf pbl enb pbias vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xtie pbl vdd pbias vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xtie pbl vdd pbias vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xsu pbl start pbias vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xcl pbl vdd sky130_fd_pr__cap_mim_m3_1 w=35 l=35
 * about 10 pF of gate, so that each wake moves the copy by a few mV
@@ -21,24 +21,26 @@ xcg vdd pbl vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=
 * The pair's body is vdd, not its tail: a well on the tail node doubles what the tail current must
 * charge at the enable, and the booster then settles after phi2 instead of before it.
 
-* POWER SWITCH AND TAIL
-* a PMOS switch at the top, because the tail sits near 1.0 V with room to spare
-xsw top enb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=2
-* six P units, 30 uA, for a loop crossing near three times the amplify loop's
-xtl tail pbias top vdd sky130_fd_pr__pfet_01v8 w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 m=3
+* TAIL AND POWER SWITCH
+* twelve P units, 60 uA, so that the cascode gate recovers from the phi2 edge within about 2 ns
+xtl tsd pbias vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 m=6
+* The switch sits at the tail's drain. At its source it moved the tail's source by 0.3 V at every
+* wake, which kicked the local pbias copy up by 11 mV and left the booster 10 mV off the replica.
+xsw tail enb tsd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=4
 
 * PAIR
 * small gates, because their inversion charge comes from vbn at every wake
-xp1 dref ref tail vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xp2 out sense tail vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* fingers of the replica's width, so that both fall in the same model bin
+xp1 dref ref tail vdd sky130_fd_pr__pfet_01v8 w=2.67 l=1 ad=0.77 as=0.77 pd=5.92 ps=5.92 m=3
+xp2 out sense tail vdd sky130_fd_pr__pfet_01v8 w=2.67 l=1 ad=0.77 as=0.77 pd=5.92 ps=5.92 m=3
 
 * MIRROR
 * small, so that its gate charges within the 2 ns before phi2
-xm1 dref dref foot vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xm2 out dref foot vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xm1 dref dref foot vss sky130_fd_pr__nfet_01v8 w=0.67 l=1 ad=0.19 as=0.19 pd=1.92 ps=1.92 m=3
+xm2 out dref foot vss sky130_fd_pr__nfet_01v8 w=0.67 l=1 ad=0.19 as=0.19 pd=1.92 ps=1.92 m=3
 * Cut the mirror at its foot while off, so that its gate keeps its on level through the off phase and
 * the output device sinks from the first instant. A gate clamped to vss left the booster off at the release.
-xfs foot en vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xfs foot en vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * While off, the tail discharges into the mirror gate through the pair. The gate is held at the level of
 * the replica's booster instead, so that the mirror starts at its own current.
 xmhn dref enb mirror vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58

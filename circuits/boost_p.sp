@@ -6,7 +6,7 @@ xan fn pgn vbp hgp hmp nbl en enb hold holdb vdd vss boost_p_half
 * LOCAL BIAS LINE
 * a copy of nbias refreshed while off, as in boost_n
 xrf nbl enb nbias vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xtie nbl vdd nbias vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xtie nbl vdd nbias vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xsu nbl start nbias vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xcl nbl vss sky130_fd_pr__cap_mim_m3_1 w=35 l=35
 xcg vss nbl vss vss sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=12

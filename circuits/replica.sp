@@ -35,13 +35,13 @@ xcgc vss hcm vss vss sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps
 
 .subckt replica_amp_n sense out ref dref pbias vdd vss
 * a third of one boost_n half at the same current density, so that both have the same systematic offset
-xtl tail pbias vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xtl tail pbias vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 m=2
 xp1 dref ref tail vdd sky130_fd_pr__pfet_01v8 w=2.67 l=1 ad=0.77 as=0.77 pd=5.92 ps=5.92
 xp2 out sense tail vdd sky130_fd_pr__pfet_01v8 w=2.67 l=1 ad=0.77 as=0.77 pd=5.92 ps=5.92
-xm1 dref dref foot vss sky130_fd_pr__nfet_01v8 w=0.42 l=1.26 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xm2 out dref foot vss sky130_fd_pr__nfet_01v8 w=0.42 l=1.26 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xm1 dref dref foot vss sky130_fd_pr__nfet_01v8 w=0.67 l=1 ad=0.19 as=0.19 pd=1.92 ps=1.92
+xm2 out dref foot vss sky130_fd_pr__nfet_01v8 w=0.67 l=1 ad=0.19 as=0.19 pd=1.92 ps=1.92
 * the booster's foot switch, always on
-xfs foot vdd vss vss sky130_fd_pr__nfet_01v8 w=0.67 l=0.15 ad=0.19 as=0.19 pd=1.92 ps=1.92
+xfs foot vdd vss vss sky130_fd_pr__nfet_01v8 w=1.33 l=0.15 ad=0.39 as=0.39 pd=3.24 ps=3.24
 .ends replica_amp_n
 
 .subckt replica_amp_p sense out ref dref nbias vdd vss
