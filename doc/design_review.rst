@@ -216,10 +216,12 @@ and wake time name.
        off, so the output device cannot sink at the release and the cascode gate overshoots by 40 to
        60 mV (schematic, tt and ff_cold).
      - high
-     - Open. Mirrors cut at their feet or tops and held at the replica's mirror level while off
-       brought the later wakes from 7.2 to 8.2 ns to 3.8 to 5.4 ns on the schematic, but that design
-       was taken out with the local bias lines of V6, whose start-up failed.
-     - ``wake`` bench at every corner, extracted; the note on wake time, attempts 10 to 12.
+     - Fixed. boost_n's mirror is cut at its foot and boost_p's at its top, and each mirror gate is
+       held at the replica booster's mirror level while off. boost_n runs at twice its current with
+       its switch at the tail's drain. The NMOS booster outputs start within 2 mV of their on level
+       at tt on the schematic and within 7 mV extracted. The wake row is still missed (V13).
+     - ``wake`` bench at every corner, extracted, ``release_ngp_mv``; the note on wake time,
+       attempts 10 to 14; clean-clone run on commit 41cfc67.
    * - V2
      - The first cycle of every bench starts from the DC solution, which leaves the summing nodes and
        bottom plates of both networks at 0.13 V (wake bench, ss_hot), so the first wake read 30.75 ns.
@@ -258,10 +260,10 @@ and wake time name.
      - The bias and replica lines carry the duty cycle: pbias is kicked up by 7 to 9 mV at every
        enable and ncas and vbn follow it, so vbn starts its cycles up to 7 mV apart.
      - medium
-     - Open. Local copies of nbias and pbias for the switched gates, refreshed only while off, held
-       the master lines within about 1 mV and vbn's drift to 0.65 to 1.2 mV, but their clean-clone
-       run failed startup_function (20.5 LSB at ss_cold) and startup_function_slow (89.6 LSB at tt),
-       so they were taken out. The copies need a defined start.
+     - Fixed. The switched gates sit on local copies of nbias and pbias, refreshed only while off
+       and held on their masters until ncas is up, and the bias kick also lifts nbias. In the
+       clean-clone run on commit 41cfc67 vbn drifts by at most 0.96 mV between cycles and both
+       start-up rows are met (0.179 to 0.298 LSB).
      - ``wake`` bench, ``drift_*`` lines; ``startup_stage`` and ``startup_stage_slow`` benches.
    * - V7
      - CI fails whenever its machine is busy, and on any 2-core machine.
@@ -269,9 +271,9 @@ and wake time name.
      - The stage-based decks run on KLU with steps of at most 2 ns, the wake deck steps at most 0.5 ns
        with each band entry interpolated, and the slow start-up holds its clocks until its ramp ends.
        The stage, supply and model benches have time limits of four times their CPU time. No cycle,
-       input, landing or sample was dropped. ``make test`` took 117.4 to 124.5 CPU-minutes in three
-       clean-clone runs of the same decks alone on the machine (188 to 243 before), so the budget is
-       not met with certainty and stays open.
+       input, landing or sample was dropped. ``make test`` took 117.4 to 124.5 CPU-minutes in five
+       clean-clone runs of the same decks alone on the machine, the last on commit 41cfc67 (188 to
+       243 before), so the budget is not met with certainty and stays open.
      - The CPU table in the note on CI time; ``.ci/run`` prints the CPU time of
        ``make test``.
    * - V8
@@ -304,6 +306,7 @@ and wake time name.
      - The held lines' level depends on how long the opamp was off: from the DC off state vbn sags by
        7 mV over the first on-phase at ff_cold, so the first wake reads 35.2 ns.
      - high
-     - Open, with V6. With the local bias copies the first wake at ff_cold was 8.6 ns, extracted,
-       and no later wake was slower.
+     - Open. With the repairs of V1 and V6 the first wake at ff_cold is 6.10 ns, extracted, but
+       the first wake is still the slowest at tt, ss_cold and ff_cold. It is now set by the PMOS booster,
+       whose folding node starts 171 mV lower from the DC off state than in later cycles at tt.
      - ``wake.first_time_ns`` and the ``release_*`` lines at every corner.

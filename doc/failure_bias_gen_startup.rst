@@ -24,6 +24,16 @@ We kept the same sense but moved the kick to a pull-down on pbias. The pull-down
 fully on at once, so the P mirror charges ncas with several uA. The units settle within
 1 % in 0.5 to 0.7 us after the fast ramp and after standby is released, at every corner.
 
+Local bias copies on the lines
+------------------------------
+
+The opamp's local copies of nbias and pbias (the note on wake time, attempt 13) are held on their
+masters through start-up, so nbias carries about 25 pF until ncas is up. Fed by iref alone it
+reached 0.39 V at 700 ns after the fast ramp at ss_cold, against 0.55 V without the copies, and the
+conversions after that ramp failed. The kick now also drives an NMOS follower (1/0.5 um) from vdd
+into nbias, which lifts it within the kick and lets the N reference pull it back down once ncas is
+up. bias_startup reads 1.16 to 3.28 %, as before in the clean-clone run on commit 41cfc67.
+
 Standby switch threshold
 ------------------------
 

@@ -43,11 +43,15 @@ until 127 ns (30.0 ns). From the second cycle on, both lines start within about 
 periodic levels. This is the duty cycle that the bias and replica lines carry, a fault of the design
 and not of the bench. It belongs to the wake repair and stays in the wake figure.
 
-A repair of the bias lines was tried
-------------------------------------
+The repair of the bias lines
+----------------------------
 
 With the switched devices on local copies of the bias lines, refreshed only while the opamp is off
 (the note on wake time, attempt 11), vbn drifted by 0.65 mV from cycle to cycle at ff_cold and the
 first wake there was 8.6 ns in signoff sim runs of commit 41e4068 on the extracted opamp, outside CI.
-The clean-clone run of that design failed both start-up rows, so it was taken out again and the
-first wake at ff_cold is still 35.2 ns.
+Its clean-clone run failed both start-up rows, because the copies started far from their masters
+and dumped their charge into them at the first refreshes. With the copies held on their masters until
+ncas is up (attempt 13) both start-up rows are met. In the clean-clone run on commit 41cfc67 the first
+wake at ff_cold is 6.10 ns, and the first wake is still the slowest one at tt, ss_cold and ff_cold, now
+set by the PMOS booster outputs. From the DC off state their folding node starts 171 mV lower
+than in the later cycles at tt, so the booster works against its hold from the enable to phi2.

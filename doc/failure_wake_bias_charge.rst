@@ -4,7 +4,7 @@ Wake time
 The wake figure is the later of the prop_fc supply current within 5 % of its on value and every held
 line and reference (the CMFB control and its hold level, the four booster outputs, vbn and vbp)
 within 5 mV of its level at the end of the phase, worst over five on-phases from a defined off state.
-It is still missed. Twelve attempts are recorded here. The first nine were measured on the schematic
+It is still missed. Fourteen attempts are recorded here. The first nine were measured on the schematic
 by the wake bench or by a copy of it that saves more nodes and runs 2.5 to 3.5 cycles at tt outside
 CI, the later ones as their sections say.
 
@@ -223,25 +223,92 @@ start goes into the master lines at the first refresh. Two trials followed, on t
 Why the fast ramp fails at ss_cold has not been read from its waveforms, so the charge dump is a
 guess for that case. The repair was taken out again, and the circuits are those of commit 823adb1.
 
+Attempt 13: a defined start for the local bias copies
+-----------------------------------------------------
+
+We put the design of commit 41e4068 back and read the failed start-up decks on the schematic
+(``signoff sim --schematic``, then the same decks with the bias generator, the copies and the held
+lines saved).
+
+- Slow ramp at tt. The clocks stand still through the ramp with phi1e low, so the opamp is enabled
+  and the copies are cut off from their masters except through the 8 um ties. At 9.99 us the pbias
+  copy of prop_fc sits at 1.049 V against 0.691 V on pbias, and the nbias copy at 0.580 V against
+  0.719 V. The first refreshes after the clocks start pull pbias up to 0.868 V within 100 ns, ncas
+  falls from 0.905 to 0.72 V, and nbias rises to 0.92 V as its cascodes starve. At the conversions
+  vbn is 33 to 83 mV.
+- Fast ramp at ss_cold. The copies follow pbias down within two cycles, but they load nbias, which
+  reaches 0.39 V at 700 ns against 0.55 V in commit 823adb1, so pcas comes down later and ncas
+  comes up near 2.0 us against 1.5 us. At the conversions hgn is 0.23 to 0.73 V against 0.94 V.
+- The copies hold about 25 pF on each master line and start on the far side of their levels. The
+  master lines are diode nodes fed by 5 to 10 uA, which cannot move that charge in the microsecond
+  before the conversions. With 2 um ties and a second kick on pcas, the six start-up runs of that
+  trial read 17 to 90 LSB, with pbias up to 0.99 V and ncas down to 0.62 V at the conversions.
+
+The repair holds each copy on its master through start-up. A detector in the replica (a 0.42/4 um
+PMOS load against a 1/1 um NMOS on ncas) keeps a start line high until ncas is up, and a 1/0.15 um
+switch on that line sits beside each refresh switch. The bias generator's kick also lifts nbias
+through an NMOS follower, so that nbias no longer waits on iref alone with the copies attached.
+With a 0.42/20 um load the start-up rows read 0.011 to 0.029 LSB on the schematic at all four
+corners and on both ramps (``signoff sim --schematic``). The drawn load is 0.42/4 um, because the
+20 um channel left its far diffusion beyond the latch-up tap distance. Its clean-clone ``.ci/run`` was green apart
+from the two wake rows, with the start-up rows at 0.182 to 0.296 LSB extracted, the wake at 8.71 to
+10.1 ns over the corners and 8.87 to 10.2 ns over the mismatch samples.
+
+Attempt 14: the NMOS booster
+----------------------------
+
+In commit 1bf6508 the NMOS booster outputs set the figure at every corner (8.1 to 9.3 ns at tt,
+extracted). Each trial below changed copies of the wake decks at tt and ff_cold on the schematic.
+
+- boost_n at twice its current, pair included: 4.0 to 4.7 ns at tt, but the first wake at ff_cold
+  took 18.9 ns, set by vbn, because the larger pair takes twice the gate charge from vbn.
+- Tail, switch and mirror doubled, pair kept, and the replica's booster scaled with them: 3.9 to
+  5.2 ns at tt and a first wake of 8.2 ns at ff_cold, set by the booster outputs. pbias rose from
+  659.6 to 663.6 mV over that first on-phase. The 2 um ties pass the copies' kicks into the master.
+- The same with 8 um ties: 4.0 to 5.1 ns at tt and 1.9 to 5.7 ns at ff_cold. Extracted, 7.05 ns at
+  tt, 7.79 ns at ss_hot, 6.97 ns at ss_cold and 6.75 ns at ff_cold. The saved nodes at tt show why
+  the outputs still start 6 mV (schematic) to 10 mV (extracted) from their on level: the booster's
+  pbias copy is 11 mV above pbias while on, because the top switch moves the tail's source by 0.3 V
+  at every wake. The booster's mirror then sits at 0.905 V against the replica's 0.949 V, and the
+  replica holds its own cascode source 8 mV below vbn while the opamp holds its own 1 mV above.
+
+We kept the last trial and moved boost_n's switch to the tail's drain, as in prop_fc, with the pair
+and mirror drawn in fingers of the replica's widths. The copy now moves by -5.5 mV at the wake, and
+on the schematic at tt the NMOS booster outputs start within 2 mV of their on level (7 mV
+extracted). On the schematic (commit 41cfc67)
+the wake is 2.26 ns at tt, 5.26 ns at ss_hot and 3.71 ns at ff_cold, and extracted it is 6.05 ns at
+tt, 5.18 ns at ss_hot, 5.31 ns at ss_cold and 6.10 ns at ff_cold (``signoff sim``). The boost and
+replica loops keep 71.8 and 82.9 degrees or more.
+
+These trials on boost_p were not kept:
+
+- The switch at its tail's drain with pair and tail in the replica's widths: the PMOS booster outputs
+  took 3.3 to 5.1 ns at tt against 1.3 to 2.1 ns.
+- Twice the current, switch at the foot: 4.2 ns at tt in the later cycles and 5.7 ns at ss_hot.
+- Hold switches twice as wide: 5.3 to 5.5 ns at ss_hot against 4.4 to 5.3 ns.
+
 Where it stands
 ---------------
 
-The circuits are those of commit 823adb1. In its clean-clone run the wake is 12.4 ns at tt, 13.2 ns
-at ss_hot, 11.9 ns at ss_cold and 35.2 ns at ff_cold, extracted, each set by the first wake, and 11.6
-to 13.7 ns over ten mismatch samples. The causes are those read above from its waveforms: the NMOS
-booster's clamped mirror, and the kicks of the switched gates on pbias, which ncas and vbn follow.
+The circuits are those of commit 41cfc67: the booster mirrors cut at their feet and tops and held
+at the replica's mirror levels while off, the local bias copies with their start switches, and the
+NMOS booster of attempt 14. In its clean-clone run the wake is 6.05 ns at tt, 5.18 ns at ss_hot,
+5.31 ns at ss_cold and 6.10 ns at ff_cold, extracted, and 4.79 to 6.98 ns over the ten mismatch
+samples, of which three meet 5 ns. The start-up rows and every other row are met. The first wake is
+the slowest at tt, ss_cold and ff_cold. The later wakes take 3.3 to 3.9 ns at tt, 4.0 to 4.6 ns at
+ss_cold and 2.1 to 2.9 ns at ff_cold, set by the NMOS booster outputs, and 4.9 to 5.2 ns at ss_hot,
+where the second wake is the slowest. vbn drifts by at most 0.96 mV between cycles.
 
-Attempts 10 and 11 show that both can be repaired. The wake fell to 8.6 to 10.2 ns extracted and
-the first wake stopped setting the figure. Before that repair can stay, the local bias copies need a
-defined start: a path that holds each copy at its master through the supply ramp and until the
-bias has settled, or a start-up sequence that keeps the opamp off until then. Beyond that, what set
-the repaired figure, read from the attempt 11 schematic deck at tt (third cycle), is the phi2 edge.
-The outputs fall from 924 to 885 mV within 0.5 ns as the flip switches, the next stage's capacitors
-and the end of the output reset act. The NMOS cascode sources rise from 249 to 263 mV, and the
-cascode gates follow them through their gate-source capacitance from 842 to 855 mV. The NMOS
-booster then brings them back within 5 mV at about 5 ns after the enable. In that design hgn also
-moved by 1.5 to 3 mV a cycle (799.3 to 790.2 mV over five cycles at ff_cold). The first trial of
-attempt 12 removed the boosters' fight against their holds in the window and hgn still moved, so
-its cause has not been shown, and a charge shared with the cascode gates at each hold closing is a
-guess that no run has tested. The extracted wake of the repair was 2.2 to 4 ns slower than its
-schematic, and the drawn booster wiring was not shortened.
+What sets the figure now, read from the extracted wake deck of that commit at tt with the PMOS
+booster nodes saved, is the PMOS booster in the first wake. From the DC off state the folding node
+fp starts at 1.107 V against 1.278 V in the later cycles. That it sinks through the held PMOS
+cascode towards the reset outputs is our reading of the circuit; no run has saved that current, so
+it is a guess. The booster then pushes its
+output up against its hold from the enable to phi2. pgp reaches 1.062 V against 1.047 V at the end
+of the phase, and hgp is pulled up by 6 mV. On the schematic the same excursion is 7 mV, and the
+figure at tt is 2.26 ns there against 6.05 ns extracted. At ss_hot both booster outputs take 4.1
+to 5.2 ns in every cycle. In the extracted netlist of that commit the drawn wiring adds 26 fF
+between xnp and vop, 44 fF between fp and vop, 22 fF between pgp and vop, and 48 fF on each NMOS
+booster's mirror gate, 12 fF of it to that booster's own output. It has not been shortened. A hold
+on fp through the off phase, fed from a line other than vbp (whose presets failed in attempt 5),
+and a shorter drawing of the booster wiring are the next steps. Neither has been tried.
