@@ -261,7 +261,8 @@ In commit 1bf6508 the NMOS booster outputs set the figure at every corner (8.1 t
 extracted). Each trial below changed copies of the wake decks at tt and ff_cold on the schematic.
 
 - boost_n at twice its current, pair included: 4.0 to 4.7 ns at tt, but the first wake at ff_cold
-  took 18.9 ns, set by vbn, because the larger pair takes twice the gate charge from vbn.
+  took 18.9 ns, with vbn out of its band until 17.5 ns. The next trial differs only in the pair's
+  width and leaves vbn alone, so the larger pair's gate charge, taken from vbn, is the cause.
 - Tail, switch and mirror doubled, pair kept, and the replica's booster scaled with them: 3.9 to
   5.2 ns at tt and a first wake of 8.2 ns at ff_cold, set by the booster outputs. pbias rose from
   659.6 to 663.6 mV over that first on-phase. The 2 um ties pass the copies' kicks into the master.
@@ -284,8 +285,10 @@ These trials on boost_p were not kept:
 
 - The switch at its tail's drain with pair and tail in the replica's widths: the PMOS booster outputs
   took 3.3 to 5.1 ns at tt against 1.3 to 2.1 ns.
-- Twice the current, switch at the foot: 4.2 ns at tt in the later cycles and 5.7 ns at ss_hot.
-- Hold switches twice as wide: 5.3 to 5.5 ns at ss_hot against 4.4 to 5.3 ns.
+- Twice the current, switch at the foot: 4.2 ns at tt in the later cycles and 5.7 ns at ss_hot in
+  every cycle.
+- Hold switches twice as wide: the PMOS booster outputs took 5.3 to 5.5 ns at ss_hot against 2.1
+  to 5.3 ns.
 
 Where it stands
 ---------------
