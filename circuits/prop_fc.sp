@@ -11,7 +11,7 @@ xrfp pbl enb pbias vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.5
 xtin nbl vdd nbias vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xtip pbl vdd pbias vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
 * Through start-up the copies stay on their masters, so that the bias generator's kick pulls them down
-* with pbias. Copies left at their power-up levels dumped 30 pF into the masters at the first refresh.
+* with pbias. Copies left at their power-up levels dumped their charge into the masters at the first refreshes.
 xsun nbl start nbias vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xsup pbl start pbias vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * 8 pF each; the sources' own gates add about 5 pF on pbl
