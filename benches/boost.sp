@@ -6,9 +6,9 @@ gain-boost loops of the opamp in the amplify phase
 
 * OPAMP
 xfc ain_n ain_p voutp voutn cmc_f ngp ngn pgp pgn xnp_c xnn_c fp_c fn_c nbias pbias vcm hi lo lo hi start vdd 0 prop_fc
-xbn xnp_b xnn_b ngp ngn vbn hgn hmn pbias hi lo lo hi start vdd 0 boost_n
-xbp fp_b fn_b pgp pgn vbp hgp hmp nbias hi lo lo hi start vdd 0 boost_p
-xrep vcm nbias ncas pbias pcas vbn vbp hgn hgp hcm hmn hmp start vdd 0 replica
+xbn xnp_b xnn_b ngp ngn vbn hgn hmn htn pbias hi lo lo hi start vdd 0 boost_n
+xbp fp_b fn_b pgp pgn vbp hgp hmp htp nbias hi lo lo hi start vdd 0 boost_p
+xrep vcm nbias ncas pbias pcas vbn vbp hgn hgp hcm hmn hmp htn htp start vdd 0 replica
 vsump ain_p sump 0
 vsumn ain_n sumn 0
 

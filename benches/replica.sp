@@ -14,8 +14,8 @@ xbias iref pd nbias ncas pbias pcas vdd 0 bias_gen
 * REPLICA
 xrefs nbias ncas pbias pcas vbn vbp vdd 0 replica_refs
 xhalf vcm nbias pbias hgn hgp hcm xr fr ro vdd 0 replica_half
-xan xr hgn_a vbn hmn pbias vdd 0 replica_amp_n
-xap fr hgp_a vbp hmp nbias vdd 0 replica_amp_p
+xan xr hgn_a vbn hmn htn pbias vdd 0 replica_amp_n
+xap fr hgp_a vbp hmp htp nbias vdd 0 replica_amp_p
 xacm ro hcm_a vcm nbias vdd 0 replica_amp_cm
 xchn hgn 0 sky130_fd_pr__cap_mim_m3_1 w=31 l=31
 xchp hgp vdd sky130_fd_pr__cap_mim_m3_1 w=31 l=31

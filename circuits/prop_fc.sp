@@ -20,7 +20,7 @@ xcpl pbl vdd sky130_fd_pr__cap_mim_m3_1 w=63 l=63
 
 * INPUT PAIR
 * moderate inversion, gm 1.44 mS at 74 uA; the amplify loop crosses unity near 21 MHz at tt
-* every device is drawn in 16 fingers (tail 32) of the finger width that replica uses, so that
+* every device is drawn in 26 fingers (tail 52) of the finger width that replica uses, so that
 * both fall in the same model bin and the held levels fit
 xin1 fn vip tail vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=26
 xin2 fp vin tail vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=26
@@ -35,9 +35,9 @@ xtsw tail en tsw vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 ad=0.2175 as=0.2175 p
 * PMOS FOLDING SOURCES AND POWER SWITCHES
 * 240 uA each, held near 0.28 V below vdd by the boosters; 1 um long, because their output
 * conductance at the folding node sets most of the gain at ss_hot
-* Sources switched at the drain kick pbias down by about 13 mV at every wake and sources switched at
-* the top kick it up, and the bias generator takes about 200 ns to bring it back. Two thirds of the
-* units are switched at the drain and one third at the top, so the kicks cancel to a few mV.
+* Sources switched at the drain kick their gate line down by about 13 mV at every wake and sources
+* switched at the top kick it up, and the local copy keeps that kick through the on phase. Two thirds
+* of the units are switched at the drain and one third at the top, so the kicks cancel to a few mV.
 xsrcp svp pbl vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 m=17
 xsrcn svn pbl vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 m=17
 * drain switches, drop about 5 mV
@@ -48,6 +48,15 @@ xsrtp fp pbl stp vdd sky130_fd_pr__pfet_01v8 w=12 l=1 ad=3.48 as=3.48 pd=24.58 p
 xsrtn fn pbl stn vdd sky130_fd_pr__pfet_01v8 w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 m=9
 xptsp stp enb vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 m=27
 xptsn stn enb vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 m=27
+
+* FOLDING-NODE KEEPERS
+* While off the folding nodes sink through the held cascodes towards the reset outputs: from the DC off
+* state fp sat at 1.11 V against 1.28 V after a 100 ns off phase and 1.51 V on, and the first wake spent
+* its window charging it. Half a microampere a side, a 1/480 copy of a folding source that is never
+* switched, holds each node where the cascode passes that current, near 1.3 V after any off time; on,
+* it adds 0.2% to the folding current.
+xkp fp pbl vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xkn fn pbl vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * PMOS CASCODES
 * low threshold and wide, so that the gate sits where boost_p can reach it and the cascode

@@ -1,5 +1,5 @@
-.subckt replica vcm nbias ncas pbias pcas vbn vbp hgn hgp hcm hmn hmp start vdd vss
-* a 1/16 copy of one prop_fc half, always on; its cascode gates and sink gate are the levels
+.subckt replica vcm nbias ncas pbias pcas vbn vbp hgn hgp hcm hmn hmp htn htp start vdd vss
+* a 1/26 copy of one prop_fc half, always on; its cascode gates and sink gate are the levels
 * that the opamp is held at while it is off
 
 * BOOSTER REFERENCES
@@ -9,8 +9,8 @@ xrefs nbias ncas pbias pcas vbn vbp vdd vss replica_refs
 xhalf vcm nbias pbias hgn hgp hcm xr fr ro vdd vss replica_half
 
 * REPLICA LOOPS
-xan xr hgn vbn hmn pbias vdd vss replica_amp_n
-xap fr hgp vbp hmp nbias vdd vss replica_amp_p
+xan xr hgn vbn hmn htn pbias vdd vss replica_amp_n
+xap fr hgp vbp hmp htp nbias vdd vss replica_amp_p
 xacm ro hcm vcm nbias vdd vss replica_amp_cm
 
 * START DETECTOR
@@ -33,26 +33,34 @@ xcgc vss hcm vss vss sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps
 
 .ends replica
 
-.subckt replica_amp_n sense out ref dref pbias vdd vss
+.subckt replica_amp_n sense out ref dref tail pbias vdd vss
 * a third of one boost_n half at the same current density, so that both have the same systematic offset
+* tail: the main tails are held at it while off
 xtl tail pbias vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 m=2
-xp1 dref ref tail vdd sky130_fd_pr__pfet_01v8 w=2.67 l=1 ad=0.77 as=0.77 pd=5.92 ps=5.92
-xp2 out sense tail vdd sky130_fd_pr__pfet_01v8 w=2.67 l=1 ad=0.77 as=0.77 pd=5.92 ps=5.92
-xm1 dref dref foot vss sky130_fd_pr__nfet_01v8 w=0.67 l=1 ad=0.19 as=0.19 pd=1.92 ps=1.92
-xm2 out dref foot vss sky130_fd_pr__nfet_01v8 w=0.67 l=1 ad=0.19 as=0.19 pd=1.92 ps=1.92
-* the booster's foot switch, always on
-xfs foot vdd vss vss sky130_fd_pr__nfet_01v8 w=1.33 l=0.15 ad=0.39 as=0.39 pd=3.24 ps=3.24
+xp1 p1d ref tail vdd sky130_fd_pr__pfet_01v8 w=2.67 l=1 ad=0.77 as=0.77 pd=5.92 ps=5.92
+xp2 p2d sense tail vdd sky130_fd_pr__pfet_01v8 w=2.67 l=1 ad=0.77 as=0.77 pd=5.92 ps=5.92
+xm1 m1d dref vss vss sky130_fd_pr__nfet_01v8 w=0.67 l=1 ad=0.19 as=0.19 pd=1.92 ps=1.92
+xm2 m2d dref vss vss sky130_fd_pr__nfet_01v8 w=0.67 l=1 ad=0.19 as=0.19 pd=1.92 ps=1.92
+* the booster's drain switches, always on
+xq1 dref vss p1d vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xq2 out vss p2d vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xr1 dref vdd m1d vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xr2 out vdd m2d vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends replica_amp_n
 
-.subckt replica_amp_p sense out ref dref nbias vdd vss
+.subckt replica_amp_p sense out ref dref tail nbias vdd vss
 * a third of one boost_p half at the same current density
-xtl tail nbias vss vss sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xn1 dref ref tail vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xn2 out sense tail vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xm1 dref dref top vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xm2 out dref top vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* the booster's top switch, always on
-xts top vss vdd vdd sky130_fd_pr__pfet_01v8 w=2.67 l=0.15 ad=0.77 as=0.77 pd=5.92 ps=5.92
+xtl tail nbias foot vss sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xfs foot vdd vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xn1 n1d ref tail vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xn2 n2d sense tail vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xm1 m1d dref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm2 m2d dref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* the booster's foot and drain switches, always on
+xq1 dref vdd n1d vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xq2 out vdd n2d vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xr1 dref vss m1d vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xr2 out vss m2d vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 .ends replica_amp_p
 
 .subckt replica_amp_cm out sink vcm nbias vdd vss
@@ -69,11 +77,17 @@ xtie out vdd vcm vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=2 ad=0.12 as=0.12 pd=1
 .ends replica_amp_cm
 
 .subckt replica_half vcm nbias pbias hgn hgp hcm xr fr ro vdd vss
-* every device is 1/16 of its prop_fc twin, the power switches always on
+* every device is 1/26 of its prop_fc twin, the power switches always on
+* The folding current is set about 5% above that share: a short trim source beside the source and a
+* tail 4% long. With the exact share the held PMOS cascode gate sat 4 to 10 mV below the opamp's on
+* level at every corner on the extracted opamp (release errors of the wake bench), and the
+* wake took up to 7.3 ns. What makes the opamp's folding current larger than its share has not been
+* shown by a run; the trim was set on the extracted wake bench at the four corners.
 xrsrc rsv pbias vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xrtrim rsv pbias vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1.4 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xrpsw fr vss rsv vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 m=2
 xrin fr vcm tr vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xrtl trs nbias vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.5 ad=0.44 as=0.44 pd=3.58 ps=3.58
+xrtl trs nbias vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.52 ad=0.44 as=0.44 pd=3.58 ps=3.58
 xrtsw tr vdd trs vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 ad=0.22 as=0.22 pd=2.08 ps=2.08
 xrpc ro hgp fr vdd sky130_fd_pr__pfet_01v8_lvt w=3.75 l=0.5 ad=1.0875 as=1.0875 pd=8.08 ps=8.08 m=4
 xrnc ro hgn xr vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.3 ad=1.16 as=1.16 pd=8.58 ps=8.58

@@ -31,36 +31,44 @@ ROWS = [
     [("cc", "xfc.xncp", "xfc.xncn", 4, ["xrep.xhalf.xrnc"])],
     [("mirror", [("xfc.xrpn", "xfc.xrnn")], [])],
     # boosters and replica amplifiers, NMOS
-    [("mirror", [("xbn.xap.xmhn", "xbn.xan.xmhn"), ("xbn.xap.xfs", "xbn.xan.xfs"),
+    [("mirror", [("xbn.xap.xmhn", "xbn.xan.xmhn"), ("xbn.xap.xr1", "xbn.xan.xr1"),
                  ("xbn.xap.xm1", "xbn.xan.xm1"), ("xbn.xap.xm2", "xbn.xan.xm2"),
+                 ("xbn.xap.xr2", "xbn.xan.xr2"),
                  ("xbn.xap.xhn", "xbn.xan.xhn"), ("xbn.xap.xdn", "xbn.xan.xdn")],
-                ["xrep.xan.xm1", "xrep.xan.xm2", "xrep.xan.xfs"])],
-    [("mirror", [("xbp.xap.xtl", "xbp.xan.xtl"), ("xbp.xap.xsw", "xbp.xan.xsw"),
-                 ("xbp.xap.xn1", "xbp.xan.xn1"), ("xbp.xap.xn2", "xbp.xan.xn2"),
+                ["xrep.xan.xr1", "xrep.xan.xm1", "xrep.xan.xm2", "xrep.xan.xr2"])],
+    [("mirror", [("xbp.xap.xsw", "xbp.xan.xsw"), ("xbp.xap.xtl", "xbp.xan.xtl"),
+                 ("xbp.xap.xth", "xbp.xan.xth"),
+                 ("xbp.xap.xq1", "xbp.xan.xq1"), ("xbp.xap.xn1", "xbp.xan.xn1"),
+                 ("xbp.xap.xn2", "xbp.xan.xn2"), ("xbp.xap.xq2", "xbp.xan.xq2"),
+                 ("xbp.xap.xs1", "xbp.xan.xs1"), ("xbp.xap.xs2", "xbp.xan.xs2"),
                  ("xbp.xap.xhn", "xbp.xan.xhn"), ("xbp.xap.xdn", "xbp.xan.xdn"),
                  ("xbp.xap.xmhn", "xbp.xan.xmhn")],
-                ["xrep.xap.xtl", "xrep.xap.xn1", "xrep.xap.xn2"])],
+                ["xrep.xap.xfs", "xrep.xap.xtl", "xrep.xap.xq1", "xrep.xap.xn1", "xrep.xap.xn2",
+                 "xrep.xap.xq2"])],
     ["xrep.xrefs.xbn1", "xrep.xrefs.xbn2", "xrep.xrefs.xbp3", "xrep.xacm.xtl", "xrep.xacm.xn1",
      "xrep.xacm.xn2", "xrep.xacm.xtie"],
     # refresh, start and tie switches of the local bias lines, and the start detector
     ["xfc.xtin", "xfc.xsun", "xfc.xrfn", "xbp.xrf", "xbp.xsu", "xbp.xtie", "xrep.xss", "xbn.xtie", "xbn.xsu",
      "xbn.xrf", "xfc.xrfp", "xfc.xsup", "xfc.xtip"],
     # PMOS
-    [("mirror", [("xbn.xap.xsw", "xbn.xan.xsw"), ("xbn.xap.xtl", "xbn.xan.xtl")],
+    [("mirror", [("xbn.xap.xth", "xbn.xan.xth"), ("xbn.xap.xsw", "xbn.xan.xsw"),
+                 ("xbn.xap.xtl", "xbn.xan.xtl")],
                 ["xrep.xan.xtl"])],
-    [("mirror", [("xbn.xap.xp1", "xbn.xan.xp1"), ("xbn.xap.xp2", "xbn.xan.xp2")],
-                ["xrep.xan.xp1", "xrep.xan.xp2"])],
-    [("mirror", [("xbp.xap.xts", "xbp.xan.xts"), ("xbp.xap.xm1", "xbp.xan.xm1"),
-                 ("xbp.xap.xm2", "xbp.xan.xm2")],
-                ["xrep.xap.xm1", "xrep.xap.xm2", "xrep.xap.xts"])],
-    [("mirror", [("xfc.xrpp", "xfc.xrnp"), ("xbn.xap.xhp", "xbn.xan.xhp"), ("xbn.xap.xdp", "xbn.xan.xdp"),
+    [("mirror", [("xbn.xap.xq1", "xbn.xan.xq1"), ("xbn.xap.xp1", "xbn.xan.xp1"),
+                 ("xbn.xap.xp2", "xbn.xan.xp2"), ("xbn.xap.xq2", "xbn.xan.xq2")],
+                ["xrep.xan.xq1", "xrep.xan.xp1", "xrep.xan.xp2", "xrep.xan.xq2"])],
+    [("mirror", [("xbp.xap.xs4", "xbp.xan.xs4"), ("xbp.xap.xs3", "xbp.xan.xs3"),
+                 ("xbp.xap.xr1", "xbp.xan.xr1"), ("xbp.xap.xm1", "xbp.xan.xm1"),
+                 ("xbp.xap.xm2", "xbp.xan.xm2"), ("xbp.xap.xr2", "xbp.xan.xr2")],
+                ["xrep.xap.xr1", "xrep.xap.xm1", "xrep.xap.xm2", "xrep.xap.xr2"])],
+    [("mirror", [("xfc.xkp", "xfc.xkn"), ("xfc.xrpp", "xfc.xrnp"), ("xbn.xap.xhp", "xbn.xan.xhp"), ("xbn.xap.xdp", "xbn.xan.xdp"),
                  ("xbp.xap.xhp", "xbp.xan.xhp"), ("xbp.xap.xdp", "xbp.xan.xdp"),
                  ("xbn.xap.xmhp", "xbn.xan.xmhp"), ("xbp.xap.xmhp", "xbp.xan.xmhp")], [])],
     [("cc", "xfc.xpcp", "xfc.xpcn", 4, [])],
     [("cc", "xfc.xpcp", "xfc.xpcn", 4, ["xrep.xhalf.xrpc"])],
     [("cc", "xfc.xpcp", "xfc.xpcn", 4, [])],
     [("cc", ("xfc.xpswp", "xfc.xptsp"), ("xfc.xpswn", "xfc.xptsn"), (4, 2), ["xrep.xhalf.xrpsw"])],
-    [("cc", ("xfc.xsrcp", "xfc.xsrtp"), ("xfc.xsrcn", "xfc.xsrtn"), (4, 2), ["xrep.xhalf.xrsrc"])],
+    [("cc", ("xfc.xsrcp", "xfc.xsrtp"), ("xfc.xsrcn", "xfc.xsrtn"), (4, 2), ["xrep.xhalf.xrsrc", "xrep.xhalf.xrtrim"])],
     ["xrep.xrefs.xbn3", "xrep.xrefs.xbp1", "xrep.xrefs.xbp2", "xrep.xacm.xm1", "xrep.xacm.xm2", "xrep.xsl"],
 ]
 
@@ -91,13 +99,18 @@ PAIRED_PREFIXES = [("xbn.xap.", "xbn.xan."), ("xbp.xap.", "xbp.xan.")]
 
 # Nets whose wiring the amplifier feels most: they pick trunks first and get wider track spacing
 SENSITIVE = ["vop", "von", "fp", "fn", "xnp", "xnn", "ngp", "ngn", "pgp", "pgn", "hgn", "hgp", "hcm",
-             "xfc.tail", "vip", "vin"]
+             "xfc.tail", "vip", "vin",
+             # the boosters' mirror gates: a few fF from a switching line kicks them by tens of mV
+             # at the phi2 edge, which the booster then passes to its output
+             "xbp.xap.dref", "xbp.xan.dref", "xbn.xap.dref", "xbn.xan.dref"]
 
 # Supplies with a trunk on each side
 DOUBLED = ["vss", "vdd"]
 
 # Tracks from the bottom of each channel up: nets named here come first, in this order.
 TRACK_ORDER = ["vss", "vdd", "vddr", "en", "enb", "hold", "holdb", "rst", "rstb"]
+# Switching lines, which a track of the row's supply keeps apart from the analog nets above them
+SWITCHING = ["en", "enb", "hold", "holdb", "rst", "rstb"]
 
 # LAYERS (GDS number, datatype)
 NWELL, DIFF, TAP, POLY, LICON = (64, 20), (65, 20), (65, 44), (66, 20), (66, 44)
@@ -563,6 +576,9 @@ def draw(circuits, out):
         rest = [n for n in TRACK_ORDER if n in nets and n not in supply]
         rest += sorted(n for n in nets if n not in TRACK_ORDER and n not in paired)
         levels = [[n] for n in supply] + [[n] for n in rest]
+        last = max((i for i, level in enumerate(levels) if level[0] in SWITCHING), default=None)
+        if supply and last is not None and (last + 1 < len(levels) or couples or split_pairs):
+            levels.insert(last + 1, [None])
         for a, b in couples:
             levels += ([[None]] if supply else []) + [[a], [b]]  # None: a further supply track
         if couples and supply:
