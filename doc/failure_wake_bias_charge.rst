@@ -4,7 +4,7 @@ Wake time
 The wake figure is the later of the prop_fc supply current within 5 % of its on value and every held
 line and reference (the CMFB control and its hold level, the four booster outputs, vbn and vbp)
 within 5 mV of its level at the end of the phase, worst over five on-phases from a defined off state.
-It is still missed. Fourteen attempts are recorded here. The first nine were measured on the schematic
+Fifteen attempts are recorded here. The first nine were measured on the schematic
 by the wake bench or by a copy of it that saves more nodes and runs 2.5 to 3.5 cycles at tt outside
 CI, the later ones as their sections say.
 
@@ -289,6 +289,62 @@ These trials on boost_p were not kept:
   every cycle.
 - Hold switches twice as wide: the PMOS booster outputs took 5.3 to 5.5 ns at ss_hot against 2.1
   to 5.3 ns.
+
+Attempt 15: the boosters' inner nodes, their window, and the replica's share
+---------------------------------------------------------------------------
+
+We read the extracted wake decks of commit 41cfc67 at tt and ss_hot again, rerun with the booster
+nodes saved. Each trial below changed copies of those decks, or of the schematic decks, unless it
+names a commit.
+
+- The folding node. A 0.5 uA trickle into fp and fn, from a 0.42/1 um copy of a folding source,
+  set fp to 1.308 V in the DC off state against 1.107 V without it, and to 1.316 V after a 100 ns
+  off phase. So fp does sink through the held cascode while off, as the previous note guessed. Alone
+  the trickle did not help: the first wake at tt took 6.71 ns, with pgp falling 9 mV below its on
+  level after phi2.
+- The NMOS booster at ss_hot, second wake. Its mirror foot had floated up to 0.559 V while off and
+  its tail down to 1.086 V (on: 0.014 V and 1.560 V). At the enable the foot is pulled to vss: the
+  mirror gate fell from 0.990 to 0.811 V and ngp from 0.889 to 0.842 V. The tail took about 3 ns to
+  reach its level, and the mirror gate was within 2 mV of its on level only 4 ns after the enable.
+- Both boosters enabled at phi2 instead of at the enable: 9.2 ns at tt and 10.6 ns at ss_hot,
+  extracted. The boosters need the window before phi2.
+
+The first repair cuts each booster branch at its drains: the pair's and the mirror's, with the tail
+held at the replica booster's tail through a 0.42 um switch while off and the mirror's source on its
+rail. The replica's boosters get the same switches, always on. On the schematic the NMOS booster
+outputs then settled by phi2 at every corner (2.07 to 2.29 ns). The PMOS booster outputs took up
+to 5.9 ns at tt and 6.3 ns at ss_hot: with its inner nodes at their on levels, the PMOS booster drove
+its held output about 36 mV above the hold before phi2 at tt and ss_hot, because fp is still below
+vbp then.
+
+- The pair's sense gate switched to vbp until phi2: in both boosters, 2.2 to 2.7 ns on the schematic
+  but 6.5 ns at ss_hot. In the PMOS booster alone, with its hold switches twice as wide, 2.2 to
+  4.3 ns on the schematic but 6.5 to 7.3 ns extracted. The drawn wiring puts 4.5 fF of holdb on that
+  gate, and at phi2 the gate jumped from 1.515 to 1.617 V at tt.
+- The same booster's output branch steered onto its mirror's diode from the enable to phi2, through
+  two series switches, with its output drain switches following the hold. The booster then wakes
+  whole without driving the held output, and at phi2 takes over from a balanced start. We kept this,
+  with the PMOS booster's pair and tail in the replica's finger widths, its hold switches twice as
+  wide, and the 0.5 uA trickle on fp and fn. Extracted (``signoff sim``): 4.48 ns at tt, 7.25 ns at
+  ss_hot, 4.15 ns at ss_cold, 2.36 ns at ff_cold, and 3.30 to 9.75 ns over the ten mismatch
+  samples.
+- Not kept: the same steering in the NMOS booster (ngp took 3.0 to 3.7 ns on the schematic, against
+  1.1 to 3.2 ns), the NMOS booster's hold switches twice as wide (5.1 to 7.5 ns at ss_hot,
+  extracted), and the PMOS booster at twice its current (4.6 ns at ss_hot and up to 3.75 ns at
+  ff_cold on the schematic, against 4.0 and 2.3 ns).
+
+At ss_hot the held PMOS cascode gate was then 5.3 mV below the opamp's on level (hgp 0.9418 V
+against pgp 0.9471 V), and at tt the release error of pgp was 6.2 mV. The local bias copies carry
+their kicks through the on phase (at ss_hot the prop_fc copies sit 1.9 mV above pbias and 3.8 mV
+above nbias), but moving the replica's source and tail gates by those amounts, through sources in
+the deck, made the wake 6.6 ns at tt and 7.7 ns at ss_hot. Moving them the other way, so that the replica's folding
+current rises by about 5 %, made it 2.26 ns at tt, 4.54 ns at ss_hot, 2.16 ns at ss_cold and
+3.65 ns at ff_cold. The replica's share of the folding current is therefore short by a few percent
+of the opamp's. What makes it short has not been shown by a run. We set the replica's folding
+current about 5 % above its share with a 0.42/1.4 um trim source beside its source and its tail
+0.52 um long. The held PMOS cascode gate then starts 2.3 to 10.7 mV from its on level, the NMOS ones
+5.3 to 9.2 mV and the CMFB control 4.9 to 10.8 mV, and all of them are inside their bands 2.9 to
+4.2 ns after the enable.
 
 Where it stands
 ---------------
