@@ -218,10 +218,11 @@ and wake time name.
      - high
      - Fixed. boost_n's mirror is cut at its foot and boost_p's at its top, and each mirror gate is
        held at the replica booster's mirror level while off. boost_n runs at twice its current with
-       its switch at the tail's drain. The NMOS booster outputs start within 2 mV of their on level
-       at tt on the schematic and within 7 mV extracted. The wake row is still missed (V13).
+       its switch at the tail's drain. Since attempt 15 both boosters are cut at their pair's and
+       mirror's drains while off, with the tail held at the replica booster's tail and the mirror's
+       source on its rail, so the mirror sinks its own current from the first instant.
      - ``wake`` bench at every corner, extracted, ``release_ngp_mv``; the note on wake time,
-       attempts 10 to 14; clean-clone run on commit 41cfc67.
+       attempts 10 to 15; clean-clone run on commit 0368680.
    * - V2
      - The first cycle of every bench starts from the DC solution, which leaves the summing nodes and
        bottom plates of both networks at 0.13 V (wake bench, ss_hot), so the first wake read 30.75 ns.
@@ -306,7 +307,13 @@ and wake time name.
      - The held lines' level depends on how long the opamp was off: from the DC off state vbn sags by
        7 mV over the first on-phase at ff_cold, so the first wake reads 35.2 ns.
      - high
-     - Open. With the repairs of V1 and V6 the first wake at ff_cold is 6.10 ns, extracted, but
-       the first wake is still the slowest at tt, ss_cold and ff_cold. It is now set by the PMOS booster,
-       whose folding node starts 171 mV lower from the DC off state than in later cycles at tt.
-     - ``wake.first_time_ns`` and the ``release_*`` lines at every corner.
+     - Fixed for the corners. vbn and the bias copies were repaired with V1 and V6. The folding
+       nodes, which sank to 1.107 V from the DC off state against 1.28 V after a 100 ns off phase,
+       now take a 0.5 uA trickle that holds them near 1.31 V after any off time, and the PMOS
+       booster wakes with its output branch on its mirror diode until phi2 (the note on wake time,
+       attempt 15). The first wake
+       is 3.42 ns at tt, 2.90 ns at ss_hot, 2.17 ns at ss_cold and 4.16 ns at ff_cold, extracted,
+       and every held line drifts by at most 0.83 mV between cycles. Over mismatch the wake is still
+       missed (``wake_mismatch``, pending).
+     - ``wake.first_time_ns``, ``drift_*`` and the ``release_*`` lines at every corner; clean-clone
+       run on commit 0368680.

@@ -304,8 +304,8 @@ names a commit.
   level after phi2.
 - The NMOS booster at ss_hot, second wake. Its mirror foot had floated up to 0.559 V while off and
   its tail down to 1.086 V (on: 0.014 V and 1.560 V). At the enable the foot is pulled to vss: the
-  mirror gate fell from 0.990 to 0.811 V and ngp from 0.889 to 0.842 V. The tail took about 3 ns to
-  reach its level, and the mirror gate was within 2 mV of its on level only 4 ns after the enable.
+  mirror gate fell from 0.990 to 0.811 V and ngp from 0.889 to 0.842 V. The tail took about 3.5 ns to
+  reach its level, and the mirror gate was within 2 mV of its on level only 3.5 ns after the enable.
 - Both boosters enabled at phi2 instead of at the enable: 9.2 ns at tt and 10.6 ns at ss_hot,
   extracted. The boosters need the window before phi2.
 
@@ -349,25 +349,20 @@ current about 5 % above its share with a 0.42/1.4 um trim source beside its sour
 Where it stands
 ---------------
 
-The circuits are those of commit 41cfc67: the booster mirrors cut at their feet and tops and held
-at the replica's mirror levels while off, the local bias copies with their start switches, and the
-NMOS booster of attempt 14. In its clean-clone run the wake is 6.05 ns at tt, 5.18 ns at ss_hot,
-5.31 ns at ss_cold and 6.10 ns at ff_cold, extracted, and 4.79 to 6.98 ns over the ten mismatch
-samples, of which three meet 5 ns. The start-up rows and every other row are met. The first wake is
-the slowest at tt, ss_cold and ff_cold. The later wakes take 3.3 to 3.9 ns at tt, 4.0 to 4.6 ns at
-ss_cold and 2.1 to 2.9 ns at ff_cold, set by the NMOS booster outputs, and 4.9 to 5.2 ns at ss_hot,
-where the second wake is the slowest. vbn drifts by at most 0.96 mV between cycles.
+The circuits are those of commit 0368680 (attempt 15). In ``signoff sim`` runs of that commit the
+wake is 3.42 ns at tt, 2.90 ns at ss_hot, 2.87 ns at ss_cold and 4.16 ns at ff_cold on the extracted
+opamp, and 3.18, 2.30, 2.79 and 3.35 ns on the schematic, so the drawn opamp is within 0.81 ns of its
+schematic at every corner. The first wake is still the slowest at tt (3.42 ns against 2.31 to
+2.32 ns later, set by the CMFB control) and at ff_cold (4.16 ns against 3.59 to 3.65 ns), set there by the PMOS booster
+outputs. Every held line drifts by at most 0.83 mV between cycles. The clean-clone figures are in the
+README.
 
-What sets the figure now, read from the extracted wake deck of that commit at tt with the PMOS
-booster nodes saved, is the PMOS booster in the first wake. From the DC off state the folding node
-fp starts at 1.107 V against 1.278 V in the later cycles. That it sinks through the held PMOS
-cascode towards the reset outputs is our reading of the circuit; no run has saved that current, so
-it is a guess. The booster then pushes its
-output up against its hold from the enable to phi2. pgp reaches 1.062 V against 1.047 V at the end
-of the phase, and hgp is pulled up by 6 mV. On the schematic the same excursion is 7 mV, and the
-figure at tt is 2.26 ns there against 6.05 ns extracted. At ss_hot both booster outputs take 4.1
-to 5.2 ns in every cycle. In the extracted netlist of that commit the drawn wiring adds 26 fF
-between xnp and vop, 44 fF between fp and vop, 22 fF between pgp and vop, and 48 fF on each NMOS
-booster's mirror gate, 12 fF of it to that booster's own output. It has not been shortened. A hold
-on fp through the off phase, fed from a line other than vbp (whose presets failed in attempt 5),
-and a shorter drawing of the booster wiring are the next steps. Neither has been tried.
+The wake over the ten mismatch samples at tt is 3.95 to 6.43 ns, and three samples miss 5 ns. Their
+release errors reach 26.9 mV on pgp, 19.5 mV on ngp and 15.0 mV on the CMFB control, against at most
+10.8 mV at the four corners without mismatch. The held levels come from the replica, a 1/26 copy of
+one half, and from the replica boosters, a third of one booster half each, so every mismatch between
+a replica and its twin moves a held level away from its on level. That these release errors set the
+figure of the missing samples is our reading of the release lines; no run has saved their
+waveforms, so it is a guess. Larger replica devices, or boosters fast enough to settle 25 mV within 2 ns
+after phi2, are the ways left; neither has been tried. The trim of the replica's folding current
+is set from the four corners and has no cause shown by a run.
