@@ -349,15 +349,17 @@ current about 5 % above its share with a 0.42/1.4 um trim source beside its sour
 Where it stands
 ---------------
 
-The circuits are those of commit 0368680 (attempt 15). In ``signoff sim`` runs of that commit the
-wake is 3.42 ns at tt, 2.90 ns at ss_hot, 2.87 ns at ss_cold and 4.16 ns at ff_cold on the extracted
-opamp, and 3.18, 2.30, 2.79 and 3.35 ns on the schematic, so the drawn opamp is within 0.81 ns of its
+The circuits are those of commit 0368680 (attempt 15). In the clean-clone run on commit 2181f81,
+which carries them, the wake row is met: 3.42 ns at tt, 2.90 ns at ss_hot, 2.87 ns at ss_cold and
+4.16 ns at ff_cold on the extracted opamp. On the schematic (``signoff sim --schematic``) it is 3.18,
+2.30, 2.79 and 3.35 ns, so the drawn opamp is within 0.81 ns of its
 schematic at every corner. The first wake is still the slowest at tt (3.42 ns against 2.31 to
 2.32 ns later, set by the CMFB control) and at ff_cold (4.16 ns against 3.59 to 3.65 ns), set there by the PMOS booster
-outputs. Every held line drifts by at most 0.83 mV between cycles. The clean-clone figures are in the
-README.
+outputs. Every held line drifts by at most 0.83 mV between cycles. The aim of 3 ns at tt is not
+reached.
 
-The wake over the ten mismatch samples at tt is 3.95 to 6.43 ns, and three samples miss 5 ns. Their
+The wake over the ten mismatch samples at tt is 3.95 to 6.43 ns in that run, and three samples miss
+5 ns. Their
 release errors reach 26.9 mV on pgp, 19.5 mV on ngp and 15.0 mV on the CMFB control, against at most
 10.8 mV at the four corners without mismatch. The held levels come from the replica, a 1/26 copy of
 one half, and from the replica boosters, a third of one booster half each, so every mismatch between
