@@ -52,9 +52,9 @@ xptsn stn enb vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.5
 * FOLDING-NODE KEEPERS
 * While off the folding nodes sink through the held cascodes towards the reset outputs: from the DC off
 * state fp sat at 1.11 V against 1.28 V after a 100 ns off phase and 1.51 V on, and the first wake spent
-* its window charging it. Half a microampere a side, a 1/480 copy of a folding source that is never
-* switched, holds each node where the cascode passes that current, near 1.3 V after any off time; on,
-* it adds 0.2% to the folding current.
+* its window charging it. A narrow device on the sources' gate line that is never switched feeds each
+* node about 0.8 uA while off (1.67 uA for both in the wake bench at tt) and holds it where the cascode
+* passes that current, near 1.3 V after any off time; on, it adds about 0.5% to the folding current.
 xkp fp pbl vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xkn fn pbl vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 

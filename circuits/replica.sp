@@ -79,7 +79,7 @@ xtie out vdd vcm vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=2 ad=0.12 as=0.12 pd=1
 .subckt replica_half vcm nbias pbias hgn hgp hcm xr fr ro vdd vss
 * every device is 1/26 of its prop_fc twin, the power switches always on
 * The folding current is set about 5% above that share: a short trim source beside the source and a
-* tail 4% long. With the exact share the held PMOS cascode gate sat 4 to 10 mV below the opamp's on
+* tail 4% long. With the exact share the held PMOS cascode gate sat 4 to 10 mV from the opamp's on
 * level at every corner on the extracted opamp (release errors of the wake bench), and the
 * wake took up to 7.3 ns. What makes the opamp's folding current larger than its share has not been
 * shown by a run; the trim was set on the extracted wake bench at the four corners.

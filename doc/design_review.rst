@@ -309,7 +309,7 @@ and wake time name.
      - high
      - Fixed for the corners. vbn and the bias copies were repaired with V1 and V6. The folding
        nodes, which sank to 1.107 V from the DC off state against 1.28 V after a 100 ns off phase,
-       now take a 0.5 uA trickle that holds them near 1.31 V after any off time, and the PMOS
+       now take a trickle of about 0.8 uA that holds them near 1.31 V after any off time, and the PMOS
        booster wakes with its output branch on its mirror diode until phi2 (the note on wake time,
        attempt 15). The first wake
        is 3.42 ns at tt, 2.90 ns at ss_hot, 2.17 ns at ss_cold and 4.16 ns at ff_cold, extracted,

@@ -297,7 +297,8 @@ We read the extracted wake decks of commit 41cfc67 at tt and ss_hot again, rerun
 nodes saved. Each trial below changed copies of those decks, or of the schematic decks, unless it
 names a commit.
 
-- The folding node. A 0.5 uA trickle into fp and fn, from a 0.42/1 um copy of a folding source,
+- The folding node. A trickle into fp and fn from a 0.42/1 um device on the folding sources' gate
+  line (1.67 uA for both while off, from the wake bench's off current at tt),
   set fp to 1.308 V in the DC off state against 1.107 V without it, and to 1.316 V after a 100 ns
   off phase. So fp does sink through the held cascode while off, as the previous note guessed. Alone
   the trickle did not help: the first wake at tt took 6.71 ns, with pgp falling 9 mV below its on
@@ -325,7 +326,7 @@ vbp then.
   two series switches, with its output drain switches following the hold. The booster then wakes
   whole without driving the held output, and at phi2 takes over from a balanced start. We kept this,
   with the PMOS booster's pair and tail in the replica's finger widths, its hold switches twice as
-  wide, and the 0.5 uA trickle on fp and fn. Extracted (``signoff sim``): 4.48 ns at tt, 7.25 ns at
+  wide, and the trickle on fp and fn. Extracted (``signoff sim``): 4.48 ns at tt, 7.25 ns at
   ss_hot, 4.15 ns at ss_cold, 2.36 ns at ff_cold, and 3.30 to 9.75 ns over the ten mismatch
   samples.
 - Not kept: the same steering in the NMOS booster (ngp took 3.0 to 3.7 ns on the schematic, against
