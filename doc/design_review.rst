@@ -222,7 +222,7 @@ and wake time name.
        mirror's drains while off, with the tail held at the replica booster's tail and the mirror's
        source on its rail, so the mirror sinks its own current from the first instant.
      - ``wake`` bench at every corner, extracted, ``release_ngp_mv``; the note on wake time,
-       attempts 10 to 15; clean-clone run on commit 2181f81.
+       attempts 10 to 15; clean-clone run on commit 4f47ac5.
    * - V2
      - The first cycle of every bench starts from the DC solution, which leaves the summing nodes and
        bottom plates of both networks at 0.13 V (wake bench, ss_hot), so the first wake read 30.75 ns.
@@ -316,4 +316,4 @@ and wake time name.
        and every held line drifts by at most 0.83 mV between cycles. Over mismatch the wake is still
        missed (``wake_mismatch``, pending).
      - ``wake.first_time_ns``, ``drift_*`` and the ``release_*`` lines at every corner; clean-clone
-       run on commit 2181f81.
+       run on commit 4f47ac5.

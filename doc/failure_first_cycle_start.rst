@@ -63,6 +63,6 @@ Attempt 15 of the note on wake time showed that fp sinks through the held cascod
 trickle of about 0.8 uA into each folding node, from a 0.42/1 um device on the folding sources' gate
 line, holds it at 1.31 V in the DC off state as after a 100 ns off phase (1.107 V without it, at
 tt, extracted). The boosters now wake with their inner nodes at their on levels, and the PMOS
-booster does not drive its held output before phi2. In the clean-clone run on commit 2181f81, on the extracted opamp, the first wake is
+booster does not drive its held output before phi2. In the clean-clone run on commit 4f47ac5, on the extracted opamp, the first wake is
 3.42 ns at tt, 2.90 ns at ss_hot, 2.17 ns at ss_cold and 4.16 ns at ff_cold. It is still the slowest
 at tt and ff_cold, by 1.1 and 0.5 ns.

@@ -350,7 +350,7 @@ current about 5 % above its share with a 0.42/1.4 um trim source beside its sour
 Where it stands
 ---------------
 
-The circuits are those of commit 0368680 (attempt 15). In the clean-clone run on commit 2181f81,
+The circuits are those of commit 0368680 (attempt 15). In the clean-clone run on commit 4f47ac5,
 which carries them, the wake row is met: 3.42 ns at tt, 2.90 ns at ss_hot, 2.87 ns at ss_cold and
 4.16 ns at ff_cold on the extracted opamp. On the schematic (``signoff sim --schematic``) it is 3.18,
 2.30, 2.79 and 3.35 ns, so the drawn opamp is within 0.81 ns of its
