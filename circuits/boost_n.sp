@@ -25,7 +25,7 @@ xcg vdd pbl vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=
 * mirror gate and its source on vss. The booster then wakes with its own currents from the first
 * instant. A mirror cut at its foot let the foot float up by 0.55 V, and a tail cut at its drain let
 * the tail sink by 0.47 V; at the enable the first turned the mirror hard on and the second left the
-* pair short of current, and the booster's inner nodes took 4 ns to come back.
+* pair short of current, and the booster's inner nodes took about 3.5 ns to come back (ss_hot).
 
 * TAIL AND POWER SWITCH
 * twelve P units, 60 uA, so that the cascode gate recovers from the phi2 edge within about 2 ns

@@ -107,10 +107,10 @@ SENSITIVE = ["vop", "von", "fp", "fn", "xnp", "xnn", "ngp", "ngn", "pgp", "pgn",
 # Supplies with a trunk on each side
 DOUBLED = ["vss", "vdd"]
 
-# Tracks from the bottom of each channel up: nets named here come first, in this order.
-TRACK_ORDER = ["vss", "vdd", "vddr", "en", "enb", "hold", "holdb", "rst", "rstb"]
 # Switching lines, which a track of the row's supply keeps apart from the analog nets above them
 SWITCHING = ["en", "enb", "hold", "holdb", "rst", "rstb"]
+# Tracks from the bottom of each channel up: nets named here come first, in this order.
+TRACK_ORDER = ["vss", "vdd", "vddr"] + SWITCHING
 
 # LAYERS (GDS number, datatype)
 NWELL, DIFF, TAP, POLY, LICON = (64, 20), (65, 20), (65, 44), (66, 20), (66, 44)
