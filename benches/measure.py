@@ -198,6 +198,12 @@ def line_levels(table, first, count):
 
 # WAKE
 
+# Each held line and the replica level that holds it while the opamp is off
+HOLDS = {"pgp": "hgp", "pgn": "hgp", "ngp": "hgn", "ngn": "hgn", "cmc": "hcm"}
+# hold levels saved for the gaps alone: the wake judges the booster outputs that they hold
+GAP_ONLY = ("hgp", "hgn")
+
+
 def crossings(time, values, level, rising=True):
     """Times at which values cross level in the given direction, interpolated."""
     found = []
@@ -288,6 +294,25 @@ def release_errors(table, vdd, lines, enable="v(en)", hold="v(hold)", end_margin
     return worst
 
 
+def hold_gaps(table, vdd, pairs, enable="v(en)", end_margin=2.5e-9):
+    """Worst signed gap of each held line to its hold level at the end of each on-phase, as
+    {line: line minus hold}, read where release_errors reads the line's final level."""
+    time = table.get("time")
+    if time is None or enable not in table:
+        raise MeasureError("time or enable column missing")
+    for line, hold in pairs:
+        if line not in table or hold not in table:
+            raise MeasureError(f"column {line if line not in table else hold} missing")
+    worst = {}
+    for _, fall in on_phases(time, table[enable], vdd):
+        moment = fall - end_margin
+        for line, hold in pairs:
+            gap = value_at(time, table[line], moment) - value_at(time, table[hold], moment)
+            if line not in worst or abs(gap) > abs(worst[line]):
+                worst[line] = gap
+    return worst
+
+
 def edge_drifts(table, vdd, lines, enable="v(en)", before=1e-9):
     """Worst change of each held line's level at the enable's rising edge between consecutive
     on-phases.
@@ -326,8 +351,9 @@ def main(argv):
 
     if argv[1] == "wake":
         table = read_table(os.path.join(folder, "wake.dat"))
-        lines = [name for name in table if name not in ("time", "idd", "v(en)", "v(hold)")]
-        labels = line_labels(lines)
+        saved = [name for name in table if name not in ("time", "idd", "v(en)", "v(hold)")]
+        labels = line_labels(saved)
+        lines = [name for name in saved if labels[name] not in GAP_ONLY]
         times = wake_times(table, vdd, lines)
         print(f"time_ns = {max(times) * 1e9:.3f}")
         print(f"first_time_ns = {times[0] * 1e9:.3f}")
@@ -335,6 +361,15 @@ def main(argv):
             print(f"release_{labels[name]}_mv = {error * 1e3:.3f}")
         for name, drift in edge_drifts(table, vdd, lines).items():
             print(f"drift_{labels[name]}_mv = {drift * 1e3:.3f}")
+        columns = {label: name for name, label in labels.items()}
+        pairs = []
+        for label, name in columns.items():
+            if label in HOLDS:
+                if HOLDS[label] not in columns:
+                    raise MeasureError(f"{name} is saved without its hold level {HOLDS[label]}")
+                pairs.append((name, columns[HOLDS[label]]))
+        for name, gap in hold_gaps(table, vdd, pairs).items():
+            print(f"gap_{labels[name]}_mv = {gap * 1e3:.3f}")
         return 0
 
     first, count = WINDOWS[argv[1]]

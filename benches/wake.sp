@@ -85,6 +85,7 @@ xnclo voutp voutn vrefn vrefp vcm c2 c2b c2 c2b c1 c1b nqlo vdd 0 cdcomp
 
 .control
 save i(vddfc0) v(en) v(hold) v(cmc) v(xamp.ngp) v(xamp.ngn) v(xamp.pgp) v(xamp.pgn) v(xamp.vbn) v(xamp.vbp) v(hcm)
++ v(xamp.hgn) v(xamp.hgp)
 * measure.py interpolates each line's entry into its band, so steps of up to 0.5 ns keep every wake
 * within 0.04 ns of 0.1 ns steps (12.45 against 12.48 ns at tt) at a third of the run time. The run
 * ends 2 ns after the fifth on-phase, so that this phase is judged too.
@@ -100,6 +101,6 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=8
 wrdata wake.dat v(en) v(hold) idd v(cmc) v(hcm) v(xamp.ngp) v(xamp.ngn) v(xamp.pgp) v(xamp.pgn)
-+ v(xamp.vbn) v(xamp.vbp)
++ v(xamp.vbn) v(xamp.vbp) v(xamp.hgn) v(xamp.hgp)
 .endc
 .end

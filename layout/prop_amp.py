@@ -15,19 +15,33 @@ FILES = ["prop_amp.sp", "prop_fc.sp", "boost_n.sp", "boost_p.sp", "replica.sp"]
 # trunk on each side.
 # Rows from the bottom up. An entry is a device name (one unit of all its fingers), or
 #   ("cc", A, B, n, [centre]): A and B split into n units each, in the order A B B A .. on the left
-#       and its mirror image on the right, the centre devices on the axis and a dummy finger at each
-#       end, so that A and B share one centroid on the axis; A and B may be tuples of devices with
-#       one n each, drawn from the outside in; B may be None to split A alone about the axis;
+#       and the left's mirror image with A and B exchanged on the right, the centre devices on the
+#       axis and a dummy finger at each end, so that A and B share one centroid on the axis and each
+#       is the other's mirror image (which takes n of 4 or more); A and B may be tuples of devices
+#       with one n each, drawn from the outside in; B may be None to split A alone about the axis;
 #   ("mirror", [(A, B), ...], [centre]): each A to the left and its twin B mirrored to the right,
 #       with the centre devices on the axis between them.
-# Each replica device sits on the axis of its twin's row.
+# Each replica device sits on the axis of its twin's row. A ("series", PREFIX) name draws the
+# devices PREFIX.x1, PREFIX.x2, .. in series on one diffusion, contacted at its two ends only.
+
+
+def stacks(prefix, first, second):
+    """Branches of a replica booster's series-parallel pair or mirror, each a series unit, the two
+    sides interleaved a b / b a / a b along the row."""
+    order = []
+    for i, branch in enumerate("abc"):
+        sides = (first, second) if i % 2 == 0 else (second, first)
+        order += [("series", f"{prefix}{side}{branch}") for side in sides]
+    return order
+
+
 ROWS = [
     # prop_fc, NMOS
     [("cc", "xfc.xtail", None, 4, ["xrep.xhalf.xrtl"])],
     [("cc", "xfc.xtsw", None, 2, ["xrep.xhalf.xrtsw"])],
     [("cc", "xfc.xin1", "xfc.xin2", 4, ["xrep.xhalf.xrin"])],
-    [("cc", ("xfc.xssp", "xfc.xsffp"), ("xfc.xssn", "xfc.xsffn"), (2, 2), ["xrep.xhalf.xrssw"])],
-    [("cc", ("xfc.xsnp", "xfc.xsfp"), ("xfc.xsnn", "xfc.xsfn"), (4, 2), ["xrep.xhalf.xrsk"])],
+    [("cc", ("xfc.xssp", "xfc.xsffp"), ("xfc.xssn", "xfc.xsffn"), (4, 4), ["xrep.xhalf.xrssw"])],
+    [("cc", ("xfc.xsnp", "xfc.xsfp"), ("xfc.xsnn", "xfc.xsfn"), (4, 4), ["xrep.xhalf.xrsk"])],
     [("cc", "xfc.xncp", "xfc.xncn", 4, ["xrep.xhalf.xrnc"])],
     [("mirror", [("xfc.xrpn", "xfc.xrnn")], [])],
     # boosters and replica amplifiers, NMOS
@@ -35,7 +49,7 @@ ROWS = [
                  ("xbn.xap.xm1", "xbn.xan.xm1"), ("xbn.xap.xm2", "xbn.xan.xm2"),
                  ("xbn.xap.xr2", "xbn.xan.xr2"),
                  ("xbn.xap.xhn", "xbn.xan.xhn"), ("xbn.xap.xdn", "xbn.xan.xdn")],
-                ["xrep.xan.xr1", "xrep.xan.xm1", "xrep.xan.xm2", "xrep.xan.xr2"])],
+                ["xrep.xan.xr1", *stacks("xrep.xan.", "xm1", "xm2"), "xrep.xan.xr2"])],
     [("mirror", [("xbp.xap.xsw", "xbp.xan.xsw"), ("xbp.xap.xtl", "xbp.xan.xtl"),
                  ("xbp.xap.xth", "xbp.xan.xth"),
                  ("xbp.xap.xq1", "xbp.xan.xq1"), ("xbp.xap.xn1", "xbp.xan.xn1"),
@@ -43,7 +57,7 @@ ROWS = [
                  ("xbp.xap.xs1", "xbp.xan.xs1"), ("xbp.xap.xs2", "xbp.xan.xs2"),
                  ("xbp.xap.xhn", "xbp.xan.xhn"), ("xbp.xap.xdn", "xbp.xan.xdn"),
                  ("xbp.xap.xmhn", "xbp.xan.xmhn")],
-                ["xrep.xap.xfs", "xrep.xap.xtl", "xrep.xap.xq1", "xrep.xap.xn1", "xrep.xap.xn2",
+                ["xrep.xap.xfs", "xrep.xap.xtl", "xrep.xap.xq1", *stacks("xrep.xap.", "xn1", "xn2"),
                  "xrep.xap.xq2"])],
     ["xrep.xrefs.xbn1", "xrep.xrefs.xbn2", "xrep.xrefs.xbp3", "xrep.xacm.xtl", "xrep.xacm.xn1",
      "xrep.xacm.xn2", "xrep.xacm.xtie"],
@@ -56,19 +70,19 @@ ROWS = [
                 ["xrep.xan.xtl"])],
     [("mirror", [("xbn.xap.xq1", "xbn.xan.xq1"), ("xbn.xap.xp1", "xbn.xan.xp1"),
                  ("xbn.xap.xp2", "xbn.xan.xp2"), ("xbn.xap.xq2", "xbn.xan.xq2")],
-                ["xrep.xan.xq1", "xrep.xan.xp1", "xrep.xan.xp2", "xrep.xan.xq2"])],
+                ["xrep.xan.xq1", *stacks("xrep.xan.", "xp1", "xp2"), "xrep.xan.xq2"])],
     [("mirror", [("xbp.xap.xs4", "xbp.xan.xs4"), ("xbp.xap.xs3", "xbp.xan.xs3"),
                  ("xbp.xap.xr1", "xbp.xan.xr1"), ("xbp.xap.xm1", "xbp.xan.xm1"),
                  ("xbp.xap.xm2", "xbp.xan.xm2"), ("xbp.xap.xr2", "xbp.xan.xr2")],
-                ["xrep.xap.xr1", "xrep.xap.xm1", "xrep.xap.xm2", "xrep.xap.xr2"])],
+                ["xrep.xap.xr1", *stacks("xrep.xap.", "xm1", "xm2"), "xrep.xap.xr2"])],
     [("mirror", [("xfc.xkp", "xfc.xkn"), ("xfc.xrpp", "xfc.xrnp"), ("xbn.xap.xhp", "xbn.xan.xhp"), ("xbn.xap.xdp", "xbn.xan.xdp"),
                  ("xbp.xap.xhp", "xbp.xan.xhp"), ("xbp.xap.xdp", "xbp.xan.xdp"),
                  ("xbn.xap.xmhp", "xbn.xan.xmhp"), ("xbp.xap.xmhp", "xbp.xan.xmhp")], [])],
     [("cc", "xfc.xpcp", "xfc.xpcn", 4, [])],
     [("cc", "xfc.xpcp", "xfc.xpcn", 4, ["xrep.xhalf.xrpc"])],
     [("cc", "xfc.xpcp", "xfc.xpcn", 4, [])],
-    [("cc", ("xfc.xpswp", "xfc.xptsp"), ("xfc.xpswn", "xfc.xptsn"), (4, 2), ["xrep.xhalf.xrpsw"])],
-    [("cc", ("xfc.xsrcp", "xfc.xsrtp"), ("xfc.xsrcn", "xfc.xsrtn"), (4, 2), ["xrep.xhalf.xrsrc", "xrep.xhalf.xrtrim"])],
+    [("cc", ("xfc.xpswp", "xfc.xptsp"), ("xfc.xpswn", "xfc.xptsn"), (4, 4), ["xrep.xhalf.xrpsw"])],
+    [("cc", ("xfc.xsrcp", "xfc.xsrtp"), ("xfc.xsrcn", "xfc.xsrtn"), (4, 4), ["xrep.xhalf.xrsrc", "xrep.xhalf.xrtrim"])],
     ["xrep.xrefs.xbn3", "xrep.xrefs.xbp1", "xrep.xrefs.xbp2", "xrep.xacm.xm1", "xrep.xacm.xm2", "xrep.xsl"],
 ]
 
@@ -81,8 +95,8 @@ FINGERS = {"xfc.xrpn": 4, "xfc.xrnn": 4, "xfc.xrpp": 4, "xfc.xrnp": 4}
 # MIM capacitors in a column beside the array on each side, from the bottom up. Each is placed
 # level with the channels of its held net, and its two plates reach their trunks on met4 leads.
 CAPS = [
-    ["xfc.xcnl", "xrep.xrefs.xbncap", "xbn.xap.xcc", "xbp.xap.xcc", "xbp.xcl", "xrep.xchn", "xbn.xcl"],
-    ["xfc.xcpl", "xrep.xrefs.xbpcap", "xbn.xan.xcc", "xbp.xan.xcc", "xrep.xchc", "xrep.xchp"],
+    ["xfc.xcnl", "xrep.xrefs.xbncap", "xbn.xap.xcc", "xbp.xap.xcc", "xrep.xchn", "xbn.xcl"],
+    ["xfc.xcpl", "xrep.xrefs.xbpcap", "xbn.xan.xcc", "xbp.xan.xcc", "xbp.xcl", "xrep.xchc", "xrep.xchp"],
 ]
 
 # MOS capacitors in the same columns, each stacked on the MIM of its held net, in rows of this
@@ -140,6 +154,10 @@ MAXDIFF = 10.0  # longest diffusion of a unit beside its tap
 CAPM_M3 = 0.2   # met3 past capm
 CAPGAP = 2.0    # between capacitors
 LEADW, LEADP = 0.4, 0.8  # met4 lead width and pitch of the capacitors
+# A couple's crossing at the axis: the climbing twin's halves end CROSSING from the axis and meet
+# on a met3 bridge, which keeps the first trunk slot on each side free; the other twin steps down
+# on a met2 jog JOG either side of the axis. No pin of a couple comes nearer than AXISCLEAR.
+CROSSING, JOG, AXISCLEAR = 0.35, 0.15, 0.55
 
 
 def nm(um):
@@ -282,9 +300,13 @@ def mos_unit(device, fingers, dummy=False):
     if p:
         s.box(NWELL, -WELL, -WELL, x1 + WELL, max(w, tap_h) + WELL)
     centres = []
+    series = device.get("series") and not dummy
     for i in range(fingers + 1):
         xc = x0 + GAP / 2 + i * (l + GAP)
-        contact_stack(s, xc, 0, w, src if i % 2 == 0 else d, reach=STRAPREACH if w <= LICOLUMN else None)
+        if not series:
+            contact_stack(s, xc, 0, w, src if i % 2 == 0 else d, reach=STRAPREACH if w <= LICOLUMN else None)
+        elif i in (0, fingers):  # the inner diffusions of a series unit stay uncontacted
+            contact_stack(s, xc, 0, w, src if i == 0 else d, reach=STRAPREACH if w <= LICOLUMN else None)
         if i < fingers:
             gx = xc + GAP / 2
             s.box(POLY, gx, -ENDCAP, gx + l, w + 0.15)
@@ -391,6 +413,8 @@ def split(n, parts):
 def row_units(entry, devices, used):
     """[(device, fingers, dummy, flip)] of one row entry, from left to right."""
     def take(name):
+        if isinstance(name, tuple) and name[0] == "series":
+            return series_unit(name[1])
         if name not in devices:
             return None
         used[name] += 1
@@ -401,6 +425,24 @@ def row_units(entry, devices, used):
                 raise SystemExit(f"prop_amp.py: {name} is placed more than {SHARES[name]} times")
             device = dict(device, nf=shares[used[name] - 1])
         return device
+
+    def series_unit(prefix):
+        parts = []
+        while f"{prefix}.x{len(parts) + 1}" in devices:
+            parts.append(devices[f"{prefix}.x{len(parts) + 1}"])
+        if not parts:
+            return None
+        first = parts[0]
+        for upper, lower in zip(parts, parts[1:]):
+            if upper["s"] != lower["d"]:
+                raise SystemExit(f"prop_amp.py: {prefix} is no series chain")
+        for part in parts:
+            if (part["kind"], part["w"], part["l"], part["nf"], part["g"], part["b"]) != \
+                    (first["kind"], first["w"], first["l"], 1, first["g"], first["b"]):
+                raise SystemExit(f"prop_amp.py: the fingers of {prefix} differ")
+        for k in range(len(parts)):
+            used[f"{prefix}.x{k + 1}"] += 1
+        return dict(first, name=prefix, nf=len(parts), s=parts[-1]["s"], series=True)
 
     def group(names):
         return names if isinstance(names, tuple) else (names,)
@@ -414,20 +456,28 @@ def row_units(entry, devices, used):
         counts = entry[3] if isinstance(entry[3], tuple) else (entry[3],) * len(names_a)
         centre = [take(name) for name in (entry[4] if len(entry) > 4 else [])]
         centre = [(d, d["nf"], False, False) for d in centre if d]
-        left, right = [], []
+        left, right = [], []  # left from the outside in, right from the axis out
         for name_a, name_b, n in zip(names_a, names_b, counts):
             a, b = take(name_a), name_b and take(name_b)
             if not a:
                 continue
-            sa, sb = split(a["nf"], n), split(b["nf"], n) if b else []
-            pairs = []
+            if b and b["nf"] != a["nf"]:
+                raise SystemExit(f"prop_amp.py: {name_a} and {name_b} differ in fingers, so cannot mirror")
+            # The left half takes the larger half of A and the smaller of B. The right half is the
+            # left's mirror image with A and B exchanged, so that B is A's mirror image.
+            side = max(1, n // 2)
+            sa = split(-(-a["nf"] // 2), side)
+            sb = split(b["nf"] // 2, side) if b else []
+            units = []
             for i in range(len(sa)):
                 pair = [(a, sa[i]), (b, sb[i] if i < len(sb) else 0)]
-                pairs.append([u for u in (pair if i % 2 == 0 else pair[::-1]) if u[1]])
-            half = (len(pairs) + 1) // 2
-            # left from the outside in, right from the axis out: the right is the left's mirror image
-            left += [(d, f, False, False) for pair in pairs[:half] for d, f in pair]
-            right = [(d, f, False, True) for pair in pairs[half:] for d, f in pair] + right
+                units += [u for u in (pair if i % 2 == 0 else pair[::-1]) if u[1]]
+            if b:
+                mirrored = [(b if d is a else a, f) for d, f in units[::-1]]
+            else:
+                mirrored = [(a, f) for f in split(a["nf"] // 2, side)[::-1] if f]
+            left += [(d, f, False, False) for d, f in units]
+            right = [(d, f, False, True) for d, f in mirrored] + right
         if not left:
             return centre
         left.insert(0, (left[0][0], 1, True, False))
@@ -456,7 +506,13 @@ def short(units):
     out = []
     for device, fingers, dummy, flip in units:
         most = max(1, int((MAXDIFF - GAP) / (device["l"] + GAP)))
-        out += [(device, f, dummy, flip) for f in split(fingers, -(-fingers // most))]
+        if device.get("series") and not dummy:
+            if fingers > most:
+                raise SystemExit(f"prop_amp.py: the series unit {device['name']} is too long")
+            out.append((device, fingers, dummy, flip))
+            continue
+        sizes = split(fingers, -(-fingers // most))
+        out += [(device, f, dummy, flip) for f in (sizes[::-1] if flip else sizes)]
     return out
 
 
@@ -503,7 +559,12 @@ def draw(circuits, out):
             stacked[mim] = d
             used[name] = 1
     extra = [d for d in flat if d["name"] not in used]
-    min(caps, key=len).extend(d for d in extra if d["kind"].startswith("cap"))
+    for d in extra:
+        if d["kind"].startswith("cap"):
+            # beside the capacitors of its nets if any, since a net's leads all leave one column
+            held = {d["top"], d["bottom"]} - set(DOUBLED)
+            home = [column for column in caps if any(held & {c["top"], c["bottom"]} for c in column)]
+            (home[0] if home else min(caps, key=len)).append(d)
     if [d for d in extra if not d["kind"].startswith("cap")]:
         units = [(d, d["nf"], False, False) for d in extra if not d["kind"].startswith("cap")]
         rows.append(short(sorted(units, key=lambda u: body_key(u[0]))))
@@ -519,24 +580,41 @@ def draw(circuits, out):
                 return b + net[len(a):]
         return None
 
+    def partner(net):
+        """The twin of a net of either half, or None."""
+        for a, b in PAIRS:
+            if net in (a, b):
+                return b if net == a else a
+        for a, b in PAIRED_PREFIXES:
+            for this, other in ((a, b), (b, a)):
+                if net.startswith(this):
+                    return other + net[len(this):]
+        return None
+
     # ROWS AND CHANNELS
     placed = []
     y = 0.0
     channels = []  # per row: {net: (y of its track, [pins])}
     guards = []  # per row: [(supply, y of a further track)]
-    lower = defaultdict(int)  # per net: channels in which it took the lower track of its couple
+    crossings = []  # per row: {net of a couple: y of its right half}
+    lower = defaultdict(int)  # per net: channels in which it climbed over its couple's crossing
     for index, items in enumerate(rows):
         drawn = []
-        x, previous = 0.0, None
+        x, previous, flipped = 0.0, None, False
         for device, fingers, dummy, flip in items:
             shapes, key = mos_unit(device, fingers, dummy), body_key(device)
             lo, hi = shapes.span()
             if previous is not None:
-                x += UNITGAP if key == previous else WELLGAP
-            shapes = shapes.moved(x + hi, flip=True) if flip else shapes.moved(x - lo)
+                # the right half keeps the axis clear for the couples' crossings
+                x += UNITGAP if key == previous and not (flip and not flipped) else WELLGAP
+            # Each unit takes a slot of whole 10 nm steps, padded on its inner side, so that the
+            # row's middle falls on the 5 nm grid and the halves mirror exactly.
+            slot = math.ceil(round((hi - lo) * 100, 6)) / 100
+            pad = slot - (hi - lo)
+            shapes = shapes.moved(x + pad + hi, flip=True) if flip else shapes.moved(x - lo)
             drawn.append(shapes)
-            x += hi - lo
-            previous = key
+            x += slot
+            previous, flipped = key, flip
         # fill the n-well gaps between neighbours of one body
         for (a, ua), (b, ub) in zip(zip(drawn, items), zip(drawn[1:], items[1:])):
             if body_key(ua[0])[0] == "p" and body_key(ua[0]) == body_key(ub[0]):
@@ -558,16 +636,17 @@ def draw(circuits, out):
                 nets[pin[2]].append(pin)
         # Twins take mirrored places in the channel, so that each one runs beside the twin of what
         # runs beside the other. Twins with their pins on their own halves share one track height,
-        # split at the axis. Twins spread over both halves sit side by side above the other nets,
-        # each couple between two tracks of the row's supply, so that both see the same net outside
-        # and every other couple's straps cross both of them.
+        # split at the axis. Twins spread over both halves (a couple) sit side by side above the
+        # other nets, each couple between two tracks of the row's supply, and trade heights at the
+        # axis: the lower track on the left goes on as the upper one on the right. So each twin's
+        # left half mirrors the other's right half, straps and neighbours alike.
         def halves(a, b):
             xa, xb = [p[0] for p in nets[a]], [p[0] for p in nets[b]]
             return max(xa) <= -0.65 and min(xb) >= 0.65
         twins = [(a, twin(a)) for a in sorted(nets) if twin(a) in nets]
         split_pairs = [pair for pair in twins if halves(*pair)]
         couples = [pair for pair in twins if pair not in split_pairs]
-        # the lower twin of a couple takes turns, as their straps differ
+        # the twin that climbs over the crossing on met3 takes turns
         couples = [(b, a) if lower[a] > lower[b] else (a, b) for a, b in couples]
         for a, _ in couples:
             lower[a] += 1
@@ -594,8 +673,14 @@ def draw(circuits, out):
                 else:
                     tracks[net] = (ty, nets[net])
             ty += TRACKP
+        crossed = {}  # per net of a couple: y of its right half
+        for a, b in couples:
+            if all(abs(p[0]) >= AXISCLEAR for n in (a, b) for p in nets[n]) and \
+                    all(any(p[0] < 0 for p in nets[n]) and any(p[0] > 0 for p in nets[n]) for n in (a, b)):
+                crossed[a], crossed[b] = tracks[b][0], tracks[a][0]
         guards.append(guard)
         channels.append(tracks)
+        crossings.append(crossed)
         y = ty + 1.3
 
     # TRUNKS
@@ -651,7 +736,8 @@ def draw(circuits, out):
             guarded.update((k - 1, k + 1))
 
     def free(net, k):
-        return abs(k) <= slots and k not in taken and not (net in SENSITIVE and k in guarded)
+        near = net in SENSITIVE or net in SWITCHING  # a switching line stays off a sensitive trunk's side
+        return abs(k) <= slots and k not in taken and not (near and k in guarded)
 
     for i, net in enumerate(n for n in DOUBLED if n in trunked):
         claim(net, -slots + i)
@@ -666,7 +752,7 @@ def draw(circuits, out):
     order += [("pair", p) for p in pairs if p[0] not in rank and p[1] not in rank]
     order += [("single", n) for n in singles if n not in rank]
     def claim_mirrored(left, right):
-        options = [k for k in range(1, slots + 1) if free(left, -k) and free(right, k)]
+        options = [k for k in range(2, slots + 1) if free(left, -k) and free(right, k)]
         if not options:
             raise SystemExit(f"prop_amp.py: no free trunk slots for {left} and {right}")
         k = min(options, key=lambda k: (cost(left, -k) + cost(right, k), k))
@@ -695,21 +781,45 @@ def draw(circuits, out):
     # TRACKS
     spans = defaultdict(list)  # per trunk: y of what it joins
     height = defaultdict(list)  # per net: y of its tracks
-    for tracks, guard in zip(channels, guards):
-        rails = list(tracks.items()) + [(net, (ty, [])) for net, ty in guard]
-        for net, (ty, pins) in rails:
-            xs = [p[0] for p in pins or tracks[net][1]]
-            lo, hi = min(xs) - 0.5, max(xs) + 0.5
-            for x in trunk_x.get(net, []):
-                lo, hi = min(lo, x - TRUNKW / 2 - 0.1), max(hi, x + TRUNKW / 2 + 0.1)
-                spans[net, x] += [ty, ty + TRACKW]
-                put(VIA2, x - 0.1, ty + TRACKW / 2 - 0.1, x + 0.1, ty + TRACKW / 2 + 0.1)
-            height[net].append(ty)
-            put(MET2, lo, ty, hi, ty + TRACKW)
-            for px, py, _, _ in pins:
-                yc = ty + TRACKW / 2
-                put(MET1, px - STRAP / 2, py, px + STRAP / 2, yc + 0.16)
-                put(VIA1, px - 0.075, yc - 0.075, px + 0.075, yc + 0.075)
+
+    def rail(net, ty, pins, lo, hi, trunks):
+        for x in trunks:
+            lo, hi = min(lo, x - TRUNKW / 2 - 0.1), max(hi, x + TRUNKW / 2 + 0.1)
+            spans[net, x] += [ty, ty + TRACKW]
+            put(VIA2, x - 0.1, ty + TRACKW / 2 - 0.1, x + 0.1, ty + TRACKW / 2 + 0.1)
+        height[net].append(ty)
+        put(MET2, lo, ty, hi, ty + TRACKW)
+        for px, py, _, _ in pins:
+            yc = ty + TRACKW / 2
+            put(MET1, px - STRAP / 2, py, px + STRAP / 2, yc + 0.16)
+            put(VIA1, px - 0.075, yc - 0.075, px + 0.075, yc + 0.075)
+
+    for tracks, guard, crossed in zip(channels, guards, crossings):
+        for net, (ty, pins) in list(tracks.items()) + [(net, (ty, [])) for net, ty in guard]:
+            trunks = trunk_x.get(net, [])
+            if net not in crossed:
+                xs = [p[0] for p in pins or tracks[net][1]]
+                rail(net, ty, pins, min(xs) - 0.5, max(xs) + 0.5, trunks)
+                continue
+
+            # couple crossing at the axis
+            right = crossed[net]
+            climbs = right > ty
+            end = CROSSING if climbs else JOG  # of the left half; the right half starts at -end
+            left_pins = [p for p in pins if p[0] < 0]
+            right_pins = [p for p in pins if p[0] > 0]
+            rail(net, ty, left_pins, min(p[0] for p in left_pins) - 0.5, -end if climbs else end,
+                 [x for x in trunks if x < 0])
+            rail(net, right, right_pins, end if climbs else -end, max(p[0] for p in right_pins) + 0.5,
+                 [x for x in trunks if x > 0])
+            if climbs:
+                xv = CROSSING + 0.185  # via2 with its met2 end enclosure
+                put(VIA2, -xv - 0.1, ty + 0.05, -xv + 0.1, ty + 0.25)
+                put(VIA2, xv - 0.1, right + 0.05, xv + 0.1, right + 0.25)
+                put(MET3, -xv - 0.165, ty - 0.015, xv + 0.165, ty + 0.315)
+                put(MET3, xv - 0.165, ty - 0.015, xv + 0.165, right + 0.315)
+            else:
+                put(MET2, -JOG, right, JOG, ty + TRACKW)
 
     # CAPACITORS
     # Each column is stacked from the bottom, every capacitor as near as it can be to the middle of
@@ -718,43 +828,103 @@ def draw(circuits, out):
     middle = (min(min(v) for v in height.values()) + max(max(v) for v in height.values())) / 2
 
     def level(net):
-        return (min(height[net]) + max(height[net])) / 2 if height[net] else middle
+        ys = height[net] + height[partner(net)] if partner(net) else height[net]
+        return (min(ys) + max(ys)) / 2 if ys else middle
 
     arrays = {name: mos_cap(d, MOSCAP_COLUMNS) for name, d in stacked.items()}
 
-    def stack(column, below):
-        """(capacitor, y of its capm, y of its MOS capacitor or None) and the column's (top, total
-        shift from the levels). Each capacitor, with its MOS capacitor below or above it, takes the
-        free place nearest its level, so that the small ones can drop into gaps."""
-        places, taken = [], []
-        for d in sorted(column, key=lambda d: level(d["top"])):
-            l = d["l"]
-            plate = l + 2 * CAPM_M3
-            array = 0.0
-            if d["name"] in arrays:
-                ys = [b[k] for b in arrays[d["name"]][0].boxes for k in (2, 4)]
-                low, high = min(ys), max(ys)
-                array = high - low + CAPGAP
-            height = plate + array
-            target = level(d["top"]) - l / 2 - CAPM_M3 - (array if below else 0)
-            options = [max(target, -CAPM_M3)] + [hi + CAPGAP for _, hi in taken]
-            options += [lo - CAPGAP - height for lo, _ in taken]
-            options = [math.ceil(y * 200 - 1e-6) / 200 for y in options if y >= -CAPM_M3]
-            options = [y for y in options
-                       if all(y + height + CAPGAP <= lo + 1e-6 or y >= hi + CAPGAP - 1e-6 for lo, hi in taken)]
-            y = min(options, key=lambda y: (abs(y - target), y))
-            taken.append((y, y + height))
-            if not array:
-                places.append((d, y + CAPM_M3, None))
-            elif below:
-                places.append((d, y + array + CAPM_M3, y - low))
-            else:
-                places.append((d, y + CAPM_M3, y + plate + CAPGAP - low))
-        shift = sum(abs(y0 + d["l"] / 2 - level(d["top"])) for d, y0, _ in places)
-        return places, (max(hi for _, hi in taken), shift)
+    def footprint(d, below):
+        """Height of a capacitor's place with its MOS capacitor, the y its place aims at, the
+        array's share of the height and the array's own lowest y."""
+        l = d["l"]
+        array, low = 0.0, 0.0
+        if d["name"] in arrays:
+            ys = [b[k] for b in arrays[d["name"]][0].boxes for k in (2, 4)]
+            low = min(ys)
+            array = max(ys) - low + CAPGAP
+        target = level(d["top"]) - l / 2 - CAPM_M3 - (array if below else 0)
+        return l + 2 * CAPM_M3 + array, target, array, low
 
-    for direction, column in zip((-1, 1), caps):
-        places = min((stack(column, below) for below in (False, True)), key=lambda option: option[1])[0]
+    def nearest(height, target, taken):
+        options = [max(target, -CAPM_M3)] + [hi + CAPGAP for _, hi in taken]
+        options += [lo - CAPGAP - height for lo, _ in taken]
+        options = [math.ceil(y * 200 - 1e-6) / 200 for y in options if y >= -CAPM_M3]
+        options = [y for y in options
+                   if all(y + height + CAPGAP <= lo + 1e-6 or y >= hi + CAPGAP - 1e-6 for lo, hi in taken)]
+        return min(options, key=lambda y: (abs(y - target), y))
+
+    # Twin capacitors sit level with each other in the two columns, so that their leads mirror.
+    twin_of = {}
+    for d in caps[0]:
+        for e in caps[1]:
+            if (partner(d["top"]) == e["top"] and (d["w"], d["l"]) == (e["w"], e["l"])
+                    and d["name"] not in stacked and e["name"] not in stacked):
+                twin_of[d["name"]], twin_of[e["name"]] = e, d
+
+    def stack(below):
+        """Per column [(capacitor, y of its capm, y of its MOS capacitor or None)] and the columns'
+        (top, total shift from the levels).
+
+        Each capacitor, with its MOS capacitor below or above it, takes the free place nearest its
+        level, so that the small ones can drop into gaps. Then each pair of twins goes in level
+        with each other, where its level and the height it adds cost least, and pushes whatever
+        lies above it in either column further up."""
+        columns = ([], [])  # per column [lo, hi, capacitor, capm above lo, array above lo or None]
+        for side in (0, 1):
+            for d in sorted(caps[side], key=lambda d: level(d["top"])):
+                if d["name"] in twin_of:
+                    continue
+                height, target, array, low = footprint(d, below[side])
+                y = nearest(height, target, [(lo, hi) for lo, hi, *_ in columns[side]])
+                if not array:
+                    columns[side].append([y, y + height, d, CAPM_M3, None])
+                elif below[side]:
+                    columns[side].append([y, y + height, d, array + CAPM_M3, -low])
+                else:
+                    columns[side].append([y, y + height, d, CAPM_M3, height - array + CAPGAP - low])
+
+        def pushed(column, y, height):
+            """The column with a place from y to y + height taken and what lies in the way moved up."""
+            out, floor = [], None
+            for lo, hi, *rest in sorted(column, key=lambda item: item[0]):
+                if hi + CAPGAP <= y + 1e-6:
+                    out.append([lo, hi, *rest])
+                    continue
+                floor = max(floor if floor is not None else y + height + CAPGAP, lo)
+                out.append([floor, floor + hi - lo, *rest])
+                floor += hi - lo + CAPGAP
+            return out
+
+        def top(column):
+            return max((hi for _, hi, *_ in column), default=0.0)
+
+        for d in sorted(caps[0], key=lambda d: level(d["top"])):
+            if d["name"] not in twin_of:
+                continue
+            height, target, _, _ = footprint(d, False)
+            floors = [-CAPM_M3] + [hi + CAPGAP for column in columns for _, hi, *_ in column]
+            best = None
+            for floor in floors:
+                y = math.ceil(max(target, floor) * 200 - 1e-6) / 200
+                trial = [pushed(column, y, height) for column in columns]
+                rise = max(map(top, trial)) - max(map(top, columns))
+                cost = abs(y - target) + 4 * max(rise, 0.0)
+                if best is None or cost < best[0]:
+                    best = (cost, y, trial)
+            _, y, columns = best
+            columns = list(columns)
+            for side, c in ((0, d), (1, twin_of[d["name"]])):
+                columns[side].append([y, y + height, c, CAPM_M3, None])
+
+        places = tuple([(c, lo + at, None if array is None else lo + array) for lo, _, c, at, array in column]
+                       for column in columns)
+        shift = sum(abs(y0 + d["l"] / 2 - level(d["top"])) for column in places for d, y0, _ in column)
+        return places, (max(map(top, columns)), shift)
+
+    options = [(left, right) for left in (False, True) for right in (False, True)]
+    columns = min((stack(below) for below in options), key=lambda option: option[1])[0]
+    leads = []  # (net, trunk x, y, x of the end in the column)
+    for direction, places in zip((-1, 1), columns):
         for d, y0, ya in places:
             w, l = d["w"], d["l"]
             if ya is not None:
@@ -783,6 +953,7 @@ def draw(circuits, out):
                     put(MET4, x + 0.2 * direction, ly, xt - (TRUNKW / 2 + 0.1) * direction, ly + LEADW)
                     put(VIA3, xt - 0.1, ly + 0.1, xt + 0.1, ly + 0.3)
                     spans[net, xt] += [ly, ly + LEADW]
+                    leads.append((net, xt, ly, x + 0.2 * direction))
             x0 = -cap_edge - w if direction < 0 else cap_edge
             for box in cap_unit(d).moved(x0).boxes:
                 put(box[0], box[1], box[2] + y0, box[3], box[4] + y0)
@@ -797,13 +968,37 @@ def draw(circuits, out):
             put(VIA3, xv - 0.1, yb + LEADW / 2 - 0.1, xv + 0.1, yb + LEADW / 2 + 0.1)
             xb = min(trunk_x[plate], key=lambda x: abs(x - edge))
             put(MET4, xv + 0.2 * direction, yb, xb - (TRUNKW / 2 + 0.1) * direction, yb + LEADW)
-            for net, x, ly in ((top, xt, yt), (plate, xb, yb)):
+            for net, x, ly, outer in ((top, xt, yt, edge + 0.8 * direction), (plate, xb, yb, xv + 0.2 * direction)):
                 put(VIA3, x - 0.1, ly + LEADW / 2 - 0.1, x + 0.1, ly + LEADW / 2 + 0.1)
                 spans[net, x] += [ly, ly + LEADW]
+                leads.append((net, x, ly, outer))
 
+    # MIRRORED LEADS
+    # The lead of a net of neither half crosses the trunks of one half only. That net's trunk on
+    # the other side gets a stub at the same height out to the column's edge, where the column
+    # leaves room, so that the twins' trunks each cross one.
+    def box_of(xt, ly, outer):
+        inner = xt - math.copysign(TRUNKW / 2 + 0.1, outer)
+        return min(inner, outer), ly, max(inner, outer), ly + LEADW
+
+    boxes = [box_of(xt, ly, outer) for _, xt, ly, outer in leads]
+    for net, xt, ly, outer in list(leads):
+        if partner(net) or net in DOUBLED or -xt not in trunk_x[net]:
+            continue
+        stub = box_of(-xt, ly, -math.copysign(min(abs(outer), cap_edge - 0.5), outer))
+        if any(stub[0] < b[2] + 0.3 and b[0] < stub[2] + 0.3 and stub[1] < b[3] + 0.3 and b[1] < stub[3] + 0.3
+               for b in boxes):
+            continue
+        put(MET4, *stub)
+        put(VIA3, -xt - 0.1, ly + LEADW / 2 - 0.1, -xt + 0.1, ly + LEADW / 2 + 0.1)
+        spans[net, -xt] += [ly, ly + LEADW]
+        boxes.append(stub)
+
+    # Each trunk reaches as far as its mirror image does, whichever of the two a lead or track
+    # joins, so that the trunks beside a twin run as far as those beside the other.
     for net, xs in trunk_x.items():
         for x in xs:
-            ys = spans[net, x]
+            ys = spans[net, x] + spans.get((partner(net) or net, -x), [])
             lo, hi = min(ys) - 0.2, max(ys) + 0.2
             if hi - lo < 1.0:
                 hi = lo + 1.0

@@ -390,6 +390,37 @@ def phase_table(settle_ns, edge_levels, line="v(xamp.cmc)"):
     return {"time": time, "v(en)": enable, "v(hold)": hold, "idd": current, line: levels}
 
 
+def gap_table(first_gap, second_gap):
+    """The release table's line with a hold level that ends each phase the given gap below it."""
+    table = release_table(0.0, 0.0)
+    table["v(hgn)"] = [0.8 - (first_gap if t < 300e-9 else second_gap) for t in table["time"]]
+    return table
+
+
+def test_gap_is_the_worst_phase_in_either_order_with_its_sign():
+    for first, second in ((0.003, -0.007), (-0.007, 0.003)):
+        gaps = measure.hold_gaps(gap_table(first, second), 1.8, [("v(ngp)", "v(hgn)")])
+        assert gaps["v(ngp)"] == pytest.approx(-0.007, abs=1e-9)
+    gaps = measure.hold_gaps(gap_table(0.002, 0.005), 1.8, [("v(ngp)", "v(hgn)")])
+    assert gaps["v(ngp)"] == pytest.approx(0.005, abs=1e-9)
+
+
+def test_gap_reads_the_end_of_the_phase():
+    # a hold level that steps 10 mV only 1 ns before the enable falls is read 2.5 ns before it
+    table = gap_table(0.004, 0.004)
+    table["v(hgn)"] = [level - (0.01 if 198e-9 <= t < 199e-9 else 0.0) for t, level in zip(table["time"], table["v(hgn)"])]
+    assert measure.hold_gaps(table, 1.8, [("v(ngp)", "v(hgn)")])["v(ngp)"] == pytest.approx(0.004, abs=1e-9)
+
+
+def test_gap_needs_its_columns():
+    table = gap_table(0.004, 0.004)
+    with pytest.raises(measure.MeasureError):
+        measure.hold_gaps(table, 1.8, [("v(ngp)", "v(absent)")])
+    del table["v(en)"]
+    with pytest.raises(measure.MeasureError):
+        measure.hold_gaps(table, 1.8, [("v(ngp)", "v(hgn)")])
+
+
 def test_drift_is_the_worst_change_at_the_enable_edge_in_either_order():
     # the first phase starts 300 mV away, which no drift may count
     for levels in ([0.5, 0.800, 0.803, 0.796], [0.5, 0.796, 0.803, 0.800]):
@@ -501,12 +532,34 @@ def test_main_prints_the_wake_figures(monkeypatch, tmp_path, capsys):
     assert measure.main(["measure.py", "wake"]) == 0
     figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     assert set(figures) == {"time_ns", "first_time_ns", "release_cmc_mv", "release_hcm_mv", "drift_cmc_mv",
-                            "drift_hcm_mv"}
+                            "drift_hcm_mv", "gap_cmc_mv"}
+    assert float(figures["gap_cmc_mv"]) == pytest.approx(200.0, abs=0.01)
     assert float(figures["time_ns"]) == pytest.approx(9.0, abs=0.15)
     assert float(figures["first_time_ns"]) == pytest.approx(4.0, abs=0.15)
     assert float(figures["release_cmc_mv"]) == pytest.approx(20.0, abs=0.01)
     assert float(figures["drift_cmc_mv"]) == pytest.approx(7.0, abs=0.001)
     assert float(figures["drift_hcm_mv"]) == pytest.approx(0.0, abs=0.001)
+
+
+def test_main_judges_no_booster_hold_level(monkeypatch, tmp_path, capsys):
+    table = phase_table([4.0, 9.0, 6.0, 5.0], [0.5, 0.800, 0.803, 0.796], line="v(xamp.ngp)")
+    table["v(xamp.hgn)"] = [0.9 if 1e-9 * 100 <= t < 1e-9 * 130 else 0.79 for t in table["time"]]
+    write_waveforms(tmp_path, "wake.dat", table)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    assert measure.main(["measure.py", "wake"]) == 0
+    figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(figures["time_ns"]) == pytest.approx(9.0, abs=0.15)
+    assert float(figures["gap_ngp_mv"]) == pytest.approx(10.0, abs=0.01)
+    assert "release_hgn_mv" not in figures
+
+
+def test_main_fails_on_a_held_line_without_its_hold_level(monkeypatch, tmp_path):
+    write_waveforms(tmp_path, "wake.dat", phase_table([4.0] * 3, [0.5, 0.8, 0.8]))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    with pytest.raises(measure.MeasureError):
+        measure.main(["measure.py", "wake"])
 
 
 def test_main_fails_on_wake_lines_with_one_label(monkeypatch, tmp_path):
