@@ -128,10 +128,11 @@ xtie out vdd vcm vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=2 ad=0.12 as=0.12 pd=1
 * Every device is 4/26 of its prop_fc twin, four fingers at the least, so that the held levels stay
 * within a few mV of the opamp's over mismatch. The power switches are always on.
 * The folding current is set about 5% above that share (a short trim source beside each source and a
-* tail 4% long), which holds hgp about 16 mV below the opamp's on level of pgp. Between the enable and
-* phi2 the folding nodes rise by 0.2 V and lift pgp about 9 mV and hgp about 4 mV through the cascodes'
-* gates, so pgp is released a few mV below its on level, the side from which boost_p settles fastest.
-* Released above it, pgp took 6 to 8 ns. The trim also holds hgn and hcm 6 and 14 mV above their on levels.
+* tail 4% long), so that each held level sits on the side from which its kicks carry the line towards
+* the opamp's on level. Between the enable and phi2 the folding nodes rise by 0.2 V and lift pgp about
+* 9 mV above hgp, and the opening hold lifts it about 7 mV more, so hgp sits about 16 mV below the on
+* level of pgp. phi2 carries ngp, ngn and cmc 4 to 10 mV down, so hgn and hcm sit 6 and 14 mV above
+* theirs. With less trim pgp was released above its level and took 6 to 8 ns to settle.
 xrsrc rsv pbias vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 m=4
 xrtrim rsv pbias vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1.4 ad=0.12 as=0.12 pd=1.42 ps=1.42 m=4
 xrpsw fr vss rsv vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 m=8

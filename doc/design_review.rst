@@ -317,3 +317,60 @@ and wake time name.
        missed (``wake_mismatch``, pending).
      - ``wake.first_time_ns``, ``drift_*`` and the ``release_*`` lines at every corner; clean-clone
        run on commit 4f47ac5.
+
+Review of the woken opamp
+-------------------------
+
+The stage of commit 685f807 was run from a clean clone and the wake bench at tt and at three
+mismatch samples read again with the booster, replica and held nodes saved, which gave V14 to V16. A
+reader who had no part in the plan then read the held-level budget and the later sections of the
+plan and added V17 to V21. V17 to V20 belong to rate-scaled duty cycling, which is not built yet, and
+come with it. Figures are extracted unless a row says otherwise and come from the ``signoff sim``
+runs that the notes on wake time and on the opamp's halves name, each of which the closing
+clean-clone run repeats.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - V14
+     - The drawn opamp adds a residue offset ten times its schematic's: 0.546 mV against 0.050 mV at
+       tt, with pgp carrying 188 fF against 161 fF on pgn and enb coupling unequally into the twins.
+     - high
+     - Fixed. Every common-centroid row is a mirror image with the twins exchanged, twin tracks
+       cross at the axis, twin capacitors sit level and every trunk reaches as far as its mirror
+       image. Every twin pair now differs by at most 0.6 fF in total and in its coupling to any
+       switching line, vcm or supply.
+     - ``stage`` bench at tt, extracted and ``--schematic``; the pair table of the note on the
+       opamp's halves (``layout/pair_capacitance.py``).
+   * - V15
+     - The held PMOS cascode level is set off its on level to cancel the kick of the enable window.
+     - medium
+     - Open. The cause is now read from the waveforms and named beside the trim in the replica: fp
+       rises by 0.2 V in the window and lifts pgp about 9 mV above hgp and hgp by about 4 mV. The
+       kick was not reduced at its source, and the release errors without mismatch are 2.3 to
+       12.6 mV (pgp), 5.2 to 8.6 mV (ngp) and 5.3 to 10.0 mV (cmc) over the corners against the
+       planned 4 mV. A trial without the trim made the wake slower (attempt 16 of the note on wake
+       time). The bench prints each line's gap to its hold level.
+     - ``wake`` bench at every corner, ``release_*`` and ``gap_*`` lines.
+   * - V16
+     - The replica boosters' single-finger offsets set the wake over mismatch.
+     - high
+     - Fixed as planned. The replica boosters are three branches of three fingers in series of the
+       boosters' finger size, and the replica half is four units of each device. The spread of the
+       replica boosters' offsets fell from 6.2 and 5.0 mV to 2.1 and 2.6 mV over the ten samples, and
+       the wake over mismatch from 3.95 to 6.43 ns to 3.13 to 5.01 ns. One sample still misses by
+       0.01 ns (``wake_mismatch``, pending).
+     - ``wake_mismatch`` over ten samples at tt; the budget table of the note on wake time.
+   * - V21
+     - The opamp's own boosters use up the held-level budget.
+     - medium
+     - Open. Their offsets spread by 3.1 mV (PMOS) and 4.5 mV (NMOS) over the ten samples and are
+       now the largest parts, so three sigma of the pgp gap is still 18 mV against the 14 mV budget.
+       Their pairs and mirrors were not grown in this round.
+     - ``wake_mismatch``; the budget table of the note on wake time.

@@ -50,26 +50,26 @@ def pairs_of(total):
 
 
 def rows(coupling, total):
-    """Per pair: (a, b, totals, couplings to each shared net, largest difference), all in fF."""
+    """Per pair: (a, b, totals, couplings to each shared net, largest difference, where), in fF."""
     out = []
     for a, b in pairs_of(total):
         totals = (total[a] * 1e15, total[b] * 1e15)
         shared = [(coupling[a, net] * 1e15, coupling[b, net] * 1e15) for net in SHARED]
-        largest = max(abs(x - y) for x, y in [totals] + shared)
-        out.append((a, b, totals, shared, largest))
+        differences = [(abs(x - y), net) for (x, y), net in zip([totals] + shared, ["total"] + SHARED)]
+        largest, where = max(differences)
+        out.append((a, b, totals, shared, largest, where))
     return out
 
 
 def table(found):
-    """An RST list-table of the pairs in fF."""
-    head = ["pair", "total"] + SHARED + ["largest difference"]
-    lines = [".. list-table::", "   :header-rows: 1", ""]
-    lines.append("   * - " + head[0])
-    lines += [f"     - {word}" for word in head[1:]]
-    for a, b, totals, shared, largest in found:
+    """An RST list-table in fF: each pair's totals and its largest difference, total or to a shared net."""
+    lines = [".. list-table::", "   :header-rows: 1", "",
+             "   * - pair", "     - total (fF)", "     - largest difference (fF)", "     - in"]
+    for a, b, totals, _, largest, where in found:
         lines.append(f"   * - {a.replace('_', '.')} / {b.replace('_', '.')}")
-        lines += [f"     - {x:.2f} / {y:.2f}" for x, y in [totals] + shared]
+        lines.append(f"     - {totals[0]:.1f} / {totals[1]:.1f}")
         lines.append(f"     - {largest:.2f}")
+        lines.append(f"     - {where}")
     return "\n".join(lines)
 
 

@@ -21,18 +21,24 @@ X0 vop enb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15
 
 
 def found(text):
-    return {(a, b): (totals, shared, largest)
-            for a, b, totals, shared, largest in pair_capacitance.rows(*pair_capacitance.read_capacitors(text.splitlines()))}
+    return {(a, b): (totals, shared, largest, where)
+            for a, b, totals, shared, largest, where in pair_capacitance.rows(*pair_capacitance.read_capacitors(text.splitlines()))}
 
 
 def test_couplings_add_up_in_femtofarad():
     pairs = found(NETLIST)
-    totals, shared, largest = pairs["vop", "von"]
+    totals, shared, largest, where = pairs["vop", "von"]
     enb = pair_capacitance.SHARED.index("enb")
     assert totals == pytest.approx((11.5, 13.0))
     assert shared[enb] == pytest.approx((1.5, 3.0))
     assert largest == pytest.approx(1.5)
+    assert where in ("total", "enb")
     assert pairs["xbn_xap_dref", "xbn_xan_dref"][2] == pytest.approx(0.0)
+
+
+def test_largest_difference_names_its_net():
+    text = NETLIST.replace("Cw2 vop vdd 10e-15", "Cw2 vop vdd 14e-15")
+    assert found(text)["vop", "von"][2:] == (pytest.approx(4.0), "vdd")
 
 
 def test_largest_difference_is_the_same_in_either_order():
@@ -46,6 +52,7 @@ def test_table_names_every_pair_once():
     text = pair_capacitance.table(pair_capacitance.rows(*pair_capacitance.read_capacitors(NETLIST.splitlines())))
     assert text.count("* - vop / von") == 1
     assert text.count("* - xbn.xap.dref / xbn.xan.dref") == 1
+    assert "- 11.5 / 13.0" in text
 
 
 @pytest.mark.parametrize("line", ["Cw9 vop enb", "Cw9 vop enb 1e-15 extra", "Cw9 vop enb one", "Cw9 vop enb -1e-15"])

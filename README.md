@@ -44,14 +44,14 @@ from the sign-off run by `doc/datasheet.py`.
 |---|---|---|
 | prop_fc | `circuits/prop_fc.sp` | folded cascode, LVT input pair, power switches at the drains, feet or tops of the tail, sinks and folding sources, output reset |
 | boost_n, boost_p | `circuits/boost_n.sp`, `circuits/boost_p.sp` | single-ended gain-boost amplifiers cut at their tails and drains while off, with their inner nodes held at the replica boosters' levels, hold switches (with dummies) on their outputs, and in boost_p an output branch steered onto the mirror diode until phi2 |
-| replica | `circuits/replica.sp` | one unit of each prop_fc device (folding current trimmed 5 % above that share), with its own boosters and an output held at vcm; holds the cascode gate and sink levels on MIM and MOS capacitors, makes the booster references and holds their inner levels |
+| replica | `circuits/replica.sp` | four units of each prop_fc device (folding current trimmed 5 % above that share), with its own boosters drawn three by three fingers of their twins' size for matching and an output held at vcm; holds the cascode gate and sink levels on MIM and MOS capacitors, makes the booster references and holds their inner levels |
 | bias_gen | `circuits/bias_gen.sp` | wide-swing cascode bias from iref, with start-up and standby |
 | cmfb | `circuits/cmfb.sp` | passive SC CMFB held at the replica level while off, refresh pair for test_hold |
 | mdac_net | `circuits/mdac_net.sp` | Cs and Cf of 1 pF each from 250 fF MIM units, LVT transmission gates |
 | cdcomp | `circuits/cdcomp.sp` | charge-distribution comparator, Cref/Cin = 1/4, StrongARM latch, held decision |
 | stage_logic | `circuits/stage_logic.sp` | static CMOS clock drivers, enable, hold, reset and DAC decode |
 | prop_amp, mdac_stage | `circuits/prop_amp.sp`, `circuits/mdac_stage.sp` | wiring of the levels above; prop_amp is the drawn block |
-| layout | `layout/prop_amp.py` | klayout.db script that draws prop_amp from the circuit files (`make layout`) |
+| layout | `layout/prop_amp.py`, `layout/pair_capacitance.py` | klayout.db script that draws prop_amp from the circuit files with its two halves as mirror images (`make layout`), and the table of each twin pair's extracted capacitance |
 
 ![prop_amp layout](doc/prop_amp_layout.png)
 
