@@ -119,9 +119,10 @@ xn1 dref out tail vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps
 xn2 sink vcm tail vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xm1 dref dref vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xm2 sink dref vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* A triode device ties the output to vcm, about 30 kOhm. It carries no current once the
-* loop has settled, and it keeps the output pole well above the loop's crossover.
-xtie out vdd vcm vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* A triode device ties the output to vcm, about 8 kOhm. It carries no current once the
+* loop has settled, and it keeps the output pole well above the loop's crossover. With the
+* replica half at four units a 2 um tie left 48 degrees of margin at ss_cold.
+xtie out vdd vcm vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 .ends replica_amp_cm
 
 .subckt replica_half vcm nbias pbias hgn hgp hcm xr fr ro vdd vss

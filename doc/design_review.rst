@@ -354,8 +354,10 @@ clean-clone run repeats.
      - Open. The cause is now read from the waveforms and named beside the trim in the replica: fp
        rises by 0.2 V in the window and lifts pgp about 9 mV above hgp and hgp by about 4 mV. The
        kick was not reduced at its source, and the release errors without mismatch are 2.3 to
-       12.6 mV (pgp), 5.2 to 8.6 mV (ngp) and 5.3 to 10.0 mV (cmc) over the corners against the
-       planned 4 mV. A trial without the trim made the wake slower (attempt 16 of the note on wake
+       12.5 mV (pgp), 5.1 to 8.7 mV (ngp) and 4.9 to 10.6 mV (cmc) over the corners against the
+       planned 4 mV. The opening PMOS hold lifts pgp by about 7 mV more at phi2. A full-size dummy
+       removes that jump, but with the trim as it is the wake grew slower, and trials with less trim
+       or a wider replica cascode did not beat the present design (attempt 16 of the note on wake
        time). The bench prints each line's gap to its hold level.
      - ``wake`` bench at every corner, ``release_*`` and ``gap_*`` lines.
    * - V16
@@ -363,14 +365,14 @@ clean-clone run repeats.
      - high
      - Fixed as planned. The replica boosters are three branches of three fingers in series of the
        boosters' finger size, and the replica half is four units of each device. The spread of the
-       replica boosters' offsets fell from 6.2 and 5.0 mV to 2.1 and 2.6 mV over the ten samples, and
-       the wake over mismatch from 3.95 to 6.43 ns to 3.13 to 5.01 ns. One sample still misses by
-       0.01 ns (``wake_mismatch``, pending).
+       replica boosters' offsets fell from 6.2 and 5.0 mV to 1.9 and 2.9 mV over the ten samples, and
+       the wake over mismatch from 3.95 to 6.43 ns to 2.54 to 5.63 ns. One sample still misses
+       (``wake_mismatch``, pending).
      - ``wake_mismatch`` over ten samples at tt; the budget table of the note on wake time.
    * - V21
      - The opamp's own boosters use up the held-level budget.
      - medium
-     - Open. Their offsets spread by 3.1 mV (PMOS) and 4.5 mV (NMOS) over the ten samples and are
-       now the largest parts, so three sigma of the pgp gap is still 18 mV against the 14 mV budget.
+     - Open. Their offsets spread by 3.5 mV (PMOS) and 5.0 mV (NMOS) over the ten samples and are
+       now the largest parts, so three sigma of the pgp gap is still 19 mV against the 14 mV budget.
        Their pairs and mirrors were not grown in this round.
      - ``wake_mismatch``; the budget table of the note on wake time.

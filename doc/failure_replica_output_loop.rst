@@ -13,3 +13,8 @@ device, about 30 kOhm, moves the crossover down and the pole up by four times ea
 77 deg at tt and 56 deg at ss_cold, its worst corner (schematic).
 
 A patch in tests/faults puts the long device back, and the replica_phase_margin row must catch it.
+
+With the replica half at four units the sink's transconductance and the output's capacitance both
+grew four times, and the loop fell to 47.9 deg at ss_cold (replica bench). A 0.42/0.5 um tie, about
+8 kOhm, scales both back: 79 deg at ss_cold and 84 to 89 deg at the other corners. The patch now
+draws the tie 8 um long in place of 0.5 um, which gives 12.5 deg at ss_cold.

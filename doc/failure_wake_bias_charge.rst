@@ -38,31 +38,31 @@ slowest):
      - release error pgp, ngp, cmc (mV)
      - gap pgp, ngp, cmc (mV)
    * - tt
-     - 2.70
-     - -5.2, +8.1, +8.7
-     - +17.2, -6.3, -14.3
+     - 2.74
+     - -5.4, +8.2, +8.6
+     - +17.2, -6.4, -13.8
    * - ss_hot
-     - 2.78
-     - -2.3, +8.6, +6.9
-     - +14.5, -5.9, -12.7
+     - 2.64
+     - -2.3, +8.7, +6.7
+     - +14.5, -6.0, -12.4
    * - ss_cold
-     - 2.98 (2.12)
-     - -12.6, +5.2, +5.3
-     - +15.2, -6.6, -12.0
+     - 2.78 (2.12)
+     - -12.5, +5.1, +4.9
+     - +15.2, -6.5, -11.9
    * - ff_cold
-     - 3.33
-     - -5.3, +6.5, +10.0
-     - +18.5, -6.0, -14.3
+     - 3.34
+     - -5.4, +6.7, +10.6
+     - +18.4, -6.0, -13.9
 
-Over the ten mismatch samples at tt the wake is 3.13 to 5.01 ns, and one sample (8) misses 5 ns by
-0.01 ns. The aim of 3 ns at tt is met.
+Over the ten mismatch samples at tt the wake is 2.54 to 5.63 ns, and one sample (2) misses 5 ns. The
+aim of 3 ns at tt is met.
 
 Held-level budget
 -----------------
 
 Each held line may carry a release error without mismatch plus three sigma of its mismatch part of
 14 mV at most, the first part at most 4 mV. Neither part is met yet. Without mismatch the release
-errors are 2.3 to 12.6 mV on pgp, 5.2 to 8.6 mV on ngp and 5.3 to 10.0 mV on cmc over the corners.
+errors are 2.3 to 12.5 mV on pgp, 5.1 to 8.7 mV on ngp and 4.9 to 10.6 mV on cmc over the corners.
 The spread over the ten samples, taken as the standard deviation of each quantity at the end of the
 fifth on-phase, is:
 
@@ -74,34 +74,34 @@ fifth on-phase, is:
      - after
    * - opamp's PMOS boosters (fp, fn against vbp)
      - 3.0
-     - 3.1
+     - 3.5
    * - replica PMOS booster (its folding node against vbp)
      - 6.2
-     - 2.1
+     - 1.9
    * - opamp's NMOS boosters (xnp, xnn against vbn)
      - 5.1
-     - 4.5
+     - 5.0
    * - replica NMOS booster (its cascode source against vbn)
      - 5.0
-     - 2.6
+     - 2.9
    * - remainder of the pgp gap (replica half and cascodes)
      - 5.5
-     - 2.7
+     - 3.3
    * - pgp gap
      - 9.3
-     - 6.0
+     - 6.3
    * - ngp gap
      - 9.7
-     - 6.5
+     - 7.7
    * - cmc gap
      - 3.8
-     - 2.4
+     - 1.5
 
 The replica parts fell by the planned factor of about three, and the remainder with the replica half
 at four units. The opamp's own boosters, three fingers a device, are now the largest parts: the PMOS
 booster's LVT mirror (4/1) carries the most, because pfet_01v8_lvt has about 2.5 times the threshold
 mismatch of the regular devices per unit area in the kit's model. Three sigma of the pgp gap is still
-18 mV. The NMOS lines settle from errors of 20 mV and more within 4.4 ns, the PMOS lines from about
+19 mV. The NMOS lines settle from errors of 20 mV and more within 4.4 ns, the PMOS lines from about
 20 mV below their level within 5 ns but from 13 mV above only in 6 to 8 ns.
 
 The values per sample come from the decks of the ``signoff sim`` runs at tt, rerun by hand with the
@@ -235,108 +235,108 @@ After, the present design:
      - ngp gap
      - cmc gap
    * - nominal
-     - 2.70
+     - 2.74
      - +0.6, +0.6
-     - +0.4
+     - +0.6
      - +1.2, +1.2
-     - -3.0
-     - +15.7
-     - -4.9
-     - -11.5
-   * - sample 1
-     - 4.35
-     - +0.6, +4.1
-     - +1.2
-     - +5.3, -3.4
-     - -0.3
-     - +20.7
-     - -8.5
-     - -16.1
-   * - sample 2
-     - 3.30
-     - +2.2, +1.2
-     - +0.2
-     - -3.8, -2.5
-     - -4.6
-     - +17.3
-     - -7.9
-     - -9.3
-   * - sample 3
-     - 3.51
-     - +2.4, +3.7
-     - +1.0
-     - -3.6, +9.9
-     - -0.3
-     - +16.7
-     - -14.1
-     - -9.8
-   * - sample 4
-     - 3.64
-     - +2.8, -1.3
-     - +1.8
-     - +3.7, -1.9
-     - -6.7
-     - +19.0
-     - +1.0
-     - -14.3
-   * - sample 5
-     - 3.13
-     - -6.9, +1.9
-     - -0.1
-     - -6.4, +2.2
-     - -6.5
-     - +6.8
-     - -9.2
-     - -10.7
-   * - sample 6
-     - 3.74
-     - -0.2, -3.4
-     - +1.8
-     - +9.1, +1.6
      - -2.6
-     - +10.8
-     - +5.1
-     - -8.8
-   * - sample 7
-     - 3.74
-     - -2.2, +1.3
+     - +15.6
+     - -4.9
+     - -11.0
+   * - sample 1
+     - 4.25
+     - -3.8, +3.4
+     - +4.4
+     - -5.2, -4.2
+     - -1.5
+     - +11.1
+     - -20.7
+     - -14.2
+   * - sample 2
+     - 5.63
+     - -1.6, -3.6
+     - +4.2
+     - +2.9, +6.1
+     - -4.2
+     - +4.7
+     - -2.1
+     - -9.7
+   * - sample 3
+     - 3.39
+     - +4.6, +0.3
      - +3.3
-     - -4.3, +5.3
-     - +1.0
-     - +11.7
-     - -17.6
-     - -10.9
+     - +8.3, +2.3
+     - +4.8
+     - +16.6
+     - -5.8
+     - -11.1
+   * - sample 4
+     - 3.94
+     - +1.6, +0.3
+     - -0.3
+     - -2.8, +4.0
+     - -2.6
+     - +19.4
+     - -12.8
+     - -13.1
+   * - sample 5
+     - 4.69
+     - -8.8, +6.4
+     - +0.6
+     - -2.5, +6.7
+     - -6.2
+     - +5.6
+     - -5.8
+     - -11.4
+   * - sample 6
+     - 3.72
+     - -0.5, -4.0
+     - +1.8
+     - +3.8, -7.8
+     - -4.2
+     - +9.9
+     - +7.1
+     - -9.9
+   * - sample 7
+     - 4.65
+     - +2.9, +4.3
+     - -0.8
+     - -2.9, +8.0
+     - -0.2
+     - +26.6
+     - -12.8
+     - -11.0
    * - sample 8
-     - 5.01
-     - +5.9, +2.4
-     - -3.6
-     - -3.0, +2.1
-     - -3.2
-     - +29.6
-     - -11.7
-     - -11.5
+     - 3.89
+     - +1.4, +3.6
+     - -0.5
+     - +0.9, +1.7
+     - -2.1
+     - +17.4
+     - -3.3
+     - -9.2
    * - sample 9
-     - 3.88
-     - -1.6, +1.2
-     - +3.9
-     - -2.6, +3.0
-     - -5.9
-     - +14.4
-     - -7.5
-     - -15.1
+     - 3.52
+     - +0.1, +3.0
+     - +0.1
+     - +9.7, -6.3
+     - +0.7
+     - +15.7
+     - +2.5
+     - -9.6
    * - sample 10
-     - 3.57
-     - +6.4, -1.9
-     - +4.1
-     - -3.8, -1.8
-     - -1.8
-     - +19.1
-     - -13.6
-     - -11.9
+     - 2.54
+     - +2.3, +0.5
+     - +3.0
+     - +2.6, +3.6
+     - -0.1
+     - +15.5
+     - -1.4
+     - -11.2
 
-In sample 8, which misses, the opamp's PMOS booster on the fp side sits 5.3 mV above its nominal
-offset and the replica's 4.0 mV below it, so the pgp gap is 29.6 mV and pgp is released 20.5 mV
-below its level.
+In sample 2, which misses, the opamp's PMOS booster on the fn side sits 4.1 mV below its nominal
+offset and the replica's 3.6 mV above it, so the pgn gap is 4.4 mV, against 17.2 mV without
+mismatch, and pgn is released 7.2 mV above its level.
 
 Attempt 16: replica boosters and replica half for matching
 ----------------------------------------------------------
@@ -356,7 +356,10 @@ different draw in each trial and only the spread compares.
   and the samples took up to 8 ns. Not kept.
 - G: B on the mirrored layout (the note on the opamp's halves). 3.10, 2.31, 3.22 and 3.31 ns at the
   corners, 2.24 to 7.11 ns over the samples, with sample 2 releasing pgn 13.9 mV above its level.
-- H: E on the mirrored layout, kept: the figures above.
+- H: E on the mirrored layout. 2.70, 2.78, 2.98 and 3.33 ns at the corners and 3.13 to 5.01 ns over
+  the samples, one over by 0.01 ns.
+- P: H with the replica's output tie at 0.5 um (below), kept: the figures above. The changed tie
+  draws new mismatch again.
 
 The PMOS hold and its dummies were then read at sample 2 of G, rerun by hand with boost_p's inner
 nodes saved. pgn jumps about 7 mV up within 0.1 ns of phi2, before fn moves, and then falls with a
@@ -385,8 +388,10 @@ None of these was kept. The trim of the folding current thus balances three kick
 pgn up by about 7 mV, ngp and ngn down by about 8 mV and cmc down by 4 to 10 mV. Each line is held
 on the side from which that kick carries it towards its on level.
 
-The replica's always-on current rose with its half from about 10 to about 39 uA. The power figures
-are in the README.
+The replica's always-on current rose with its half from about 10 to about 39 uA, and power at tt
+from 0.869 to 0.924 mW. Four times the sink's gain and four times the capacitance on the replica's
+output left its common-mode loop 47.9 degrees at ss_cold (replica bench), so the tie that holds that
+output near vcm is now 0.5 um long in place of 2 um, which gives 79 to 89 degrees again.
 
 Attempts 1 to 15
 ----------------
