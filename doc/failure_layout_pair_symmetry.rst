@@ -278,6 +278,7 @@ After, the layout of this note:
 Result
 ------
 
-On the stage bench at tt the residue error is 0.0583 mV extracted against 0.0496 mV
-on the schematic (``signoff sim signoff/nyapipe.toml stage --corner tt``, with and without
-``--schematic``), within 0.1 mV as planned. The figures of every corner are in the README.
+On the stage bench at tt the residue error of the circuits of commit 5429a41 is 0.0591 mV extracted
+against 0.0506 mV on the schematic (``signoff sim signoff/nyapipe.toml stage --corner tt``, with and
+without ``--schematic``, outside CI), within 0.1 mV as planned. The extracted figures of every corner
+are in the README.
