@@ -374,5 +374,8 @@ clean-clone run repeats.
      - medium
      - Open. Their offsets spread by 3.5 mV (PMOS) and 5.0 mV (NMOS) over the ten samples and are
        now the largest parts, so three sigma of the pgp gap is still 19 mV against the 14 mV budget.
-       Their pairs and mirrors were not grown in this round.
+       Their pairs and mirrors were not grown. A PMOS booster with four thirds and twice the
+       current (attempt 17 of the note on wake time) settled a line faster but overshot on its
+       mirror's lag, and missed wake_mismatch in six of ten samples; the mirror must first be fast
+       as well as matched.
      - ``wake_mismatch``; the budget table of the note on wake time.

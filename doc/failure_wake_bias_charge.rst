@@ -393,6 +393,47 @@ from 0.869 to 0.924 mW. Four times the sink's gain and four times the capacitanc
 output left its common-mode loop 47.9 degrees at ss_cold (replica bench), so the tie that holds that
 output near vcm is now 0.5 um long in place of 2 um, which gives 79 to 89 degrees again.
 
+Attempt 17: a faster PMOS booster
+----------------------------------
+
+Sample 2 misses because pgn, released 7.2 mV above its level and lifted about 7 mV more by the
+hold's opening, comes down to its band only after 5.63 ns. The boost bench (schematic with the
+drawn wiring's estimates) gives boost_p a loop crossover of 50 MHz at tt against 94 MHz for boost_n,
+a time constant near 3 ns, so a booster with more current should bring a line released off its level
+into band sooner. Each trial scales boost_p's tail, pair, mirror and their switches together, so that
+every device keeps its current density and the replica's booster copies, at the same density, still
+give the same levels. Each was run with ``signoff sim`` (extracted) on a copy of the design of
+commit 5429a41:
+
+- R1: boost_p at twice its current (its devices six fingers in place of three, the steering switches
+  two). Crossover 73 to 111 MHz and phase margin 57.8 to 64.4 degrees over the corners (boost
+  bench). Wake 6.25 ns at tt. The extracted deck, rerun by hand to 402 ns with fp, the booster's
+  tail and mirror nodes and the outputs saved, shows why: fp is 18 mV below vbp at phi2, as in the
+  present design, and the stronger booster lifts pgp 12 mV in 0.25 ns, carries it 5.8 mV past its
+  level by 4.5 ns after the enable and fp 3.2 mV past vbp, and both then return with a time constant
+  near 3 ns, while the booster's mirror and tail nodes drift by about 2 mV.
+- R1b and R1c: R1 with the replica's PMOS cascode at 17 and 18 units, which shrinks the pgp gap from
+  17.5 to 13.2 and 9.3 mV. 6.02 and 5.85 ns at tt; pgp still overshoots.
+- R4: boost_p at four thirds of its current (four fingers). Crossover 53 to 81 MHz, phase margin
+  65.9 to 72.2 degrees. Wake 2.32 ns at tt, 2.76 ns at ss_cold and 2.68 ns at ff_cold, but 6.60 ns at
+  ss_hot, where pgp again overshoots to +5.4 mV (the same deck rerun with the booster's nodes saved:
+  fp 3.4 mV above vbp at 5 ns, the outputs' common mode 12 mV low at 2.5 ns and 3 mV low at 6 ns).
+  Over the ten mismatch samples at tt 3.18 to 7.39 ns, six over 5 ns.
+
+None was kept. A faster booster carries each PMOS line past its level after phi2, and the line then
+returns with a slow tail that the booster's crossover does not set. The saved nodes show where it
+comes from: from 1.0 to 2.5 ns after phi2 (R4 at ss_hot) fp is already 1.7 to 3.2 mV above vbp, which
+asks the booster to pull pgp down, yet pgp still rises, because the mirror's diode node dref is still
+1.4 to 3.8 mV below its level and the mirror's output device sources the difference. dref dips about
+5 mV at phi2, when the output branch leaves the diode while the reference branch still carries the
+larger share (fp is below vbp until then), and returns with the mirror's own time constant. R1 shows
+the same order (1.5 ns after phi2 fp 1.6 mV above vbp, dref 2.9 mV below its level). The mirror's
+lag therefore drives the overshoot, and a booster made faster without a faster mirror overshoots. The same dip
+is in the present design (dref 4.7 mV low 0.75 ns after phi2 at tt), where it lifts pgp by about
+6 mV after its release, which is why a line released above its level comes down slowly. Whether the
+outputs' common mode, which also recovers over about 4 ns at ss_hot, adds to the tail was not
+separated by a run.
+
 Attempts 1 to 15
 ----------------
 
@@ -574,3 +615,6 @@ Ways left
   the trim can go and each release error without mismatch is within 4 mV.
 - Grow the opamp's boosters where the budget needs it, the PMOS booster's mirror first, with the
   charge budgets of vbn and vbp and the boosters' speed recomputed for the larger gates.
+- Move boost_p's mirror pole out of the way before the booster is made faster (attempt 17): a
+  mirror that is both matched and fast, or a booster whose output does not pass through the mirror
+  during its first nanoseconds.
