@@ -434,6 +434,15 @@ is in the present design (dref 4.7 mV low 0.75 ns after phi2 at tt), where it li
 outputs' common mode, which also recovers over about 4 ns at ss_hot, adds to the tail was not
 separated by a run.
 
+A mirror that is both matched and fast was then sought in the device type. The kit's model gives a
+regular PMOS a threshold mismatch coefficient of 5.856e-3 against 10.89e-3 for the LVT device, so a
+regular mirror of the same size would spread 1.9 times less, and one of 3/0.75 um would still spread
+less and be 1.8 times faster. Both were tried (boost bench, schematic): at ss_cold the regular mirror
+sits at 1.33 V source-gate against 0.90 V for the LVT one, which puts the pair's reference side in
+triode (31 mV drain-source against 301 mV saturation) and leaves fp 230 mV below vbp. Even with the
+LVT mirror that side has only 56 mV of margin at ss_cold, so the mirror can neither take a regular
+device nor a larger overdrive. Not kept; the wake benches of these trials were stopped.
+
 Attempts 1 to 15
 ----------------
 
@@ -615,6 +624,6 @@ Ways left
   the trim can go and each release error without mismatch is within 4 mV.
 - Grow the opamp's boosters where the budget needs it, the PMOS booster's mirror first, with the
   charge budgets of vbn and vbp and the boosters' speed recomputed for the larger gates.
-- Move boost_p's mirror pole out of the way before the booster is made faster (attempt 17): a
-  mirror that is both matched and fast, or a booster whose output does not pass through the mirror
-  during its first nanoseconds.
+- Move boost_p's mirror pole out of the way before the booster is made faster (attempt 17). The
+  LVT mirror is the only device that fits the headroom at ss_cold, so this needs a booster whose
+  output does not pass through the mirror during its first nanoseconds, or a pair with more room.
