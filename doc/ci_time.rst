@@ -89,6 +89,44 @@ a watcher outside the project, so each run reads low by up to 2 s:
      - 
 
 
+Run on b584d88
+--------------
+
+The clean-clone run on b584d88, alone on the machine, took 2442 s, and ``make test`` 224.0
+CPU-minutes (103.5 on 685f807). Read from the files' times in that run, deck to log, with eight
+simulations at once: stage and supply at ff_cold 16.0 and 15.6 minutes, the model bench 19.0 minutes.
+Single benches were then run with ``signoff sim`` on this machine with ``/usr/bin/time``:
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench
+     - circuits of b584d88 (s of CPU)
+     - circuits of 685f807 (s of CPU)
+     - how run
+   * - wake at tt
+     - 151
+     - 
+     - at the start of the session, beside one other wake run
+   * - wake at tt
+     - 81.8
+     - 73.2
+     - an hour later, each alone
+   * - stage at ff_cold
+     - 543
+     - 509
+     - the two side by side
+   * - model at tt
+     - 882
+     - 
+     - beside nothing else
+
+Eight copies of a 200 ns wake deck run at once took 35 to 36 s of CPU each against 30 s for one
+alone, so running eight at once explains about a fifth, not the factor of two between the CI run and
+the single runs. The same deck on the same circuits took 151 and 82 s of CPU an hour apart, which
+shows that this machine's CPU time per run varied by about two within the session; no cause was
+found. The circuits of this round cost about 7 to 12 % more per run than those of 685f807.
+
 Cheaper decks and their reference
 ---------------------------------
 

@@ -327,7 +327,8 @@ reader who had no part in the plan then read the held-level budget and the later
 plan and added V17 to V21. V17 to V20 belong to rate-scaled duty cycling, which is not built yet, and
 come with it. Figures are extracted unless a row says otherwise and come from the ``signoff sim``
 runs that the notes on wake time and on the opamp's halves name, each of which the closing
-clean-clone run repeats.
+clean-clone run on b584d88 repeats with the same figures (the residue at tt, 0.0591 mV extracted,
+is a row of that run; its schematic figure, 0.0506 mV, is not).
 
 .. list-table::
    :header-rows: 1
@@ -374,8 +375,9 @@ clean-clone run repeats.
      - medium
      - Open. Their offsets spread by 3.5 mV (PMOS) and 5.0 mV (NMOS) over the ten samples and are
        now the largest parts, so three sigma of the pgp gap is still 19 mV against the 14 mV budget.
-       Their pairs and mirrors were not grown. A PMOS booster with four thirds and twice the
-       current (attempt 17 of the note on wake time) settled a line faster but overshot on its
-       mirror's lag, and missed wake_mismatch in six of ten samples; the mirror must first be fast
-       as well as matched.
+       Their pairs and mirrors were not grown. A faster PMOS booster (attempt 17 of the note on
+       wake time) carried pgp past its level, on the PMOS hold's jump at phi2 and the mirror's lag:
+       at twice the current the wake was 6.25 ns at tt, and at four thirds 6.60 ns at ss_hot with
+       six of the ten samples over 5 ns. A regular PMOS mirror, better matched, leaves the pair in
+       triode at ss_cold.
      - ``wake_mismatch``; the budget table of the note on wake time.

@@ -421,18 +421,22 @@ commit 5429a41:
   Over the ten mismatch samples at tt 3.18 to 7.39 ns, six over 5 ns.
 
 None was kept. A faster booster carries each PMOS line past its level after phi2, and the line then
-returns with a slow tail that the booster's crossover does not set. The saved nodes show where it
-comes from: from 1.0 to 2.5 ns after phi2 (R4 at ss_hot) fp is already 1.7 to 3.2 mV above vbp, which
-asks the booster to pull pgp down, yet pgp still rises, because the mirror's diode node dref is still
-1.4 to 3.8 mV below its level and the mirror's output device sources the difference. dref dips about
-5 mV at phi2, when the output branch leaves the diode while the reference branch still carries the
-larger share (fp is below vbp until then), and returns with the mirror's own time constant. R1 shows
-the same order (1.5 ns after phi2 fp 1.6 mV above vbp, dref 2.9 mV below its level). The mirror's
-lag therefore drives the overshoot, and a booster made faster without a faster mirror overshoots. The same dip
-is in the present design (dref 4.7 mV low 0.75 ns after phi2 at tt), where it lifts pgp by about
-6 mV after its release, which is why a line released above its level comes down slowly. Whether the
-outputs' common mode, which also recovers over about 4 ns at ss_hot, adds to the tail was not
-separated by a run.
+returns with a slow tail that the booster's crossover does not set. The saved nodes show two parts.
+At phi2 pgp is lifted 10.5 mV within 0.5 ns (R4 at ss_hot): the hold's opening and the booster's
+first response. Then, from 1.0 to 2.5 ns after phi2, fp is already 1.7 to 3.2 mV above vbp, which
+asks the booster to pull pgp down, yet pgp still rises, because the mirror's diode node dref is
+still 1.4 to 3.8 mV below its level and the mirror's output device sources the difference. dref dips
+about 5 mV at phi2, when the output branch leaves the diode while the reference branch still carries
+the larger share (fp is below vbp until then), and returns with the mirror's own time constant. R1
+shows the same order (1.5 ns after phi2 fp 1.6 mV above vbp, dref 2.9 mV below its level).
+
+Copies of two decks were then run with dref of both boost_p halves held at its final level from phi2
+to the end of the phase by a bench source through a switch, which removes the mirror's lag (and half
+of the booster's gain). In R4 at ss_hot pgp still passes its level, by 3.4 mV in place of 5.4 mV, and
+fp stays about 2 mV above vbp; in the present design at tt pgp approaches its level from below
+without the 1.4 mV overshoot that it has otherwise. The outputs' common mode recovers as before in
+both copies. The mirror's lag thus accounts for about 2 mV of the overshoot of R4 at ss_hot and the
+jump at phi2 for the rest, and a booster made faster without removing both overshoots.
 
 A mirror that is both matched and fast was then sought in the device type. The kit's model gives a
 regular PMOS a threshold mismatch coefficient of 5.856e-3 against 10.89e-3 for the LVT device, so a
@@ -624,6 +628,7 @@ Ways left
   the trim can go and each release error without mismatch is within 4 mV.
 - Grow the opamp's boosters where the budget needs it, the PMOS booster's mirror first, with the
   charge budgets of vbn and vbp and the boosters' speed recomputed for the larger gates.
-- Move boost_p's mirror pole out of the way before the booster is made faster (attempt 17). The
-  LVT mirror is the only device that fits the headroom at ss_cold, so this needs a booster whose
-  output does not pass through the mirror during its first nanoseconds, or a pair with more room.
+- Remove the PMOS hold's jump at phi2 and boost_p's mirror lag before the booster is made faster
+  (attempt 17). The LVT mirror is the only device that fits the headroom at ss_cold, so the lag needs
+  a booster whose output does not pass through the mirror during its first nanoseconds, or a pair
+  with more room.
