@@ -60,7 +60,7 @@ xr2 out vdd m2d vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 p
 .ends replica_amp_n
 
 .subckt replica_amp_p sense out ref dref tail nbias vdd vss
-* a third of one boost_p half at the same current density
+* a quarter of one boost_p half at the same current density
 xtl tail nbias foot vss sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xfs foot vdd vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * pair and mirror three by three, as in replica_amp_n
@@ -126,21 +126,24 @@ xtie out vdd vcm vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.12 as=0.12 pd
 .ends replica_amp_cm
 
 .subckt replica_half vcm nbias pbias hgn hgp hcm xr fr ro vdd vss
-* Every device is 4/26 of its prop_fc twin, four fingers at the least, so that the held levels stay
-* within a few mV of the opamp's over mismatch. The power switches are always on.
+* Every device is 4/26 of its prop_fc twin (the PMOS cascode one unit more), four fingers at the
+* least, so that the held levels stay within a few mV of the opamp's over mismatch. The power switches
+* are always on.
 * The folding current is set about 5% above that share (a short trim source beside each source and a
 * tail 4% long), so that each held level sits on the side from which its kicks carry the line towards
 * the opamp's on level. Between the enable and phi2 the folding nodes rise by 0.2 V and lift pgp about
-* 9 mV above hgp, and the opening hold lifts it about 7 mV more, so hgp sits about 16 mV below the on
-* level of pgp. phi2 carries ngp, ngn and cmc 4 to 10 mV down, so hgn and hcm sit 6 and 14 mV above
-* theirs. With less trim pgp was released above its level and took 6 to 8 ns to settle.
+* 9 mV above hgp, so hgp sits about 13 mV below the on level of pgp. phi2 carries ngp, ngn and cmc 4 to
+* 10 mV down, so hgn and hcm sit 6 and 14 mV above theirs. With less trim pgp was released above its
+* level and took 6 to 8 ns to settle.
 xrsrc rsv pbias vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 m=4
 xrtrim rsv pbias vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1.4 ad=0.12 as=0.12 pd=1.42 ps=1.42 m=4
 xrpsw fr vss rsv vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 m=8
 xrin fr vcm tr vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=4
 xrtl trs nbias vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.52 ad=0.44 as=0.44 pd=3.58 ps=3.58 m=4
 xrtsw tr vdd trs vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 ad=0.22 as=0.22 pd=2.08 ps=2.08 m=4
-xrpc ro hgp fr vdd sky130_fd_pr__pfet_01v8_lvt w=3.75 l=0.5 ad=1.0875 as=1.0875 pd=8.08 ps=8.08 m=16
+* one unit over its share (17 of 104), which lifts hgp about 4 mV: pgp is no longer lifted by its
+* hold's opening at phi2, whose PMOS dummy in boost_p is full size
+xrpc ro hgp fr vdd sky130_fd_pr__pfet_01v8_lvt w=3.75 l=0.5 ad=1.0875 as=1.0875 pd=8.08 ps=8.08 m=17
 xrnc ro hgn xr vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.3 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=4
 xrsk srs hcm vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=4
 xrssw xr vdd srs vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 ad=0.22 as=0.22 pd=2.08 ps=2.08 m=4

@@ -352,14 +352,14 @@ is a row of that run; its schematic figure, 0.0506 mV, is not).
    * - V15
      - The held PMOS cascode level is set off its on level to cancel the kick of the enable window.
      - medium
-     - Open. The cause is now read from the waveforms and named beside the trim in the replica: fp
-       rises by 0.2 V in the window and lifts pgp about 9 mV above hgp and hgp by about 4 mV. The
-       kick was not reduced at its source, and the release errors without mismatch are 2.3 to
-       12.5 mV (pgp), 5.1 to 8.7 mV (ngp) and 4.9 to 10.6 mV (cmc) over the corners against the
-       planned 4 mV. The opening PMOS hold lifts pgp by about 7 mV more at phi2. A full-size dummy
-       removes that jump, but with the trim as it is the wake grew slower, and trials with less trim
-       or a wider replica cascode did not beat the present design (attempt 16 of the note on wake
-       time). The bench prints each line's gap to its hold level.
+     - Partly fixed. The cause is read from the waveforms and named beside the trim in the
+       replica: fp rises by 0.2 V in the window and lifts pgp about 9 mV above hgp and hgp by about
+       4 mV. The opening PMOS hold's 7 mV jump at phi2 is removed at its source by a full-size dummy,
+       and the replica's PMOS cascode one unit over its share sets hgp for a pgp released without it
+       (attempt 18 of the note on wake time). The window's kick itself was not reduced, and the
+       release errors without mismatch are 1.3 to 8.9 mV (pgp), 5.3 to 8.8 mV (ngp) and 4.9 to
+       10.5 mV (cmc) over the corners against the planned 4 mV. The bench prints each line's gap to
+       its hold level.
      - ``wake`` bench at every corner, ``release_*`` and ``gap_*`` lines.
    * - V16
      - The replica boosters' single-finger offsets set the wake over mismatch.
@@ -367,17 +367,18 @@ is a row of that run; its schematic figure, 0.0506 mV, is not).
      - Fixed as planned. The replica boosters are three branches of three fingers in series of the
        boosters' finger size, and the replica half is four units of each device. The spread of the
        replica boosters' offsets fell from 6.2 and 5.0 mV to 1.9 and 2.9 mV over the ten samples, and
-       the wake over mismatch from 3.95 to 6.43 ns to 2.54 to 5.63 ns. One sample still misses
-       (``wake_mismatch``, pending).
+       the wake over mismatch from 3.95 to 6.43 ns to 2.54 to 5.63 ns. With attempt 18 (V15, V21) it is
+       3.04 to 4.45 ns, all ten samples within 5 ns.
      - ``wake_mismatch`` over ten samples at tt; the budget table of the note on wake time.
    * - V21
      - The opamp's own boosters use up the held-level budget.
      - medium
-     - Open. Their offsets spread by 3.5 mV (PMOS) and 5.0 mV (NMOS) over the ten samples and are
-       now the largest parts, so three sigma of the pgp gap is still 19 mV against the 14 mV budget.
-       Their pairs and mirrors were not grown. A faster PMOS booster (attempt 17 of the note on
-       wake time) carried pgp past its level, on the PMOS hold's jump at phi2 and the mirror's lag:
-       at twice the current the wake was 6.25 ns at tt, and at four thirds 6.60 ns at ss_hot with
-       six of the ten samples over 5 ns. A regular PMOS mirror, better matched, leaves the pair in
-       triode at ss_cold.
-     - ``wake_mismatch``; the budget table of the note on wake time.
+     - Partly fixed. Their offsets spread by 3.5 mV (PMOS) and 5.0 mV (NMOS) over the ten samples of
+       attempt 16 and were the largest parts. A faster PMOS booster (attempt 17 of the note on wake
+       time) carried pgp past its level, on the PMOS hold's jump at phi2 and the mirror's lag, and a
+       regular PMOS mirror, better matched, leaves the pair in triode at ss_cold. With the jump
+       removed, boost_p at four fingers a device (60 uA) settles a released line fast enough that
+       wake_mismatch is met (attempt 18), and its offset shrinks by the square root of four thirds.
+       The pgp gap spreads by 3.0 mV over the ten samples, the ngp gap by 10.4 mV; boost_n was not
+       grown.
+     - ``wake_mismatch`` and ``boost`` at every corner; the budget section of the note on wake time.

@@ -160,7 +160,10 @@ Before, layout of commit 685f807:
      - total
 
 
-After, the layout of this note:
+After, the layout of this note as it stands with the circuits of attempt 18 of the note on wake time
+(boost_p at four fingers a device, its PMOS hold dummy full size, the replica's PMOS cascode at 17
+units; the table of commit 5429a41 differed from it by up to 7.3 fF in a total, on boost_p's inner
+nets, which grew with its devices, and by at most 0.04 fF in a largest difference):
 
 .. list-table::
    :header-rows: 1
@@ -174,11 +177,11 @@ After, the layout of this note:
      - 0.07
      - vss
    * - vop / von
-     - 226.8 / 226.8
-     - 0.12
+     - 226.9 / 226.9
+     - 0.11
      - vddr
    * - fp / fn
-     - 300.2 / 300.1
+     - 301.0 / 301.0
      - 0.09
      - vdd
    * - xnp / xnn
@@ -186,11 +189,11 @@ After, the layout of this note:
      - 0.18
      - vss
    * - ngp / ngn
-     - 80.8 / 80.7
+     - 81.2 / 81.1
      - 0.15
      - vss
    * - pgp / pgn
-     - 174.7 / 174.6
+     - 176.6 / 176.5
      - 0.09
      - total
    * - xfc.svp / xfc.svn
@@ -238,31 +241,31 @@ After, the layout of this note:
      - 0.00
      - total
    * - xbp.xap.dref / xbp.xan.dref
-     - 67.6 / 67.5
+     - 70.3 / 70.2
      - 0.04
      - total
    * - xbp.xap.foot / xbp.xan.foot
-     - 11.9 / 12.0
-     - 0.02
+     - 15.8 / 15.8
+     - 0.01
      - total
    * - xbp.xap.m1d / xbp.xan.m1d
-     - 11.4 / 11.4
+     - 13.1 / 13.1
      - 0.00
      - vss
    * - xbp.xap.m2d / xbp.xan.m2d
-     - 15.7 / 15.7
-     - 0.00
+     - 18.3 / 18.3
+     - 0.04
      - vddr
    * - xbp.xap.m2w / xbp.xan.m2w
      - 5.2 / 5.2
      - 0.00
      - vss
    * - xbp.xap.n1d / xbp.xan.n1d
-     - 15.3 / 15.3
+     - 18.7 / 18.7
      - 0.00
      - vss
    * - xbp.xap.n2d / xbp.xan.n2d
-     - 20.5 / 20.5
+     - 24.3 / 24.3
      - 0.00
      - vss
    * - xbp.xap.n2w / xbp.xan.n2w
@@ -270,10 +273,9 @@ After, the layout of this note:
      - 0.00
      - vss
    * - xbp.xap.tail / xbp.xan.tail
-     - 24.1 / 24.1
+     - 31.4 / 31.4
      - 0.00
      - vss
-
 
 Result
 ------

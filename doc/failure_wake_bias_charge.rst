@@ -12,23 +12,25 @@ Present design
 --------------
 
 While the opamp is off every held line sits on a replica level: pgp and pgn on hgp, ngp and ngn on
-hgn, cmc on hcm. The replica is a 4/26 copy of one prop_fc half, and its two booster copies are a
-third of one booster half each, drawn as three branches of three fingers in series of the boosters'
-own finger size, so that they carry the boosters' current at nine times the area of one finger. The
-boosters wake whole in the 2 ns window between the enable and phi2, with their inner nodes at the
-replica boosters' levels, and release their holds at phi2.
+hgn, cmc on hcm. The replica is a 4/26 copy of one prop_fc half (its PMOS cascode one unit more), and
+its two booster copies carry a third of one boost_n half and a quarter of one boost_p half, each drawn
+as three branches of three fingers in series of the boosters' own finger size, so that they carry the
+boosters' current density at nine times the area of one finger. The boosters wake whole in the 2 ns
+window between the enable and phi2, with their inner nodes at the replica boosters' levels, and
+release their holds at phi2. boost_p runs at 60 uA a half (four fingers a device), and its PMOS hold
+has a full-size dummy, so that the hold's opening no longer lifts pgp at phi2 (attempt 18).
 
 The replica's folding current is set about 5 % above its share. The reason is the kick of the window,
 read from the nodes of the extracted wake deck at tt (cycle 5, saved by hand): between the enable and
 phi2 fp rises from 1.30 V to 1.50 V, which lifts pgp 9 mV above hgp through the hold switch and hgp
-itself by about 4 mV. With the trim hgp sits about 16 mV below the on level of pgp, so pgp is released
-about 5 mV below that level. That is the side from which boost_p settles fastest, because the
-hold's opening at phi2 lifts pgp by about 7 mV more: released 13 to 25 mV above its level, pgp took
-6 to 8 ns in the trials below, and released as far below it about 4 to 5 ns. The trim also puts hgn and hcm 6 and 14 mV above their on levels, and the NMOS booster and
-the CMFB remove that within the band.
+itself by about 4 mV. The trim puts hgn and hcm 6 and 14 mV above their on levels, and phi2 carries
+ngp, ngn and cmc 4 to 10 mV down, which the NMOS booster and the CMFB remove within the band. It also
+puts hgp below the on level of pgp; the replica's PMOS cascode at 17 units in place of 16 lifts hgp
+by about 4 mV, so that pgp, no longer lifted at phi2, is released within 1.3 mV of its level at tt.
 
 Figures of the present design (``signoff sim``, extracted, first wake in brackets where it is not the
-slowest):
+slowest; release errors are the worst of the five cycles, as the bench prints them, with the sign of
+the fifth):
 
 .. list-table::
    :header-rows: 1
@@ -38,33 +40,34 @@ slowest):
      - release error pgp, ngp, cmc (mV)
      - gap pgp, ngp, cmc (mV)
    * - tt
-     - 2.74
-     - -5.4, +8.2, +8.6
-     - +17.2, -6.4, -13.8
+     - 3.01
+     - -1.3, +8.2, +8.6
+     - +13.0, -6.3, -13.8
    * - ss_hot
-     - 2.64
-     - -2.3, +8.7, +6.7
-     - +14.5, -6.0, -12.4
+     - 2.62
+     - +4.5, +8.8, +6.7
+     - +10.4, -6.0, -12.4
    * - ss_cold
-     - 2.78 (2.12)
-     - -12.5, +5.1, +4.9
-     - +15.2, -6.5, -11.9
+     - 2.76 (2.10)
+     - -8.9, +5.3, +4.9
+     - +11.7, -6.5, -11.9
    * - ff_cold
-     - 3.34
-     - -5.4, +6.7, +10.6
-     - +18.4, -6.0, -13.9
+     - 3.74
+     - -1.9, +6.6, +10.5
+     - +14.7, -6.0, -13.9
 
-Over the ten mismatch samples at tt the wake is 2.54 to 5.63 ns, and one sample (2) misses 5 ns. The
-aim of 3 ns at tt is met.
+Over the ten mismatch samples at tt the wake is 3.04 to 4.45 ns, all within 5 ns. The aim of 3 ns at
+tt is missed by 0.01 ns; it was met before attempt 18 (2.74 ns), when one sample missed 5 ns.
 
 Held-level budget
 -----------------
 
 Each held line may carry a release error without mismatch plus three sigma of its mismatch part of
-14 mV at most, the first part at most 4 mV. Neither part is met yet. Without mismatch the release
-errors are 2.3 to 12.5 mV on pgp, 5.1 to 8.7 mV on ngp and 4.9 to 10.6 mV on cmc over the corners.
-The spread over the ten samples, taken as the standard deviation of each quantity at the end of the
-fifth on-phase, is:
+14 mV at most, the first part at most 4 mV. Neither part is met for every line. Without mismatch the
+release errors of the present design are 1.3 to 8.9 mV on pgp, 5.3 to 8.8 mV on ngp and 4.9 to
+10.5 mV on cmc over the corners (2.3 to 12.5, 5.1 to 8.7 and 4.9 to 10.6 mV before attempt 18).
+The spread over the ten samples of attempt 16, taken as the standard deviation of each quantity at
+the end of the fifth on-phase, is:
 
 .. list-table::
    :header-rows: 1
@@ -103,6 +106,13 @@ booster's LVT mirror (4/1) carries the most, because pfet_01v8_lvt has about 2.5
 mismatch of the regular devices per unit area in the kit's model. Three sigma of the pgp gap is still
 19 mV. The NMOS lines settle from errors of 20 mV and more within 4.4 ns, the PMOS lines from about
 20 mV below their level within 5 ns but from 13 mV above only in 6 to 8 ns.
+
+For the present design (attempt 18) the booster nodes were not saved per sample. The bench's own
+figures over its ten samples give a spread of 3.0 mV for the pgp gap (3.8 mV for pgn), 10.4 mV for
+ngp and 2.0 mV for cmc, and release errors of at most 7.8 mV on pgp and pgn, 23.3 mV on ngp and
+12.0 mV on cmc. The NMOS lines settle from such errors within the band in time; the PMOS lines,
+no longer lifted at phi2 and driven by a booster a third faster, now do too: all ten samples
+are within 5 ns.
 
 The values per sample come from the decks of the ``signoff sim`` runs at tt, rerun by hand with the
 booster nodes saved and read at 996 ns. Each booster column is its output node against its reference
@@ -447,6 +457,27 @@ triode (31 mV drain-source against 301 mV saturation) and leaves fp 230 mV below
 LVT mirror that side has only 56 mV of margin at ss_cold, so the mirror can neither take a regular
 device nor a larger overdrive. Not kept; the wake benches of these trials were stopped.
 
+Attempt 18: the PMOS hold's jump removed, then a faster PMOS booster
+--------------------------------------------------------------------
+
+Attempt 17 split the overshoot of a faster boost_p into the hold's jump at phi2 and the mirror's lag.
+The jump is the one that a full-size PMOS dummy removes (attempt 16, trial I), so the two were taken
+together, each trial as the whole wake bench at four corners and over the ten samples at tt
+(``signoff sim``, extracted):
+
+- T1: boost_p at four thirds of its current (R4) with the full-size PMOS dummy. 3.73, 2.63, 2.79
+  and 3.99 ns at the corners, 2.24 to 4.52 ns over the samples, none over 5 ns.
+- T2: T1 with the replica's PMOS cascode at 17 units, which lifts hgp by about 4 mV and brings the
+  pgp gap from 17.3 to 13.0 mV at tt, so that pgp, no longer lifted at phi2, is released near its
+  level. 3.01, 2.62, 2.76 and 3.74 ns at the corners, 3.04 to 4.45 ns over the samples. Kept.
+- T3: boost_p at twice its current (R1) with the full-size PMOS dummy. 2.71 and 3.12 ns at tt and
+  ff_cold, but 5.83 and 5.14 ns at ss_hot and ss_cold, set by the first two wakes (the later ones
+  1.98 ns at ss_hot). Not kept.
+
+With T2 the boost bench gives 66.9 to 72.6 degrees (schematic with the wiring estimates), the replica
+bench 78.9 to 84.8 degrees, and DRC and LVS of prop_amp pass (``signoff run signoff/prop_amp.toml
+--only drc,lvs``). boost_p's two halves draw 30 uA more while on.
+
 Attempts 1 to 15
 ----------------
 
@@ -623,12 +654,13 @@ control start 2.3 to 10.8 mV from their on levels and are in band 2.9 to 4.2 ns 
 Ways left
 ---------
 
-- Reduce the phi2 kicks at their source, the PMOS hold's jump first (its full-size dummy removes
-  it), and set the held levels again for the lines that are then released without a kick, so that
-  the trim can go and each release error without mismatch is within 4 mV.
-- Grow the opamp's boosters where the budget needs it, the PMOS booster's mirror first, with the
-  charge budgets of vbn and vbp and the boosters' speed recomputed for the larger gates.
-- Remove the PMOS hold's jump at phi2 and boost_p's mirror lag before the booster is made faster
-  (attempt 17). The LVT mirror is the only device that fits the headroom at ss_cold, so the lag needs
-  a booster whose output does not pass through the mirror during its first nanoseconds, or a pair
-  with more room.
+wake_mismatch is met with attempt 18; these would give it margin and meet the budget's parts.
+
+- Reduce the other phi2 kicks at their source (ngp and ngn down by about 8 mV, cmc by 4 to 10 mV),
+  and set the held levels again for the lines that are then released without a kick, so that the
+  trim can go and each release error without mismatch is within 4 mV.
+- Grow the opamp's boosters where the budget needs it, with the charge budgets of vbn and vbp and the
+  boosters' speed recomputed for the larger gates. boost_p's LVT mirror is the only device that fits
+  the headroom at ss_cold, and its lag carries a faster booster past its level (attempt 17), so it
+  needs a booster whose output does not pass through the mirror during its first nanoseconds, or a
+  pair with more room.

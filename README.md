@@ -43,8 +43,8 @@ from the sign-off run by `doc/datasheet.py`.
 | block | file | content |
 |---|---|---|
 | prop_fc | `circuits/prop_fc.sp` | folded cascode, LVT input pair, power switches at the drains, feet or tops of the tail, sinks and folding sources, output reset |
-| boost_n, boost_p | `circuits/boost_n.sp`, `circuits/boost_p.sp` | single-ended gain-boost amplifiers cut at their tails and drains while off, with their inner nodes held at the replica boosters' levels, hold switches (with dummies) on their outputs, and in boost_p an output branch steered onto the mirror diode until phi2 |
-| replica | `circuits/replica.sp` | four units of each prop_fc device (folding current trimmed 5 % above that share), with its own boosters drawn three by three fingers of their twins' size for matching and an output held at vcm; holds the cascode gate and sink levels on MIM and MOS capacitors, makes the booster references and holds their inner levels |
+| boost_n, boost_p | `circuits/boost_n.sp`, `circuits/boost_p.sp` | single-ended gain-boost amplifiers cut at their tails and drains while off, with their inner nodes held at the replica boosters' levels, hold switches (with dummies, boost_p's PMOS one full size) on their outputs, and in boost_p an output branch steered onto the mirror diode until phi2 |
+| replica | `circuits/replica.sp` | four units of each prop_fc device, the PMOS cascode one more (folding current trimmed 5 % above that share), with its own boosters drawn three by three fingers of their twins' size for matching and an output held at vcm; holds the cascode gate and sink levels on MIM and MOS capacitors, makes the booster references and holds their inner levels |
 | bias_gen | `circuits/bias_gen.sp` | wide-swing cascode bias from iref, with start-up and standby |
 | cmfb | `circuits/cmfb.sp` | passive SC CMFB held at the replica level while off, refresh pair for test_hold |
 | mdac_net | `circuits/mdac_net.sp` | Cs and Cf of 1 pF each from 250 fF MIM units, LVT transmission gates |
