@@ -89,6 +89,18 @@ a watcher outside the project, so each run reads low by up to 2 s:
      - 
 
 
+Run on 50b0aec
+--------------
+
+The clean-clone run on 50b0aec (attempt 18 of the wake), alone on the machine, took 3707 s, and
+``make test`` 312.5 CPU-minutes. From the files' times: stage and supply at ff_cold 20.7 and 19.9
+minutes, the model bench 29.6 minutes, of which its ramp deck 23.8 minutes, mostly alone on the
+machine after the other benches had ended. Right after the run, a 200 ns copy of the wake deck at tt
+took 104.6 s of CPU on the circuits of 50b0aec and 103.7 s on those of b584d88, run side by side,
+where the same copy on b584d88 had taken 30.0 s alone at about 11:00 UTC. The machine was thus more
+than three times slower at the end of the session, and the circuits of attempt 18 cost about 1 % more
+per step than those before it.
+
 Run on b584d88
 --------------
 

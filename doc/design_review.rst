@@ -327,8 +327,8 @@ reader who had no part in the plan then read the held-level budget and the later
 plan and added V17 to V21. V17 to V20 belong to rate-scaled duty cycling, which is not built yet, and
 come with it. Figures are extracted unless a row says otherwise and come from the ``signoff sim``
 runs that the notes on wake time and on the opamp's halves name, each of which the closing
-clean-clone run on b584d88 repeats with the same figures (the residue at tt, 0.0591 mV extracted,
-is a row of that run; its schematic figure, 0.0506 mV, is not).
+clean-clone run on 50b0aec repeats with the same figures (the residue at tt, 0.0573 mV extracted,
+is a row of that run; its schematic figure, 0.0559 mV, is not).
 
 .. list-table::
    :header-rows: 1

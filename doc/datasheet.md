@@ -59,9 +59,9 @@ The corners of the sign-off configuration are:
 
 ## Results
 
-The datasheet was generated on 2026-12-21 at commit b584d88, with a clean tree. Its figures come from these sign-off output folders:
+The datasheet was generated on 2026-12-21 at commit 50b0aec, with a clean tree. Its figures come from these sign-off output folders:
 
-- build/signoff/nyapipe: `signoff run`, verdict SIGNOFF OPEN, written on 2026-12-21, 104 figures
+- build/signoff/nyapipe: `signoff run`, verdict SIGNOFF PASS, written on 2026-12-21, 104 figures
 
 Each figure is the worst over the runs at its corner (every mismatch sample and every condition of the row). A blank cell is a corner that the row does not cover. The status is the one that signoff printed for the row in that folder. signoff reads "on the schematic" whenever any block of a testbench is simulated from its schematic, which holds for every bench here, also those that take the extracted opamp.
 
@@ -69,37 +69,37 @@ Each figure is the worst over the runs at its corner (every mismatch sample and 
 
 | Row | Description | Limit | View | tt | ss_hot | ss_cold | ff_cold | Status |
 |---|---|---|---|---|---|---|---|---|
-| `function_typical` | input rebuilt from code and residue, worst cycle, 10-bit LSB of 1.2 V | at most 1 LSB | extracted prop_amp | 0.0252 |  |  |  | met on the schematic |
-| `function` | input rebuilt from code and residue, worst cycle, 10-bit LSB of 1.2 V | at most 1 LSB | extracted prop_amp | 0.0252 | 0.018 | 0.0504 | 0.0525 | met on the schematic |
-| `residue_error` | differential residue error at the end of the amplify phase, nominal capacitors, extracted opamp | at most 1.2 mV | extracted prop_amp | 0.0591 | 0.0421 | 0.118 | 0.123 | met on the schematic |
-| `supply_step` | residue error with 50 mV p-p square steps of 1 ns edges on VDD through 1 ohm, landing in the amplify phase | at most 2.4 mV | extracted prop_amp | 0.786 | 1.11 | 0.755 | 0.682 | met on the schematic |
+| `function_typical` | input rebuilt from code and residue, worst cycle, 10-bit LSB of 1.2 V | at most 1 LSB | extracted prop_amp | 0.0244 |  |  |  | met on the schematic |
+| `function` | input rebuilt from code and residue, worst cycle, 10-bit LSB of 1.2 V | at most 1 LSB | extracted prop_amp | 0.0244 | 0.0179 | 0.0492 | 0.0532 | met on the schematic |
+| `residue_error` | differential residue error at the end of the amplify phase, nominal capacitors, extracted opamp | at most 1.2 mV | extracted prop_amp | 0.0573 | 0.0419 | 0.115 | 0.125 | met on the schematic |
+| `supply_step` | residue error with 50 mV p-p square steps of 1 ns edges on VDD through 1 ohm, landing in the amplify phase | at most 2.4 mV | extracted prop_amp | 0.763 | 1.1 | 0.757 | 0.696 | met on the schematic |
 | `comparator_threshold` | worst threshold error of both comparators against +-150 mV | at most 60 mV | schematic | 24.5 (sample 20, worst of 30) |  |  |  | met on the schematic |
-| `amp_phase_margin` | differential loop of the amplify phase | at least 60 deg | extracted prop_amp | 91.1 | 94.4 | 102 | 89.8 | met on the schematic |
-| `cm_phase_margin` | common-mode loop of the amplify phase | at least 45 deg | extracted prop_amp | 88.8 | 86.6 | 76.1 | 88.8 | met on the schematic |
-| `boost_phase_margin` | worst gain-boost loop | at least 45 deg | schematic, drawn wiring estimated | 72.5 | 73.6 | 77.1 | 71.4 | met on the schematic |
-| `replica_phase_margin` | worst feedback loop of the always-on replicas | at least 45 deg | schematic, drawn wiring estimated | 84.8 | 83.9 | 79.1 | 83.9 | met on the schematic |
+| `amp_phase_margin` | differential loop of the amplify phase | at least 60 deg | extracted prop_amp | 92 | 95.3 | 103 | 90.8 | met on the schematic |
+| `cm_phase_margin` | common-mode loop of the amplify phase | at least 45 deg | extracted prop_amp | 88.9 | 86.6 | 76.1 | 88.8 | met on the schematic |
+| `boost_phase_margin` | worst gain-boost loop | at least 45 deg | schematic, drawn wiring estimated | 68.1 | 69.4 | 72.6 | 66.9 | met on the schematic |
+| `replica_phase_margin` | worst feedback loop of the always-on replicas | at least 45 deg | schematic, drawn wiring estimated | 84.8 | 83.8 | 78.9 | 83.9 | met on the schematic |
 | `bias_startup` | worst bias current error after the supply ramps up from zero | at most 5 % | schematic | 1.3 | 1.16 | 2.25 | 3.28 | met on the schematic |
-| `wake` | opamp wake-up from off, worst cycle | at most 5 ns | extracted prop_amp | 2.74 | 2.64 | 2.79 | 3.33 | met on the schematic |
-| `noise` | input-referred noise, estimated from .noise plus kT/C | at most 200 uV rms | extracted prop_amp | 124 (105 C) | 123 (105 C) | 123 (105 C) | 126 (105 C) | met on the schematic |
-| `power` | average supply power at 5 MS/s, extracted opamp | at most 1.1 mW | extracted prop_amp | 0.924 |  |  |  | met on the schematic |
-| `model_agreement` | residue error of the model against the transistors over a slow ramp | at most 0.5 mV | model, against extracted prop_amp | 0.121 |  |  |  | met on the schematic |
+| `wake` | opamp wake-up from off, worst cycle | at most 5 ns | extracted prop_amp | 3.01 | 2.62 | 2.75 | 3.74 | met on the schematic |
+| `noise` | input-referred noise, estimated from .noise plus kT/C | at most 200 uV rms | extracted prop_amp | 124 (105 C) | 123 (105 C) | 123 (105 C) | 127 (105 C) | met on the schematic |
+| `power` | average supply power at 5 MS/s, extracted opamp | at most 1.1 mW | extracted prop_amp | 0.953 |  |  |  | met on the schematic |
+| `model_agreement` | residue error of the model against the transistors over a slow ramp | at most 0.5 mV | model, against extracted prop_amp | 0.123 |  |  |  | met on the schematic |
 | `sequencer_bench` | failed checks of the self-checking sequencer testbench around the model | at most 0 | RTL, with the model | 0 |  |  |  | met |
 | `sequencer_reset` | outputs still unknown after reset in Icarus | at most 0 | RTL, with the model | 0 |  |  |  | met |
 | `flow_violations` | routing and DRC violations left by the stock OpenROAD flow | at most 0 | routed layout | 0 |  |  |  | met |
 | `flow_setup_slack` | worst setup slack over the slow and fast corners with a 5% derate | at least 0 ns | routed layout | 95 |  |  |  | met |
 | `flow_hold_slack` | worst hold slack over the slow and fast corners with a 5% derate | at least 0 ns | routed layout | 0.142 |  |  |  | met |
 | `pipeline_sndr` | model SNDR of the 10-bit pipeline near Nyquist | at least 58 dB (stretch) | model, against extracted prop_amp | 61.2 |  |  |  | met on the schematic (stretch) |
-| `power_saving` | power saved against the same stage held on by the test mode | at least 20 % (stretch) | extracted prop_amp | 37.3 |  |  |  | met on the schematic (stretch) |
+| `power_saving` | power saved against the same stage held on by the test mode | at least 20 % (stretch) | extracted prop_amp | 37.7 |  |  |  | met on the schematic (stretch) |
 
 ### Own rows
 
 | Row | Description | Limit | View | tt | ss_hot | ss_cold | ff_cold | Status |
 |---|---|---|---|---|---|---|---|---|
-| `startup_function` | input rebuilt from code and residue in three cycles after the supply ramps from zero in 100 ns | at most 1 LSB | extracted prop_amp | 0.0148 | 0.0151 | 0.0516 | 0.0225 | met on the schematic |
-| `startup_function_slow` | input rebuilt from code and residue in three cycles after the supply ramps from zero in 10 us | at most 1 LSB | extracted prop_amp | 0.0164 | 0.0135 | 0.0704 | 0.022 | met on the schematic |
-| `wake_mismatch` | opamp wake-up from off, worst cycle, over a fixed-seed mismatch run | at most 5 ns | extracted prop_amp | 5.63 (sample 2, worst of 10) |  |  |  | missed on the schematic, pending |
-| `off_current` | supply current of prop_fc and its boosters while the opamp is off: leakage and the folding-node keepers | at most 5 uA | extracted prop_amp | 2.7 | 2.54 | 2.62 | 2.86 | met on the schematic |
-| `forced_codes` | residue of a zero input with the codes -1, 0 and +1 forced under test_hold | at most 5 mV | extracted prop_amp | 0.0422 |  |  |  | met on the schematic |
+| `startup_function` | input rebuilt from code and residue in three cycles after the supply ramps from zero in 100 ns | at most 1 LSB | extracted prop_amp | 0.0149 | 0.0153 | 0.0515 | 0.0226 | met on the schematic |
+| `startup_function_slow` | input rebuilt from code and residue in three cycles after the supply ramps from zero in 10 us | at most 1 LSB | extracted prop_amp | 0.0165 | 0.0137 | 0.0698 | 0.0225 | met on the schematic |
+| `wake_mismatch` | opamp wake-up from off, worst cycle, over a fixed-seed mismatch run | at most 5 ns | extracted prop_amp | 4.45 (sample 9, worst of 10) |  |  |  | met on the schematic |
+| `off_current` | supply current of prop_fc and its boosters while the opamp is off: leakage and the folding-node keepers | at most 5 uA | extracted prop_amp | 2.7 | 2.55 | 2.6 | 2.86 | met on the schematic |
+| `forced_codes` | residue of a zero input with the codes -1, 0 and +1 forced under test_hold | at most 5 mV | extracted prop_amp | 0.0545 |  |  |  | met on the schematic |
 | `model_residue_error` | worst residue error of the fitted model, noise off, over a slow ramp, held to the stage's residue limit | at most 1.2 mV | model, against extracted prop_amp | 0.0534 |  |  |  | met on the schematic |
 
 The view names the netlists that each bench simulated, read from its runs. "Extracted prop_amp" means that the drawn prop_amp was simulated from its extracted netlist with capacitance, and every other block of that testbench from its schematic with estimated wire loads. The benches that take the parts of prop_amp (prop_fc, boost_n, boost_p, replica) on their own carry the drawn wiring as bench elements. The model rows come from the real-number model.
@@ -129,10 +129,9 @@ These items of the pending list stand open, and no release is cut while one does
 
 | Item | Reason |
 |---|---|
-| wake_mismatch | missed: 2.54 to 5.63 ns over ten mismatch samples at tt, extracted (signoff sim of the design of this commit), sample 2 over 5 ns (3.95 to 6.43 ns, three over, before the replica boosters were drawn three by three and the replica half at four units); the wake row is met at every corner (2.64 to 3.34 ns); the opamp's own boosters now spread the held levels most (3.5 and 5.0 mV sigma); seventeen recorded attempts in the note Wake time (the seventeenth, a faster PMOS booster, overshoots on its mirror's lag: 3.18 to 7.39 ns, six over) |
 | mdac_net | drawn capacitor array and switches not built yet: no layout and no configuration for the locked limits of the drawn array (amp_phase_margin around it) |
 | cdcomp | drawn comparator not built yet: no layout and no configuration for the locked limits of the drawn comparator (comparator_threshold over 30 mismatch samples) |
-| make_test_cpu | make test took 137.6 and 134.0 CPU-minutes in the clean-clone runs on 2181f81 and 4f47ac5, alone on the machine, against 120 (117.4 to 124.5 in five runs before, the last on 41cfc67: 124.3); attempt 15 of the wake added 34 devices and their wiring to the extracted opamp that every clocked bench simulates; stage and supply are set by their clock edges; the ways tried are in the README's open items |
+| make_test_cpu | make test took 224.0 CPU-minutes in the clean-clone run on b584d88 (2442 s, alone on the machine) against 120; 103.5 on 685f807, 137.6 and 134.0 on 2181f81 and 4f47ac5; the replica boosters in series fingers and the four-unit replica half made the stage bench at ff_cold 7 % dearer (543 against 509 s run side by side), and this machine gave the same wake deck 151 s and 82 s of CPU an hour apart; the ways tried are in the README's open items |
 
 ## Plots
 
@@ -144,7 +143,7 @@ Residue and residue error against the input over the model bench's slow ramp at 
 
 ### Wake
 
-Supply current of prop_fc and its boosters and the held lines around the enable edge of the cycle that wakes last at tt (extracted prop_amp). The dashed line marks its wake time of 2.74 ns, and the current's peak of 7.08 mA at the edge is cut off.
+Supply current of prop_fc and its boosters and the held lines around the enable edge of the cycle that wakes last at tt (extracted prop_amp). The dashed line marks its wake time of 3.01 ns, and the current's peak of 7.1 mA at the edge is cut off.
 
 ![Wake](datasheet_wake.png)
 
