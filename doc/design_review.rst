@@ -378,7 +378,8 @@ is a row of that run; its schematic figure, 0.0559 mV, is not).
        time) carried pgp past its level, on the PMOS hold's jump at phi2 and the mirror's lag, and a
        regular PMOS mirror, better matched, leaves the pair in triode at ss_cold. With the jump
        removed, boost_p at four fingers a device (60 uA) settles a released line fast enough that
-       wake_mismatch is met (attempt 18), and its offset shrinks by the square root of four thirds.
-       The pgp gap spreads by 3.0 mV over the ten samples, the ngp gap by 10.4 mV; boost_n was not
-       grown.
+       wake_mismatch is met (attempt 18); by area its offset should shrink by the square root of
+       four thirds, which was not read per sample. The pgp gap spreads by 3.0 mV over the ten
+       samples and the ngp gap by 10.4 mV, so three sigma of ngp is still over the 14 mV budget;
+       boost_n was not grown.
      - ``wake_mismatch`` and ``boost`` at every corner; the budget section of the note on wake time.

@@ -282,5 +282,7 @@ Result
 
 On the stage bench at tt the residue error of the circuits of commit 5429a41 is 0.0591 mV extracted
 against 0.0506 mV on the schematic (``signoff sim signoff/nyapipe.toml stage --corner tt``, with and
-without ``--schematic``, outside CI), within 0.1 mV as planned. The extracted figures of every corner
+without ``--schematic``, outside CI), within 0.1 mV as planned. With the circuits of attempt 18 of the
+note on wake time (commit 50b0aec) it is 0.0573 mV extracted in the clean-clone run on 50b0aec against
+0.0559 mV on the schematic (``signoff sim ... --schematic``, outside CI). The extracted figures of every corner
 are in the README.

@@ -74,7 +74,7 @@ the end of the fifth on-phase, is:
 
    * - part (mV)
      - before (commit 685f807)
-     - after
+     - after (attempt 16, commit 5429a41)
    * - opamp's PMOS boosters (fp, fn against vbp)
      - 3.0
      - 3.5
@@ -101,10 +101,10 @@ the end of the fifth on-phase, is:
      - 1.5
 
 The replica parts fell by the planned factor of about three, and the remainder with the replica half
-at four units. The opamp's own boosters, three fingers a device, are now the largest parts: the PMOS
-booster's LVT mirror (4/1) carries the most, because pfet_01v8_lvt has about 2.5 times the threshold
-mismatch of the regular devices per unit area in the kit's model. Three sigma of the pgp gap is still
-19 mV. The NMOS lines settle from errors of 20 mV and more within 4.4 ns, the PMOS lines from about
+at four units. The opamp's own boosters, three fingers a device, were then the largest parts: the
+PMOS booster's LVT mirror (4/1) carries the most, because the kit's model gives pfet_01v8_lvt a
+threshold mismatch coefficient of 10.89e-3 against 5.856e-3 for the regular PMOS and 3.356e-3 for
+the regular NMOS. Three sigma of the pgp gap was then 19 mV. The NMOS lines settle from errors of 20 mV and more within 4.4 ns, the PMOS lines from about
 20 mV below their level within 5 ns but from 13 mV above only in 6 to 8 ns.
 
 For the present design (attempt 18) the booster nodes were not saved per sample. The bench's own
@@ -230,7 +230,7 @@ and each gap is as printed by the bench. Before, the layout and circuits of comm
      - +11.0
      - -7.5
 
-After, the present design:
+After, the design of attempt 16 (commit 5429a41):
 
 .. list-table::
    :header-rows: 1
@@ -344,9 +344,9 @@ After, the present design:
      - -1.4
      - -11.2
 
-In sample 2, which misses, the opamp's PMOS booster on the fn side sits 4.1 mV below its nominal
-offset and the replica's 3.6 mV above it, so the pgn gap is 4.4 mV, against 17.2 mV without
-mismatch, and pgn is released 7.2 mV above its level.
+In sample 2 of that design, which missed, the opamp's PMOS booster on the fn side sat 4.1 mV below
+its nominal offset and the replica's 3.6 mV above it, so the pgn gap was 4.4 mV, against 17.2 mV
+without mismatch, and pgn was released 7.2 mV above its level.
 
 Attempt 16: replica boosters and replica half for matching
 ----------------------------------------------------------
@@ -406,8 +406,8 @@ output near vcm is now 0.5 um long in place of 2 um, which gives 79 to 89 degree
 Attempt 17: a faster PMOS booster
 ----------------------------------
 
-Sample 2 misses because pgn, released 7.2 mV above its level and lifted about 7 mV more by the
-hold's opening, comes down to its band only after 5.63 ns. The boost bench (schematic with the
+In the design of attempt 16 sample 2 missed because pgn, released 7.2 mV above its level and lifted
+about 7 mV more by the hold's opening, came down to its band only after 5.63 ns. The boost bench (schematic with the
 drawn wiring's estimates) gives boost_p a loop crossover of 50 MHz at tt against 94 MHz for boost_n,
 a time constant near 3 ns, so a booster with more current should bring a line released off its level
 into band sooner. Each trial scales boost_p's tail, pair, mirror and their switches together, so that
@@ -419,7 +419,7 @@ commit 5429a41:
   two). Crossover 73 to 111 MHz and phase margin 57.8 to 64.4 degrees over the corners (boost
   bench). Wake 6.25 ns at tt. The extracted deck, rerun by hand to 402 ns with fp, the booster's
   tail and mirror nodes and the outputs saved, shows why: fp is 18 mV below vbp at phi2, as in the
-  present design, and the stronger booster lifts pgp 12 mV in 0.25 ns, carries it 5.8 mV past its
+  design of attempt 16, and the stronger booster lifts pgp 12 mV in 0.25 ns, carries it 5.8 mV past its
   level by 4.5 ns after the enable and fp 3.2 mV past vbp, and both then return with a time constant
   near 3 ns, while the booster's mirror and tail nodes drift by about 2 mV.
 - R1b and R1c: R1 with the replica's PMOS cascode at 17 and 18 units, which shrinks the pgp gap from
@@ -443,10 +443,10 @@ shows the same order (1.5 ns after phi2 fp 1.6 mV above vbp, dref 2.9 mV below i
 Copies of two decks were then run with dref of both boost_p halves held at its final level from phi2
 to the end of the phase by a bench source through a switch, which removes the mirror's lag (and half
 of the booster's gain). In R4 at ss_hot pgp still passes its level, by 3.4 mV in place of 5.4 mV, and
-fp stays about 2 mV above vbp; in the present design at tt pgp approaches its level from below
+fp stays about 2 mV above vbp; in the design of attempt 16 at tt pgp approaches its level from below
 without the 1.4 mV overshoot that it has otherwise. The outputs' common mode recovers as before in
 both copies. The mirror's lag thus accounts for about 2 mV of the overshoot of R4 at ss_hot and the
-jump at phi2 for the rest, and a booster made faster without removing both overshoots.
+jump at phi2 for the rest, so a booster made faster overshoots unless both are removed.
 
 A mirror that is both matched and fast was then sought in the device type. The kit's model gives a
 regular PMOS a threshold mismatch coefficient of 5.856e-3 against 10.89e-3 for the LVT device, so a

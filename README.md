@@ -121,7 +121,7 @@ In the run on 50b0aec the model is fitted at tt to the extracted stage: gain 2.0
 1.00005, offset -0.008 mV, thresholds +-150.5 mV, dead time 3.6 ns and time constant 5.0 ns. The
 offset was 0.500 mV in the run on 4f47ac5, before the opamp's halves were drawn as mirror images.
 Over the 24-cycle ramp the transistor stage's worst residue error is 0.114 mV and the model's
-0.053 mV (`doc/model.rst`). With the noise of the noise simulation at tt (59 uV sampled, 186 uV at the
+0.053 mV (`doc/model.rst`). With the noise of the noise simulation at tt (59 uV sampled, 187 uV at the
 output) the pipeline gives 61.2 dB SNDR near Nyquist. The long model records in `doc/pipeline_model.rst` (65536 points:
 61.2 dB; code density: DNL within +0.10 and -0.09 LSB, no missing code) ran on the parameters that
 the pipeline bench of the CI run on 30fadef fitted at tt, which equal those of the run on cfe65b8.
@@ -162,9 +162,8 @@ a quarter 15), wall times read from their files, the model's ramp deck 23.8 minu
 alone on the machine. The machine's speed varied by more than three within the session: the same
 200 ns wake deck took 30 s of CPU alone at about 11:00 UTC and 104 s at 13:09 beside one other run,
 on the circuits of b584d88 as on those of 50b0aec (the two within 1 %). Run between 10:58 and 11:34
-UTC, the stage bench at ff_cold
-took 543 s of CPU (509 s for the circuits of 685f807 beside it) and the model bench 882 s, within a
-quarter of their limits. Which of the runs is this machine's normal speed was not found, so neither
+UTC, the stage bench at ff_cold took 543 s of CPU (509 s for the circuits of 685f807 beside it) and
+the model bench 882 s, within a quarter of their limits. Which of the runs is this machine's normal speed was not found, so neither
 the budget of `make test` nor the quarter of each run is shown to be met.
 
 The CPU time of each bench and the comparison of the cheaper decks with their reference deck are
