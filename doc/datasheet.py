@@ -37,7 +37,12 @@ PIN_GROUPS = [
     (("voutp", "voutn"), "output", "differential residue around vcm, drives the next stage's sampling network"),
     (("vrefp", "vrefn", "vcm"), "input", "references, 1.2 V, 0.6 V and 0.9 V"),
     (("iref",), "input", "bias current, 10 uA into the stage"),
-    (("pd",), "input", "standby, high powers down the bias, the replicas and the opamp"),
+    (("pd",), "input", "standby, high powers down the bias, the replicas and the opamp. After pd falls at "
+                       "the start of a cycle, conversions fail up to the seventh at ss_hot and ss_cold (the "
+                       "fourth at tt, the third at ff_cold), and every later one simulated, the eighth to the "
+                       "21st, is within 1 LSB at every corner (full-scale and near-threshold inputs, pd "
+                       "released from the standby operating point, prop_amp extracted, stage runs outside CI "
+                       "on commit 48325c5)"),
     (("phi1", "phi1e", "phi2"), "input", "non-overlapping clocks, phi1e is the early sampling phase"),
     (("test_hold",), "input", "holds the opamp on for production test"),
     (("force_en", "force_hi", "force_lo"), "input", "force the DAC code in place of the decisions"),

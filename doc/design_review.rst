@@ -383,3 +383,9 @@ is a row of that run; its schematic figure, 0.0559 mV, is not).
        samples and the ngp gap by 10.4 mV, so three sigma of ngp is still over the 14 mV budget;
        boost_n was not grown.
      - ``wake_mismatch`` and ``boost`` at every corner; the budget section of the note on wake time.
+   * - V22
+     - The start-up rows and the pd pin imply valid first conversions after power-up or standby.
+     - medium
+     - Both rows name the cycles they judge. The pd pin's datasheet entry counts the failing
+       conversions.
+     - ``startup_stage`` benches, standby runs outside CI.

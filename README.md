@@ -106,8 +106,8 @@ alone, because cdcomp is not drawn.
 | flow_hold_slack: worst hold slack, slow and fast corners, 5 % derate | at least 0 ns | | 0.142 ns (routed) | | met |
 | off_current: own row: prop_fc and boosters while off, keepers included | at most 5 uA | not run | 2.70 uA | 2.86 uA (ff_cold) | met |
 | forced_codes: own row: forced residues under test_hold, tt | at most 5 mV | not run | 0.055 mV | 0.055 mV (tt) | met |
-| startup_function: own row: conversion after a 100 ns ramp | at most 1 LSB | not run | 0.0149 LSB | 0.0515 LSB (ss_cold) | met |
-| startup_function_slow: own row: conversion after a 10 us ramp | at most 1 LSB | not run | 0.0165 LSB | 0.0698 LSB (ss_cold) | met |
+| startup_function: own row: conversion in cycles 11 to 13 after a 100 ns supply ramp, clocks running from its start (earlier conversions fail) | at most 1 LSB | not run | 0.0149 LSB | 0.0515 LSB (ss_cold) | met |
+| startup_function_slow: own row: conversion in the three cycles from 1 us after a 10 us supply ramp ends, clocks started at its end | at most 1 LSB | not run | 0.0165 LSB | 0.0698 LSB (ss_cold) | met |
 | wake_mismatch: own row: wake over 10 mismatch samples, tt | at most 5 ns | not run | 3.04 to 4.45 ns | 4.45 ns (tt sample 9) | met |
 | model_residue_error: own row: fitted model's residue error over a ramp, tt | at most 1.2 mV | | 0.0534 mV (model) | | met |
 
