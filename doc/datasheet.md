@@ -16,7 +16,7 @@ The pins are the ports of mdac_stage, in the order of its subcircuit. The code i
 | voutp, voutn | output | differential residue around vcm, drives the next stage's sampling network |
 | vrefp, vrefn, vcm | input | references, 1.2 V, 0.6 V and 0.9 V |
 | iref | input | bias current, 10 uA into the stage |
-| pd | input | standby, high powers down the bias, the replicas and the opamp |
+| pd | input | standby, high powers down the bias, the replicas and the opamp. After pd falls at the start of a cycle, conversions fail up to the seventh at ss_hot and ss_cold (the fourth at tt, the third at ff_cold), and every later one simulated, the eighth to the 21st, is within 1 LSB at every corner (full-scale and near-threshold inputs, pd released from the standby operating point, prop_amp extracted, stage runs outside CI on commit 48325c5) |
 | phi1, phi1e, phi2 | input | non-overlapping clocks, phi1e is the early sampling phase |
 | test_hold | input | holds the opamp on for production test |
 | force_en, force_hi, force_lo | input | force the DAC code in place of the decisions |
@@ -59,7 +59,7 @@ The corners of the sign-off configuration are:
 
 ## Results
 
-The datasheet was generated on 2026-12-21 at commit 50b0aec, with a clean tree. Its figures come from these sign-off output folders:
+The datasheet was generated on 2026-12-21 at commit c92c6cf, with a clean tree. Its figures come from these sign-off output folders:
 
 - build/signoff/nyapipe: `signoff run`, verdict SIGNOFF PASS, written on 2026-12-21, 104 figures
 
@@ -95,8 +95,8 @@ Each figure is the worst over the runs at its corner (every mismatch sample and 
 
 | Row | Description | Limit | View | tt | ss_hot | ss_cold | ff_cold | Status |
 |---|---|---|---|---|---|---|---|---|
-| `startup_function` | input rebuilt from code and residue in three cycles after the supply ramps from zero in 100 ns | at most 1 LSB | extracted prop_amp | 0.0149 | 0.0153 | 0.0515 | 0.0226 | met on the schematic |
-| `startup_function_slow` | input rebuilt from code and residue in three cycles after the supply ramps from zero in 10 us | at most 1 LSB | extracted prop_amp | 0.0165 | 0.0137 | 0.0698 | 0.0225 | met on the schematic |
+| `startup_function` | input rebuilt from code and residue in cycles 11 to 13 after the supply ramps from zero in 100 ns, clocks running from its start; earlier conversions fail | at most 1 LSB | extracted prop_amp | 0.0149 | 0.0153 | 0.0515 | 0.0226 | met on the schematic |
+| `startup_function_slow` | input rebuilt from code and residue in the three cycles from 1 us after a 10 us supply ramp from zero ends, clocks started at its end | at most 1 LSB | extracted prop_amp | 0.0165 | 0.0137 | 0.0698 | 0.0225 | met on the schematic |
 | `wake_mismatch` | opamp wake-up from off, worst cycle, over a fixed-seed mismatch run | at most 5 ns | extracted prop_amp | 4.45 (sample 9, worst of 10) |  |  |  | met on the schematic |
 | `off_current` | supply current of prop_fc and its boosters while the opamp is off: leakage and the folding-node keepers | at most 5 uA | extracted prop_amp | 2.7 | 2.55 | 2.6 | 2.86 | met on the schematic |
 | `forced_codes` | residue of a zero input with the codes -1, 0 and +1 forced under test_hold | at most 5 mV | extracted prop_amp | 0.0545 |  |  |  | met on the schematic |
@@ -131,7 +131,7 @@ These items of the pending list stand open, and no release is cut while one does
 |---|---|
 | mdac_net | drawn capacitor array and switches not built yet: no layout and no configuration for the locked limits of the drawn array (amp_phase_margin around it) |
 | cdcomp | drawn comparator not built yet: no layout and no configuration for the locked limits of the drawn comparator (comparator_threshold over 30 mismatch samples) |
-| make_test_cpu | make test took 224.0 CPU-minutes in the clean-clone run on b584d88 (2442 s, alone on the machine) against 120; 103.5 on 685f807, 137.6 and 134.0 on 2181f81 and 4f47ac5; the replica boosters in series fingers and the four-unit replica half made the stage bench at ff_cold 7 % dearer (543 against 509 s run side by side), and this machine gave the same wake deck 151 s and 82 s of CPU an hour apart; the ways tried are in the README's open items |
+| make_test_cpu | make test took 312.5 CPU-minutes in the clean-clone run on 50b0aec (3707 s) and 224.0 on b584d88 (2442 s), each alone on the machine, against 120 (103.5 on 685f807); in the run on 50b0aec the stage and supply runs at ff_cold took 20.7 and 19.9 minutes and the model bench 29.6 minutes from deck to log, against a quarter of their limits (10 and 15); the same 200 ns wake deck took 30 s of CPU at about 11:00 UTC and 104 s at 13:09 on this machine, and the circuits of this round cost about 7 % more than those of 685f807 when run side by side; the ways tried are in the README's open items |
 
 ## Plots
 
