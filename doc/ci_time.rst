@@ -89,6 +89,14 @@ a watcher outside the project, so each run reads low by up to 2 s:
      - 
 
 
+Run on c92c6cf
+--------------
+
+The clean-clone run on c92c6cf, on the circuits of 50b0aec and alone on the machine, took 1038 s,
+and ``make test`` 86.8 CPU-minutes. From the files' times, deck to log with eight simulations at
+once: stage and supply at ff_cold 5.9 and 5.4 minutes, the model bench 8.7 minutes, of which its
+ramp deck 7.1 minutes. Each is within a quarter of its limit (10 and 15 minutes).
+
 Run on 50b0aec
 --------------
 
