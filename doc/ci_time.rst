@@ -96,6 +96,8 @@ The clean-clone run on c92c6cf, on the circuits of 50b0aec and alone on the mach
 and ``make test`` 86.8 CPU-minutes. From the files' times, deck to log with eight simulations at
 once: stage and supply at ff_cold 5.9 and 5.4 minutes, the model bench 8.7 minutes, of which its
 ramp deck 7.1 minutes. Each is within a quarter of its limit (10 and 15 minutes).
+The run on d3fd8a8, the same decks and circuits, took 1036 s and 88.8 CPU-minutes, with 6.0, 5.7 and
+8.4 minutes for the same three.
 
 Run on 50b0aec
 --------------

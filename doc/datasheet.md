@@ -59,7 +59,7 @@ The corners of the sign-off configuration are:
 
 ## Results
 
-The datasheet was generated on 2026-12-21 at commit c92c6cf, with a clean tree. Its figures come from these sign-off output folders:
+The datasheet was generated on 2026-12-21 at commit d3fd8a8, with a clean tree. Its figures come from these sign-off output folders:
 
 - build/signoff/nyapipe: `signoff run`, verdict SIGNOFF PASS, written on 2026-12-21, 104 figures
 
@@ -131,7 +131,6 @@ These items of the pending list stand open, and no release is cut while one does
 |---|---|
 | mdac_net | drawn capacitor array and switches not built yet: no layout and no configuration for the locked limits of the drawn array (amp_phase_margin around it) |
 | cdcomp | drawn comparator not built yet: no layout and no configuration for the locked limits of the drawn comparator (comparator_threshold over 30 mismatch samples) |
-| make_test_cpu | make test took 312.5 CPU-minutes in the clean-clone run on 50b0aec (3707 s) and 224.0 on b584d88 (2442 s), each alone on the machine, against 120 (103.5 on 685f807); in the run on 50b0aec the stage and supply runs at ff_cold took 20.7 and 19.9 minutes and the model bench 29.6 minutes from deck to log, against a quarter of their limits (10 and 15); the same 200 ns wake deck took 30 s of CPU at about 11:00 UTC and 104 s at 13:09 on this machine, and the circuits of this round cost about 7 % more than those of 685f807 when run side by side; the ways tried are in the README's open items |
 
 ## Plots
 
